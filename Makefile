@@ -1,0 +1,48 @@
+# lakestack-coiltx
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := tx_edge tx_pgc tx_pgr tx_xorbuf tx_drv rx_latch rx_tff
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlist link test unit clean
+
+all: netlist
+
+# LEAF NETLISTS
+netlist: $(NETLISTS)
+
+# xschem wants a folder under HOME, and drops runs started too close together
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist "$$HOME/.xschem"
+	xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -n -s -q -x -o build/netlist $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+	@sleep 0.5
+
+# MAIN JOB: THE WHOLE LINK AT TYPICAL
+link: netlist
+	signoff sim signoff/coiltx.toml link --corner typical
+	signoff sim signoff/coiltx.toml power --corner typical
+
+# TESTS, THEN SIGN-OFF ON EVERY CONFIGURATION
+unit:
+	tclsh tests/run_tests.tcl
+
+test:
+	$(MAKE) clean
+	$(MAKE) netlist
+	$(MAKE) unit
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config; \
+	  status=$$?; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,105 @@
+* energy bench: transmitter energy per bit over the supply range, auxiliary leg on and off
+.include benches/fixture.spice
+
+* DATA: ALTERNATING FROM 3 NS, ONE EDGE A BIT
+vdin din_source 0 pwl(0 0 2.985n 0 3.015n {vdd} 3.985n {vdd} 4.015n 0 4.985n 0 5.015n {vdd}
++ 5.985n {vdd} 6.015n 0 6.985n 0 7.015n {vdd} 7.985n {vdd} 8.015n 0 8.985n 0 9.015n {vdd}
++ 9.985n {vdd} 10.015n 0 10.985n 0 11.015n {vdd} 11.985n {vdd} 12.015n 0)
+
+.control
+save v(vdd) v(xlink.xtx.xcore.ga) i(vsup) i(l.xlink.xcoil.ltx)
+
+* SIX WHOLE BITS IN STEADY STATE, THE SUPPLY STEPPED FROM 1.00 TO 1.32 V IN 40 MV
+* Every tran opens a new plot, so the sweep keeps its results in shell variables.
+set energies_on = ( )
+set energies_off = ( )
+set extra = 0
+set missing = 0
+set v_aux_step = 0.98
+foreach leg 1 0
+  set step = 0
+  foreach level 1.00 1.04 1.08 1.12 1.16 1.20 1.24 1.28 1.32
+    alterparam vdd = $level
+    alterparam aux_on = $leg
+    reset
+    tran 1p 12.5n 0 5p
+    let charge = 1
+    meas tran charge integ i(vsup) from=5.5n to=11.5n
+    if charge > 0
+      echo "the supply charge has the wrong sign"
+      quit 1
+    end
+    let energy_pj = -charge * $level / 6 * 1e12
+
+    * coil pulses: rising crossings of a quarter of the peak inside the window
+    let coil_current = i(l.xlink.xcoil.ltx)
+    let peak = -1
+    meas tran peak max coil_current from=5.5n to=11.5n
+    if peak <= 0
+      echo "no coil current at $level V"
+      quit 1
+    end
+    let samples = length(time)
+    let above = coil_current gt (0.25 * peak)
+    let inside = (time gt 5.5n) * (time lt 11.5n)
+    let now = above[1, samples - 1] * inside[1, samples - 1]
+    let before = above[0, samples - 2]
+    let crossings = floor(mean((now gt before) * now) * (samples - 1) + 0.5)
+    let extra_here = crossings - 6
+    if extra_here > 0
+      let total = $extra + extra_here
+      set extra = $&total
+    end
+    if extra_here < 0
+      let total = $missing - extra_here
+      set missing = $&total
+    end
+
+    let gate_peak = 0
+    meas tran gate_peak max v(xlink.xtx.xcore.ga) from=5.5n to=11.5n
+    if $leg = 1
+      set energies_on = ( $energies_on $&energy_pj )
+      echo "energy_aux_pj_$step = $&energy_pj"
+      if gate_peak > 0.5 * $level
+        let last = $level + 0.02
+        set v_aux_step = $&last
+      end
+    else
+      set energies_off = ( $energies_off $&energy_pj )
+      echo "energy_noaux_pj_$step = $&energy_pj"
+    end
+    let next = $step + 1
+    set step = $&next
+  end
+end
+
+* RATIOS
+let most = 0
+let least = 1e9
+foreach energy $energies_on
+  if $energy > most
+    let most = $energy
+  end
+  if $energy < least
+    let least = $energy
+  end
+end
+let ratio = most / least
+let most = 0
+let least = 1e9
+foreach energy $energies_off
+  if $energy > most
+    let most = $energy
+  end
+  if $energy < least
+    let least = $energy
+  end
+end
+let ratio_noaux = most / least
+echo "ratio = $&ratio"
+echo "ratio_noaux = $&ratio_noaux"
+echo "v_aux_step = $v_aux_step"
+echo "extra_pulses = $extra"
+echo "missing_pulses = $missing"
+.endc
+.end

@@ -1,0 +1,50 @@
+# Near-V_aux bench: V_aux from the vaux deck at this corner, then the pulse deck at the 40 mV supply
+# steps just below and just above it, where the main leg first drives the coil alone.
+
+set root [pwd]
+source [file join $root scripts runspice.tcl]
+
+# A project deck with the corner's header and cells, its includes made absolute, at a given supply
+proc bench_deck {name supply} {
+    global root
+    set channel [open [file join $root benches $name.sp] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set deck [runspice::preamble "$name deck at [format %.3f $supply] V" 0]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
+            set line ".include \"[file join $root [string trim $path \"]]\""
+        }
+        if {$line eq ".end"} {
+            lappend deck [format ".param vdd=%.6g" $supply]
+        }
+        lappend deck $line
+    }
+    return [join $deck \n]
+}
+
+# V_AUX AT THIS CORNER
+set searched {pr_r1 pr_f1 pr_r2 pr_f2 pc_r1 pc_f1 pc_r2 pc_f2 tg_r1 tg_f1}
+set log [runspice::run [bench_deck vaux $env(SIGNOFF_VDD)] vaux $searched]
+set v_aux [runspice::figure $log v_aux]
+
+# SUPPLY STEPS ON EACH SIDE
+set below [expr {1.00 + 0.04 * floor(($v_aux - 1.00) / 0.04)}]
+if {$below < 1.00} {
+    set below 1.00
+}
+if {$below > 1.28} {
+    set below 1.28
+}
+set above [expr {$below + 0.04}]
+
+set log [runspice::run [bench_deck pulse $below] pulse_below]
+set peak_below [runspice::figure $log rx_peak_mv]
+set log [runspice::run [bench_deck pulse $above] pulse_above]
+set peak_above [runspice::figure $log rx_peak_mv]
+
+puts [format "v_aux = %.4f" $v_aux]
+puts [format "step_below = %.2f" $below]
+puts [format "step_above = %.2f" $above]
+puts [format "rx_peak_below_mv = %.2f" $peak_below]
+puts [format "rx_peak_above_mv = %.2f" $peak_above]

@@ -1,0 +1,118 @@
+# Tests of the link bench's own measurement code
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts linklib.tcl]
+source [file join $root scripts runspice.tcl]
+set cases [file join $root tests cases]
+set failures 0
+set count 0
+
+proc check {name condition} {
+    global failures count
+    incr count
+    if {[uplevel 1 [list expr $condition]]} {
+        puts "pass  $name"
+    } else {
+        puts "FAIL  $name"
+        incr failures
+    }
+}
+
+proc fails {name script pattern} {
+    global failures count
+    incr count
+    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
+        puts "pass  $name"
+    } else {
+        puts "FAIL  $name: [expr {[info exists message] ? $message : "no error"}]"
+        incr failures
+    }
+}
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# PRBS7
+# The first 16 bits and the run structure of x^7 + x^6 + 1 from the all-ones state
+set bits [linklib::prbs7 254]
+check "prbs7 starts with seven ones then six zeros" {[join [lrange $bits 0 15] ""] eq "1111111000000100"}
+check "prbs7 repeats after 127 bits" {[lrange $bits 0 126] eq [lrange $bits 127 253]}
+set ones 0
+foreach bit [lrange $bits 0 126] { incr ones $bit }
+check "prbs7 holds 64 ones in 127 bits" {$ones == 64}
+check "prbs7 holds 64 edges from an idle 0" {[llength [linklib::edge_times [lrange $bits 0 126] 0 1]] == 64}
+
+# NRZ STIMULUS
+set points [linklib::nrz_pwl {1 1 0 1} 1e-9 1e-9 30e-12 1.2]
+check "nrz_pwl idles at 0 and makes three edges" {[llength $points] == 2 + 3 * 4}
+check "nrz_pwl centres the first rising edge on its boundary" \
+    {[near [lindex $points 2] 0.985e-9 1e-15] && [lindex $points 3] == 0 && [near [lindex $points 4] 1.015e-9 1e-15] && [lindex $points 5] == 1.2}
+check "nrz_pwl falls at the third boundary, not the second" \
+    {[near [lindex $points 6] 2.985e-9 1e-15] && [lindex $points 9] == 0}
+fails "nrz_pwl refuses a bit that is not 0 or 1" {linklib::nrz_pwl {1 2} 0 1e-9 30e-12 1.2} "*bit 1 is '2'*"
+check "edge_times of 0 1 1 0 from idle" {[linklib::edge_times {0 1 1 0} 0 1] eq {1 3}}
+
+# WAVEFORMS
+lassign [linklib::read_wrdata [file join $cases pulses.txt] 1] times values
+check "read_wrdata reads nine rows" {[llength $times] == 9 && [llength $values] == 9}
+check "value_at interpolates halfway up a ramp" {[near [linklib::value_at $times $values 1.1e-10] 0.025 1e-12]}
+fails "value_at refuses a time outside the waveform" {linklib::value_at $times $values 3e-9} "*outside*"
+fails "read_wrdata refuses a garbled number" {linklib::read_wrdata [file join $cases garbled.txt] 1} "*not a number*"
+fails "read_wrdata refuses a short row" {linklib::read_wrdata [file join $cases short_row.txt] 1} "*fields*"
+fails "read_wrdata refuses a missing file" {linklib::read_wrdata [file join $cases absent.txt] 1} "*missing*"
+
+# WINDOW
+# 50 mV trapezoid from 120 ps to 160 ps, 100 mV triangle peaking at 1.15 ns; level 25 mV
+set interval [linklib::interval_above $times $values 0.025 0 1e-9]
+check "interval_above finds the trapezoid's 25 mV points" \
+    {[near [lindex $interval 0] 1.1e-10 1e-15] && [near [lindex $interval 1] 1.7e-10 1e-15]}
+check "interval_above sees nothing below its level" {[linklib::interval_above $times $values 0.2 0 2e-9] eq {}}
+# edges at 0 and 1 ns: the trapezoid spans 110-170 ps after its edge, the triangle 135-180 ps after its own
+set window [linklib::common_window $times $values 0.025 {0 1e-9} 1e-9]
+check "common_window takes the latest start and the earliest end" \
+    {[near [lindex $window 0] 1.35e-10 1e-15] && [near [lindex $window 1] 1.7e-10 1e-15]}
+set window [linklib::common_window $times $values 0.025 {1e-9 0} 1e-9]
+check "common_window gives the same window with the edges in the other order" \
+    {[near [lindex $window 0] 1.35e-10 1e-15] && [near [lindex $window 1] 1.7e-10 1e-15]}
+fails "common_window refuses an edge with no pulse" {linklib::common_window $times $values 0.075 {0 1e-9} 1e-9} "*no pulse*"
+fails "common_window refuses an empty edge list" {linklib::common_window $times $values 0.025 {} 1e-9} "*no data edges*"
+
+check "peak_time finds the triangle's top" {[near [linklib::peak_time $times $values 1e-9 2e-9] 1.15e-9 1e-15]}
+check "peak_time finds the trapezoid's first top sample" {[near [linklib::peak_time $times $values 0 1e-9] 1.2e-10 1e-15]}
+fails "peak_time refuses an empty span" {linklib::peak_time $times $values 3e-9 4e-9} "*no sample*"
+
+# ERRORS AND RESIDUAL
+set dout_times {0 1e-9 2e-9 3e-9 4e-9}
+set dout_values {0 1.2 1.2 0 0}
+check "count_errors finds no error in the bits sent" \
+    {[linklib::count_errors $dout_times $dout_values {1 1 0} {1e-9 2e-9 3e-9} 0.6] == 0}
+check "count_errors counts an inverted bit" \
+    {[linklib::count_errors $dout_times $dout_values {1 0 0} {1e-9 2e-9 3e-9} 0.6] == 1}
+check "count_errors counts every bit of an inverted stream" \
+    {[linklib::count_errors $dout_times $dout_values {0 0 1} {1e-9 2e-9 3e-9} 0.6] == 3}
+fails "count_errors refuses unequal lists" {linklib::count_errors $dout_times $dout_values {1 1} {1e-9} 0.6} "*bits but*"
+check "largest_at takes the larger magnitude, negative first" \
+    {[near [linklib::largest_at {0 1 2} {-0.3 0.2 0} {0 1}] 0.3 1e-12]}
+check "largest_at takes the larger magnitude, negative last" \
+    {[near [linklib::largest_at {0 1 2} {0.2 -0.3 0} {0 1}] 0.3 1e-12]}
+
+# NGSPICE LOGS
+set clean "No. of Data Rows : 3058\nenergy_j = 1.2e-12\n"
+set searched "Error: measure  pr_r1  when(WHEN) : out of interval\n meas tran pr_r1 when v(pr)=h rise=1 failed!\n"
+check "first_error passes a clean log" {[runspice::first_error $clean {}] eq ""}
+check "first_error lets a searched measure fail" {[runspice::first_error $clean$searched {pr_r1 pr_f1}] eq ""}
+check "first_error stops on a failed measure nobody expects" \
+    {[string match "Error: measure*pr_r1*" [runspice::first_error $clean$searched {pr_f1}]]}
+check "first_error stops on a failed measure whose name only starts alike" \
+    {[runspice::first_error $clean$searched {pr_r}] ne ""}
+check "first_error stops on a time step too small" \
+    {[string match "*Timestep too small*" [runspice::first_error "doAnalyses: TRAN:  Timestep too small\n" {}]]}
+check "first_error stops on a missing model" \
+    {[string match "Error*" [runspice::first_error "Error on line 265 or its substitute:\n" {}]]}
+
+set figures "peak = 0.5\nrx_peak_mv = 71.84\nbad_mv = 7x\n"
+check "figure reads a name = value line" {[runspice::figure $figures rx_peak_mv] == 71.84}
+
+puts "$count tests, $failures failed"
+exit [expr {$failures > 0}]
