@@ -25,7 +25,7 @@ set window_margin 0.005
 # PHASE RUN
 # Single pulses, back-to-back pulses and an edge after a long run, with the clock held low
 set pattern {1 0 1 0 0 0 1 1 0 1 1 1 0 0 0 0}
-set phase_stop [expr {$data_start + ([llength $pattern] + 1) * $period}]
+set phase_stop [expr {$data_start + ([llength $pattern] + 3) * $period}]
 set phase_deck [runspice::link_deck \
     -title "link phase run" \
     -din [linklib::nrz_pwl $pattern $data_start $period $edge_time vdd] \
@@ -36,16 +36,29 @@ runspice::run $phase_deck phase
 lassign [linklib::read_wrdata [file join $env(SIGNOFF_DIR) phase.txt] 1] times received
 set edges [linklib::edge_times $pattern $data_start $period]
 set level [expr {$threshold_offset + $window_margin}]
+
+# The first edge follows a long idle, so its pulse gives the latency; each pulse is then sought
+# within half a bit of that latency after its own edge, which can be more than a bit at 1.0 V.
+set first [lindex $edges 0]
+set first_pulse [linklib::interval_above $times $received $level $first [expr {$first + 4 * $period}]]
+if {$first_pulse eq ""} {
+    set latency [expr {[linklib::peak_time $times $received $first [expr {$first + 4 * $period}]] - $first}]
+} else {
+    set latency [expr {[lindex $first_pulse 0] - $first}]
+}
+set search_from [expr {$latency - $period / 2.0}]
+
 # a pulse that never reaches the level closes the window; the phase then falls back to the
 # pulses' mean peak
-if {[catch {linklib::common_window $times $received $level $edges $period} window_ends]} {
+if {[catch {linklib::common_window $times $received $level $edges $search_from $period} window_ends]} {
     if {![string match "*no pulse*" $window_ends]} {
         puts stderr "phase run: $window_ends"
         exit 1
     }
     set offsets {}
     foreach edge $edges {
-        lappend offsets [expr {[linklib::peak_time $times $received $edge [expr {$edge + $period}]] - $edge}]
+        set from [expr {$edge + $search_from}]
+        lappend offsets [expr {[linklib::peak_time $times $received $from [expr {$from + $period}]] - $edge}]
     }
     set phase [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
     set window 0.0
@@ -71,7 +84,7 @@ set residual [linklib::largest_at $times $received $quiet_times]
 
 # PRBS RUN
 set bits [linklib::prbs7 127]
-set prbs_stop [expr {$data_start + 128 * $period + $phase + 0.1 * $period}]
+set prbs_stop [expr {$data_start + 129 * $period + $phase + 0.1 * $period}]
 set prbs_deck [runspice::link_deck \
     -title "link PRBS run" \
     -din [linklib::nrz_pwl $bits $data_start $period $edge_time vdd] \
@@ -81,10 +94,11 @@ set prbs_deck [runspice::link_deck \
 set log [runspice::run $prbs_deck prbs]
 
 lassign [linklib::read_wrdata [file join $env(SIGNOFF_DIR) prbs.txt] 1] times dout
-# dout toggles at the falling clock after the decision on bit k; it is read at the next rising clock
+# dout toggles at the rising clock after the decision on bit k; it is read at the rising clock
+# after that, as a flip-flop downstream would read it
 set sample_times {}
 for {set k 0} {$k < 127} {incr k} {
-    lappend sample_times [expr {$data_start + ($k + 1) * $period + $phase}]
+    lappend sample_times [expr {$data_start + ($k + 2) * $period + $phase}]
 }
 set errors [linklib::count_errors $times $dout $bits $sample_times [expr {$vdd_rx / 2.0}]]
 set energy [runspice::figure $log energy_j]

@@ -1,5 +1,5 @@
-# Near-V_aux bench: V_aux from the vaux deck at this corner, then the pulse deck at the 40 mV supply
-# steps just below and just above it, where the main leg first drives the coil alone.
+# Near-V_aux bench: V_aux from the vaux deck at this corner, then the pulse deck and the link bench at
+# the 40 mV supply steps just below and just above it, where the main leg first drives the coil alone.
 
 set root [pwd]
 source [file join $root scripts runspice.tcl]
@@ -23,28 +23,52 @@ proc bench_deck {name supply} {
     return [join $deck \n]
 }
 
+# The link bench at another transmitter supply, in a folder of its own; returns its error count
+proc link_errors {supply name} {
+    global env root
+    set folder [file join $env(SIGNOFF_DIR) $name]
+    file mkdir $folder
+    set saved [list $env(SIGNOFF_VDD) $env(SIGNOFF_DIR)]
+    set env(SIGNOFF_VDD) $supply
+    set env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $root benches link.tcl] 1e9 2>@1} output]
+    lassign $saved env(SIGNOFF_VDD) env(SIGNOFF_DIR)
+    if {$status != 0} {
+        puts stderr "$name: the link bench failed: $output"
+        exit 1
+    }
+    return [runspice::figure $output errors]
+}
+
 # V_AUX AT THIS CORNER
 set searched {pr_r1 pr_f1 pr_r2 pr_f2 pc_r1 pc_f1 pc_r2 pc_f2 tg_r1 tg_f1}
 set log [runspice::run [bench_deck vaux $env(SIGNOFF_VDD)] vaux $searched]
 set v_aux [runspice::figure $log v_aux]
 
 # SUPPLY STEPS ON EACH SIDE
-set below [expr {1.00 + 0.04 * floor(($v_aux - 1.00) / 0.04)}]
-if {$below < 1.00} {
-    set below 1.00
+# v_aux is the lowest supply at which pr covers pc, so the step at v_aux itself already has the
+# auxiliary leg off and counts as above
+set above [expr {1.00 + 0.04 * ceil(($v_aux - 1.00) / 0.04 - 1e-6)}]
+if {$above < 1.04} {
+    set above 1.04
 }
-if {$below > 1.28} {
-    set below 1.28
+if {$above > 1.32} {
+    set above 1.32
 }
-set above [expr {$below + 0.04}]
+set below [expr {$above - 0.04}]
 
 set log [runspice::run [bench_deck pulse $below] pulse_below]
 set peak_below [runspice::figure $log rx_peak_mv]
 set log [runspice::run [bench_deck pulse $above] pulse_above]
 set peak_above [runspice::figure $log rx_peak_mv]
 
+set errors_below [link_errors $below link_below]
+set errors_above [link_errors $above link_above]
+
 puts [format "v_aux = %.4f" $v_aux]
 puts [format "step_below = %.2f" $below]
 puts [format "step_above = %.2f" $above]
 puts [format "rx_peak_below_mv = %.2f" $peak_below]
 puts [format "rx_peak_above_mv = %.2f" $peak_above]
+puts [format "errors_below = %d" $errors_below]
+puts [format "errors_above = %d" $errors_above]

@@ -17,7 +17,7 @@ rtx txb 0 1g
 xrx inp vcm vth clk rst dout vdd_rx 0 rx_top
 * precharged latch, clock low, q = 0
 .ic v(xrx.xlatch.on)={vdd_rx} v(xrx.xlatch.op)={vdd_rx} v(xrx.xlatch.dn)={vdd_rx} v(xrx.xlatch.dp)={vdd_rx}
-.ic v(xrx.xlatch.tail)={vdd_rx} v(xrx.xlatch.qi)=0 v(xrx.xlatch.qbi)={vdd_rx} v(xrx.q)=0
+.ic v(xrx.q)=0 v(xrx.xlatch.qb)={vdd_rx}
 .options method=gear reltol=1e-4
 .tran 10p 122n
 .control
@@ -40,14 +40,15 @@ repeat 120
   end
   let k = k + 1
 end
-* a clean threshold: q 0 before it, 1 after, within four decisions
+* the threshold: the midpoint between the last 0 and the first 1, both inside the ramp
 let kmid = (kfirst + klast + 1) / 2
 let offset_mv = -24 + 0.4 * (kmid - 0.5)
+* band where the decisions still alternate: a decision that leans on the one before widens it
+let band_mv = 0.4 * abs(klast + 1 - kfirst)
 if kfirst ge 4
   if klast le 115
-    if abs(klast + 1 - kfirst) le 4
-      print offset_mv
-    end
+    print offset_mv
+    print band_mv
   end
 end
 .endc

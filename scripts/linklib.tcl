@@ -155,15 +155,17 @@ proc linklib::interval_above {times values level start stop} {
 }
 
 # Common window of a set of pulses: the latest start and the earliest end, each taken relative to
-# its own data edge; a pulse that never crosses the level closes the window
-proc linklib::common_window {times values level edges span} {
+# its own data edge and searched from offset to offset + span after it; a pulse that never crosses
+# the level closes the window
+proc linklib::common_window {times values level edges offset span} {
     if {[llength $edges] == 0} {
         error "common_window: no data edges"
     }
     set latest_start ""
     set earliest_end ""
     foreach edge $edges {
-        set interval [interval_above $times $values $level $edge [expr {$edge + $span}]]
+        set from [expr {$edge + $offset}]
+        set interval [interval_above $times $values $level $from [expr {$from + $span}]]
         if {$interval eq ""} {
             error "common_window: no pulse above [format %.4g $level] after the edge at [format %.4g $edge]"
         }

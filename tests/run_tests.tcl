@@ -69,14 +69,18 @@ check "interval_above finds the trapezoid's 25 mV points" \
     {[near [lindex $interval 0] 1.1e-10 1e-15] && [near [lindex $interval 1] 1.7e-10 1e-15]}
 check "interval_above sees nothing below its level" {[linklib::interval_above $times $values 0.2 0 2e-9] eq {}}
 # edges at 0 and 1 ns: the trapezoid spans 110-170 ps after its edge, the triangle 135-180 ps after its own
-set window [linklib::common_window $times $values 0.025 {0 1e-9} 1e-9]
+set window [linklib::common_window $times $values 0.025 {0 1e-9} 0 1e-9]
 check "common_window takes the latest start and the earliest end" \
     {[near [lindex $window 0] 1.35e-10 1e-15] && [near [lindex $window 1] 1.7e-10 1e-15]}
-set window [linklib::common_window $times $values 0.025 {1e-9 0} 1e-9]
+set window [linklib::common_window $times $values 0.025 {1e-9 0} 0 1e-9]
 check "common_window gives the same window with the edges in the other order" \
     {[near [lindex $window 0] 1.35e-10 1e-15] && [near [lindex $window 1] 1.7e-10 1e-15]}
-fails "common_window refuses an edge with no pulse" {linklib::common_window $times $values 0.075 {0 1e-9} 1e-9} "*no pulse*"
-fails "common_window refuses an empty edge list" {linklib::common_window $times $values 0.025 {} 1e-9} "*no data edges*"
+# the triangle sought 1 ns after an edge at 0 lands at 135-180 ps past that search's start
+set window [linklib::common_window $times $values 0.025 {0} 1e-9 0.5e-9]
+check "common_window searches from its offset after each edge" \
+    {[near [lindex $window 0] 1.135e-9 1e-15] && [near [lindex $window 1] 1.18e-9 1e-15]}
+fails "common_window refuses an edge with no pulse" {linklib::common_window $times $values 0.075 {0 1e-9} 0 1e-9} "*no pulse*"
+fails "common_window refuses an empty edge list" {linklib::common_window $times $values 0.025 {} 0 1e-9} "*no data edges*"
 
 check "peak_time finds the triangle's top" {[near [linklib::peak_time $times $values 1e-9 2e-9] 1.15e-9 1e-15]}
 check "peak_time finds the trapezoid's first top sample" {[near [linklib::peak_time $times $values 0 1e-9] 1.2e-10 1e-15]}

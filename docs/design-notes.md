@@ -1,7 +1,8 @@
 # Design notes
 
 Each entry is a failure met while designing, with its cause and the fix taken. Figures come from
-scratch decks run on the schematic at the corner named, unless a project bench is named.
+scratch decks or project benches run on the schematic at the corner named. Entries whose fix is
+still open say so.
 
 ## Pulse generators and edge detector
 
@@ -42,64 +43,148 @@ scratch decks run on the schematic at the corner named, unless a project bench i
 - Cause: an NMOS switch in series with each trim capacitor shared charge.
 - Fix: PMOS MOS capacitors with source and drain on the trim pin.
 
+### pc too weak for the gate logic's input
+- Symptom: in the integrated transmitter pc reached only 0.75 V at typical, 1.2 V, and no gm came out.
+- Cause: the PG's 0.4u/0.9u output stage and its NAND were sized for a 6 fF load; the gate logic
+  presented more, and at 1.0 V the PMOS gives about 0.1 mA/um.
+- Fix: tx_pgc scaled two to three times along the start, stop, NAND and output stages, with the width
+  pull-up and trim capacitors re-sized to keep four widths.
+
 ## Gate logic and driver
 
-### Gate pulses lost in the buffer chains
-- Symptom: with an 80 ps pc, gm, ga and gf stayed near 0 after four to eight stages at 1.04 V and
-  below, and gm stretched to 120 ps at 1.32 V.
+### Narrow pulses lost in the buffer chains
+- Symptom: a first gate path carried the 80 ps pc through four to eight stages to the drivers. At 1.04 V
+  and below gm, ga and gf stayed near 0, and at 1.32 V gm stretched to 120 ps.
 - Cause: a 1u/2u inverter here is 11 ps plus 1.7 ps per fF, with about 2 fF of gate per um, so every
   stage at a fan-out of 3 or more takes 10 to 20 ps off the pulse.
+- Fix: tx_xorbuf carries edges, not the pulse. pc's rising edge sets a start latch and its falling edge
+  a stop latch; their chains can be sized freely, and one NAND rebuilds the pulse right in front of the
+  drivers. gm, gf and ga all hang on that node, so they switch together by construction.
+
+### Metastable start and stuck latches
+- Symptom: at 1.0 V the start latch began at 0.51 V, between its states; in a later version stop_b stuck
+  at 0.4 V.
+- Cause: keepers made each latch bistable at idle, so the operating point could land on the balance
+  point; one keeper was stronger than its clear.
+- Fix: no keepers. Each latch node has a soft 3 uA pull-up and a clear that is driven at idle, so idle
+  has one state; a set node holds by charge for at most 400 ps.
+
+### Stop set at the start of the pulse, and a reset longer than a bit
+- Symptom: at 1.0 V the stop latch set as the pulse began, and the second pulse of a pair was missing.
+- Cause: pc_b fell after start rose, so the stop stack conducted for a moment; the clears ran through the
+  whole chains, 1.12 ns in all.
+- Fix: pc_b from an NMOS-strong, lightly loaded inverter; start is cleared by stop_b and stop by start,
+  six stages after the stop edge.
+
+### Narrow windows filtered at the pulse gate
+- Symptom: gm died whenever the window between the start and stop edges was under about 65 ps.
+- Cause: the pulse gate and drivers need about two edge times to reach full swing.
+- Fix: the pulse gate and drivers run at a fan-out of 1.5 to 2. The narrowest trim is still compressed:
+  gm is 67, 96, 110 and 121 ps at 1.2 V, typical, for the four settings.
 
 ### Drain 0.3 to 0.6 V above vdd in the middle of the pulse
 - Symptom: with a saturated 10-16 um main NMOS the drain crossed vdd while gm was still high.
 - Cause: a saturated NMOS is a current source, so the coil and about 200 fF of drain capacitance ring
   undamped, and the coil current reaches twice the NMOS current.
-- Fix: a resistor-limited switch, an rppd of about 55 ohm in series with a triode NMOS, which damps
-  the tank (Q about 0.7) and sets I_pk = V / (R + R_s + R_on).
+- Fix: a resistor-limited switch, an rppd in series with a triode NMOS, which damps the tank and sets
+  I_pk = V / (R + R_s + R_on).
 
-### Drain kick at the start of the pulse
-- Symptom: 150 to 250 mV above vdd when gf rose, before any coil current.
-- Cause: the wide flyback PMOS dumps channel and gate-drain charge onto the floating drain.
-- Fix: a short rise dead time, so the main NMOS takes the drain at once.
+### Overshoot and kick at the flyback edges
+- Symptom: with gates of 35 ps edges, gf falling 10 ps after gm gave 420 mV above vdd, and gf rising
+  10 ps before gm a 160 mV kick.
+- Cause: the coil current lifts the drain at 60 to 90 mV/ps once the main switch opens, and the flyback's
+  gate-drain charge lands on a floating drain.
+- Fix: gm and gf from one node. They overlap by 2 to 8 ps at each edge, which is a deliberate departure
+  from strict break-before-make; the 140 ohm main leg keeps that crowbar current under 10 mA.
 
-### Auxiliary leg lowered the coil current
-- Symptom: with pr dead, I_pk fell from about 7.6 mA to 6.3 mA and ga ended 20 to 35 ps after gm.
-- Cause: the ga gate hung on a node of the gm chain, and its Miller load narrowed gm.
-- Fix: the auxiliary leg is a stack, an enable NMOS on ga over a switch NMOS on gm, so it conducts
-  only inside the main pulse.
+### Auxiliary gate late, or lowering the main current
+- Symptom: with ga on a node of the gm chain, I_pk fell and ga outlasted gm; with a NAND3 of its own, ga
+  rose 20 to 40 ps after gm and reached only 0.56 V at 1.0 V.
+- Cause: the Miller load of the ga gate on the gm chain, then a third and slower path.
+- Fix: ga = NOR(pulse_b, aux_block), from the same node as gm, driving a separate auxiliary switch.
+
+### Transmitter power above target (open)
+- Symptom: 1.88 mW at 1.2 V, typical (power bench), against the 1.45 mW target (limit 2.0 mW).
+- Cause: tx_xorbuf takes about 1.0 pJ a bit, because the pulse gate and the gm and gf drivers run at a
+  fan-out of 1.5 to 2 so that a 60 ps window reaches full swing on about 200 fF of driver gates. This part
+  scales as V^2 and also sets the energy ratio at the fast corners (1.49 and 1.55).
+- Fix: none yet. A stronger auxiliary leg added only 0.03 pJ at 1.0 V, because the flyback returns most
+  of the coil energy to vdd; only less gate energy moves the ratio.
+
+### Auxiliary leg dead at the narrowest trim (open)
+- Symptom: at trim 00 the energy ratio is 1.78 to 1.96 at every corner (energy bench at trim 0), and the
+  auxiliary leg adds 0.02 pJ at 1.0 V.
+- Cause: ga, from the same pulse node as gm, reaches only 0.6 to 0.7 V in the narrowest window.
+- Fix: none yet.
+
+### Auxiliary block toggles above V_aux (open)
+- Symptom: at 1.32 V the energy with aux_en high is 0.06 pJ above aux_en low.
+- Cause: the pr latch sets and clears once a pulse, so the block signal swings the ga NOR's gates even
+  when ga stays low.
 
 ## Receiver
 
 ### Kickback through the receive coil became a 48 mV offset
 - Symptom: a plain StrongARM with R_damp = R_match = 200 ohm had a mean offset of -48 mV at typical,
   and 0 mV with the coil replaced by a resistor.
-- Cause: the input pair draws about 35 fC from each gate as it fires. At inn that charge flows
-  through R_match; at inp the coil in parallel with R_damp takes it and rings. Equal resistors are
-  not equal impedances at 5 to 10 GHz. Tuning R_match nulled typical but left -14 to +16 mV over
-  the corners.
-- Fix: PMOS sampling switches and small hold capacitors at the latch inputs, opened at the rising
-  clock; the StrongARM fires about 55 ps later from a two-inverter clock, so the kick lands on the
-  symmetric hold nodes. Mean offset at typical: +0.3 mV.
+- Cause: the input pair draws about 35 fC from each gate as it fires. At inn that charge flows through
+  R_match; at inp the coil in parallel with R_damp takes it and rings. Equal resistors are not equal
+  impedances at 5 to 10 GHz, so R_match alone cannot make the kick common mode.
+- Fix, first: PMOS sampling switches and hold capacitors at the latch inputs, opened at the rising clock.
+  That gave +0.3 mV at typical but failed at 1.0 V (next entry).
+
+### Sampling switches too slow and leaky at 1.0 V
+- Symptom: at slow_cold the StrongARM stalled near 0.5 V; the offset bench toggled 0101 over about 3 mV.
+- Cause: firing the latch pulled the hold nodes down 0.3 to 0.4 V and starved the input pair; the charge
+  flowed back out through the coil and R_match unequally; and the switch RC of 100 to 150 ps at ss was
+  longer than the received pulse.
+- Fix: the switches gave way to a resistor-loaded NMOS preamplifier (gain 2.0 to 3.1, 8 to 10 GHz) in
+  front of the StrongARM. The kick now lands on the preamplifier's symmetric outputs. It costs 0.56 to
+  1.27 mA of static current on the receiving die.
 
 ### SR latch load made 14 mV of hysteresis
 - Symptom: without the coil the threshold sat at +14 mV on a rising ramp.
 - Cause: a NAND SR latch on the StrongARM outputs loaded the side of the previous decision more.
-- Fix: identical inverters buffer both outputs into a NOR SR latch: 0 +- 0.3 mV.
+- Fix: identical inverters buffer both outputs before the q driver.
 
-### Hold nodes settled too slowly
-- Symptom: +4.5 mV offset with an 8 um switch and 120 fF hold capacitors.
-- Cause: switch resistance times 170 fF is about 100 ps.
-- Fix: a smaller hold capacitor, R_damp = R_match = 113 ohm and vcm = 0.8 vdd_rx. A wider switch
-  does not help: its clock feedthrough reaches the coil (32 um gave +28 mV).
+### No regeneration at slow_cold
+- Symptom: at ss, 1.0 V, 0 C the latch took 740 to 800 ps even at +-50 mV.
+- Cause: at minimum length Vtn + |Vtp| is above 1.0 V there (the NMOS threshold is 0.52 V at 0.13 um and
+  0.40 V at 0.3 um), and a two-inverter latch clock cost another 90 ps.
+- Fix: cross NMOS 3u/0.3u with cross PMOS 6u/0.13u, and the tail and precharge devices straight on the
+  clk pin. Clock to q is now 413 to 452 ps at the slow corners for +-5 mV.
 
-### Offset spread from the cross-coupled pairs
-- Symptom: sigma of 8 mV over 20 samples.
-- Cause: with a strong tail at high common mode the input pair drops into triode at once, so the
-  cross pairs' mismatch reaches the input almost undivided.
-- Fix: a 4 um tail keeps the pair saturated; cross pairs 8u/0.26u. Sigma 3.96 mV over 50 samples,
-  3 sigma 11.9 mV, which still misses the 10 mV limit.
+### Offset spread and the window
+- Symptom: cross pairs left sigma at 8 mV; larger devices cut the offset but shrank the slow_cold window
+  to about 28 ps.
+- Cause: with a strong tail the input pair drops into triode at once, so the cross pairs' mismatch
+  reaches the input undivided; larger devices lengthen the aperture, which averages the pulse with its
+  negative lobe.
+- Fix: preamplifier pair 28u/0.4u, latch input pair 12u/0.2u with a 12u tail. Offset bench, typical, 50
+  samples: mean +0.4 mV, mean + 3 sigma 8.4 mV (limit 10 mV, target 7 mV).
 
-### Slow decision
-- Symptom: clock to q took 434 ps (+5 mV) and 516 ps (-5 mV) at typical, past the falling edge at
-  which the flip-flop acts, and the latch did not regenerate within a cycle at ss, 1.0 V.
-- Cause: the small tail, and at 1.0 V, Vtn + |Vtp| close to the supply.
+### Toggles lost in back-to-back pulses at the slow corners
+- Symptom: the link bench gave 8 errors at slow and 57 at slow_cold. The latch decided every bit right,
+  but in runs of pulses in consecutive cycles the flip-flop missed toggles and its internal nodes sat at
+  mid-rail.
+- Cause: two things. At 1.0 V the decision (413 to 452 ps) plus a toggle at the falling edge did not fit
+  in half a cycle, so the flip-flop borrowed time past the falling edge. And its divide-by-two master took
+  the slave's own output, so the skew between the toggle clock and its complement (one inverter, 60 to
+  80 ps at slow_cold) raced the state through both latches.
+- Fix: the flip-flop toggles at the rising clock after the decision, which leaves q a whole cycle, and
+  its master follows the slave keeper node, the same state two inverters later. R1's point is kept: the
+  toggle is clocked by the receive clock, not by q. The link bench reads dout one cycle later.
+
+## Benches
+
+### Phase search missed the pulse at 1.0 V
+- Symptom: the link bench found no pulse after some data edges at the slow corners at 1.0 V.
+- Cause: the transmit latency there is 1.15 to 1.2 ns, more than a bit, while the search looked one bit
+  past each edge.
+- Fix: the latency is taken from the first edge, which follows a long idle, and each pulse is sought
+  within half a bit of it.
+
+### Pulse counts with floating-point residue
+- Symptom: the energy bench printed extra_pulses = 2.7e-15.
+- Cause: the crossings were counted as a mean times a count.
+- Fix: rounded to a whole count.
