@@ -9,7 +9,7 @@ LEAVES := tx_edge tx_pgc tx_pgr tx_xorbuf tx_drv rx_latch rx_tff
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist link test unit clean
+.PHONY: all netlist link plots test unit clean
 
 all: netlist
 
@@ -28,6 +28,12 @@ build/netlist/%.spice: xschem/%.sch
 link: netlist
 	signoff sim signoff/coiltx.toml link --corner typical
 	signoff sim signoff/coiltx.toml power --corner typical
+
+# PLOT FOR THE README: energy bench at typical, then its curve
+plots: netlist
+	signoff sim signoff/coiltx.toml energy --corner typical
+	tclsh scripts/plot_energy.tcl build/signoff/coiltx.sim.energy/spec/energy/typical/run.log \
+	  docs/energy-typical.png "Energy per bit, energy bench, typical, schematic"
 
 # TESTS, THEN SIGN-OFF ON EVERY CONFIGURATION
 unit:

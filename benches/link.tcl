@@ -15,7 +15,7 @@ set vdd_rx $env(SIGNOFF_VDD_RX)
 
 # START-UP CONTRACT
 # The clock starts low with the latch precharged, rst holds dout low for three clocks with the clock
-# running, and the first data edge comes three clocks after rst falls.
+# running, and the first data edge comes at least two clocks after rst falls.
 set rst_fall [expr {3.25 * $period + 1e-9}]
 set data_start [expr {$rst_fall + 3.25 * $period}]
 set edge_time 30e-12
@@ -83,12 +83,20 @@ foreach bit $pattern {
 set residual [linklib::largest_at $times $received $quiet_times]
 
 # PRBS RUN
+# rst falls a quarter period after the clock's fourth rising edge, so the flip-flop is cleared with
+# the clock running and released well away from a toggle
+set first_rise [expr {fmod($data_start + $phase, $period)}]
+set prbs_rst_fall [expr {$first_rise + 3.25 * $period}]
+if {$data_start < $prbs_rst_fall + 2 * $period} {
+    puts stderr "link.tcl: the first data edge comes less than two clocks after rst falls"
+    exit 1
+}
 set bits [linklib::prbs7 127]
 set prbs_stop [expr {$data_start + 129 * $period + $phase + 0.1 * $period}]
 set prbs_deck [runspice::link_deck \
     -title "link PRBS run" \
     -din [linklib::nrz_pwl $bits $data_start $period $edge_time vdd] \
-    -clock on -period $period -phase [expr {$data_start + $phase}] -rst_fall $rst_fall \
+    -clock on -period $period -phase [expr {$data_start + $phase}] -rst_fall $prbs_rst_fall \
     -stop $prbs_stop -save {v(dout)} -data prbs.txt \
     -energy [list $data_start [expr {$data_start + 127 * $period}]]]
 set log [runspice::run $prbs_deck prbs]

@@ -1,5 +1,3 @@
-# Link bench helpers: PRBS, stimulus, waveform reading, window and error count.
-
 namespace eval linklib {}
 
 # PRBS7, x^7 + x^6 + 1, from the all-ones state; the first bit is the state's oldest bit

@@ -1,6 +1,3 @@
-# Deck writing and ngspice runs for the command benches. Each run works in $SIGNOFF_DIR and stops
-# the bench with a non-zero exit when ngspice fails.
-
 namespace eval runspice {
     variable levels {spice/tx_core.spice spice/tx_top.spice spice/coil_pair.spice spice/rx_top.spice spice/link.spice}
 }

@@ -26,6 +26,11 @@ energy per bit stays within a ratio of 1.28 to 1.55, against 1.50 to 1.70 withou
 
 tx_core (tx_pgc, tx_pgr, tx_xorbuf, tx_drv) is the part to be drawn; the coils stay a lumped model.
 
+![Energy per bit against supply at typical, with and without the auxiliary leg](docs/energy-typical.png)
+
+The plot (energy bench, typical corner, schematic; drawn by `make plots` with
+`scripts/plot_energy.tcl`) shows the auxiliary leg at work up to 1.12 V and off from 1.16 V.
+
 ## Results
 
 Every figure below is from the schematic netlists with wire-load estimates (no layout is drawn yet),
@@ -53,7 +58,7 @@ Further figures the benches print, all on the schematic:
 |---|---|---|
 | V_aux | 1.135 V typical, 1.11 to 1.13 V at the other corners | vaux, all five |
 | V_aux, mean and 3 sigma of 20 mismatch samples | 1.076 to 1.208 V | vaux, typical |
-| received peak, main leg alone, step just above V_aux | 66 to 72 mV | near_vaux, all five |
+| received peak, main leg alone, step just above V_aux | 67 to 73 mV, and 0 PRBS errors at both steps | near_vaux, all five |
 | main pulse width at gm, 1.2 V, default trim | 96 ps | pulse, typical |
 | energy per bit, 1.2 V | 1.88 pJ | power, typical |
 | gate charge a bit into gm, ga, gf | 90, 7, 196 fC | power, typical |
@@ -80,7 +85,7 @@ Trim settings (gm width at 1.2 V, typical): 00 is 67 ps, 01 is 96 ps, 10 is 110 
 
 Start-up: din idles at 0, the clock starts low with the latch precharged, rst is high for three clocks
 with the clock running and falls a quarter period after a rising edge, and the first data edge comes
-three clocks later. The link bench follows this and counts errors from the first bit.
+at least two clocks later. The link bench follows this and counts errors from the first bit.
 
 ## Commands
 
@@ -90,7 +95,7 @@ xschem, tclsh and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGN
 
 From a fresh clone:
 
-    make link    # the whole link at typical: errors, phase, window and energy per bit
+    make link    # the whole link at typical: errors, phase, window, energy per bit (PRBS and alternating data)
     make test    # netlists from the schematics, the tests, then signoff run on each configuration
 
 `make netlist` writes the leaf netlists to `build/netlist`. `signoff sim signoff/coiltx.toml BENCH
@@ -106,7 +111,8 @@ From a fresh clone:
 | scripts/ | Tcl used by the command benches |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the bench code, their cases, and the planted faults |
-| docs/ | the review table and the design notes |
+| docs/ | the review table with the current results, the design notes, the energy plot |
+| doc/ | the design review record: each failing case, its severity, its fix and its test |
 
 ## Status
 

@@ -13,8 +13,8 @@ netlists with wire-load estimates; the core is not drawn yet.
 | R5 | flyback timing: dead time and overlap | pulse bench drain_over_mv at 1.32 V at every corner | 137 to 181 mV at 1.32 V. gm and gf are driven from one node and overlap by 2 to 8 ps on purpose, with the crossover current held under 10 mA by the main leg's resistor; no crowbar figure of its own yet |
 | R6 | XOR slivers fire the auxiliary leg outside the main pulse | energy bench extra_pulses at every step and corner, also at trim 00 and 11 | 0 extra and 0 missing pulses everywhere; ga comes from the same node as gm and a live pr blocks it for the whole pulse |
 | R7 | V_aux sat at the nominal supply and left its window at the corners | vaux bench v_aux at all five corners; energy bench ratio | V_aux 1.135 V at typical, 1.11 to 1.13 V elsewhere; ratio 1.28 to 1.55 |
-| R8 | start-up state was undefined | link bench start-up contract, errors counted from the first bit | latch precharged by .ic, rst for three clocks with the clock running, first edge three clocks later; 0 errors |
+| R8 | start-up state was undefined | link bench start-up contract, errors counted from the first bit | latch precharged by .ic, rst for three clocks with the clock running, released a quarter period after a rising edge, first edge at least two clocks later; 0 errors |
 | R9 | the logic missed 1 GHz at the slow Liberty corner | flow bench setup and hold slack | not built: the logic and its flow are on the pending list |
-| S1 | the received pulse is weakest just above V_aux, where no row or link run looks | near_vaux bench: V_aux at the corner, then the pulse bench at the 40 mV steps just below and above it; rows rx_peak_above_vaux and rx_peak_below_vaux | main leg alone just above V_aux gives 66 to 72 mV at every corner. The link is not run at those steps; its rows run at 1.0 and 1.32 V |
+| S1 | the received pulse is weakest just above V_aux, where no row or link run looks | near_vaux bench: V_aux at the corner, then the pulse bench and the link bench at the 40 mV steps just below and above it; rows rx_peak_above_vaux, rx_peak_below_vaux, link_errors_above_vaux, link_errors_below_vaux | main leg alone just above V_aux gives 67 to 73 mV at every corner, and the PRBS has 0 errors at both steps |
 | S2 | a wide trim can fire the auxiliary leg at high supply, and no bench changes the trim | vaux bench cover_ps at the widest trim (row pr_cover); energy bench at trim 00 and 11 (rows extra_pulses_trim, energy_ratio_trim); one default trim (0 1) for all other rows | pr covers the widest pc by 40 to 64 ps; no extra pulses at either trim; the ratio holds at 11 (1.26 to 1.39) but misses at 00 (1.78 to 1.96), which is pending |
 | S3 | device mismatch can move V_aux out of its window, unbudgeted and unsimulated | vaux bench, 20 fixed-seed samples at typical (row v_aux_mismatch: mean +- 3 sigma inside 1.04 to 1.28 V); row v_aux_corners: corners inside the window less 70 mV | mean +- 3 sigma spans 1.076 to 1.208 V; corners 1.11 to 1.135 V |
