@@ -40,15 +40,17 @@ repeat 120
   end
   let k = k + 1
 end
-* the threshold: the midpoint between the last 0 and the first 1, both inside the ramp
+* the threshold: the midpoint between the last 0 and the first 1, both inside the ramp and within
+* four decisions of each other; the band where decisions still alternate is printed beside it
 let kmid = (kfirst + klast + 1) / 2
 let offset_mv = -24 + 0.4 * (kmid - 0.5)
-* band where the decisions still alternate: a decision that leans on the one before widens it
 let band_mv = 0.4 * abs(klast + 1 - kfirst)
+print band_mv
 if kfirst ge 4
   if klast le 115
-    print offset_mv
-    print band_mv
+    if abs(klast + 1 - kfirst) le 4
+      print offset_mv
+    end
   end
 end
 .endc

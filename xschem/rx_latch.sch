@@ -10,13 +10,13 @@ C {ipin.sym} -600 -320 0 0 {name=p3 lab=clk}
 C {opin.sym} -600 -280 0 0 {name=p4 lab=q}
 C {iopin.sym} -600 -240 0 0 {name=p5 lab=vdd_rx}
 C {iopin.sym} -600 -200 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MPAP w=28u l=0.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNPREP w=28u l=0.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=hn}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=ptail}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=inp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {preamp pair: 11 um2 for offset, L 0.4u for low Vt} 140 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MPAN w=28u l=0.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MNPREN w=28u l=0.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l5 lab=hp}
 C {lab_pin.sym} 720 30 0 0 {name=l6 lab=ptail}
 C {lab_pin.sym} 680 0 0 0 {name=l7 lab=inn}

@@ -105,7 +105,7 @@ C {lab_pin.sym} 720 1010 0 0 {name=l69 lab=sk}
 C {lab_pin.sym} 720 1070 0 0 {name=l70 lab=m}
 C {lab_pin.sym} 680 1040 0 0 {name=l71 lab=tck}
 C {lab_pin.sym} 720 1040 0 0 {name=l72 lab=vdd_rx}
-T {master: follows s while tck low} 840 1030 0 0 0.2 0.2 {}
+T {master pass gate} 840 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1040 0 0 {name=MPMI w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1010 0 0 {name=l73 lab=vdd_rx}
 C {lab_pin.sym} 1420 1070 0 0 {name=l74 lab=mb}
@@ -142,13 +142,13 @@ C {lab_pin.sym} 2120 1330 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 2080 1300 0 0 {name=l95 lab=s}
 C {lab_pin.sym} 2120 1300 0 0 {name=l96 lab=vss}
 T {output} 2240 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MPSK w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MPSK w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 0 {name=l97 lab=vdd_rx}
 C {lab_pin.sym} 20 1590 0 0 {name=l98 lab=sk}
 C {lab_pin.sym} -20 1560 0 0 {name=l99 lab=dout}
 C {lab_pin.sym} 20 1560 0 0 {name=l100 lab=vdd_rx}
-T {slave keeper} 140 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1560 0 0 {name=MNSK w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {slave keeper and master input: drives the master gate, so sized like a logic inverter} 140 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1560 0 0 {name=MNSK w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1530 0 0 {name=l101 lab=sk}
 C {lab_pin.sym} 720 1590 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 680 1560 0 0 {name=l103 lab=dout}

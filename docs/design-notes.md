@@ -175,6 +175,21 @@ still open say so.
   its master follows the slave keeper node, the same state two inverters later. R1's point is kept: the
   toggle is clocked by the receive clock, not by q. The link bench reads dout one cycle later.
 
+### Master of the toggle flip-flop left at mid-rail
+- Symptom: with the master fed from the slave keeper node, the link had 0 errors at slow_cold, but the
+  master node reached only 0.79 V by the time the internal toggle clock rose, just past the trip point
+  of its inverter.
+- Cause: the keeper node's 0.5u/0.3u inverter had been sized for the keeper alone; when the master's
+  pass gate opened, charge sharing pulled it down to 0.8 V and it recovered slowly.
+- Fix: that inverter is 2u/1u. The keeper node now holds 0.93 V or more and the master settles to
+  within 50 mV of the rail before each toggle (link bench, slow_cold, 1.0 V).
+
+### Decisions lean on the one before at the fast corners (open)
+- Symptom: on the offset bench at fast (ff, 1.32 V, 0 C) the decisions alternate over a band of 2.4 mV
+  around the threshold, against 1.6 mV at typical, so the bench prints no offset there; the row itself is
+  at typical.
+- Cause: not yet traced; each decision leaves a little charge that biases the next.
+
 ## Benches
 
 ### Phase search missed the pulse at 1.0 V
