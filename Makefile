@@ -6,7 +6,8 @@ export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := tx_edge tx_pgc tx_pgr tx_xorbuf tx_drv rx_latch rx_tff
-NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+CORE_LEAVES := tx_pgc tx_pgr tx_xorbuf tx_drv
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/tx_core.spice
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist link plots test unit clean
@@ -23,6 +24,11 @@ build/netlist/%.spice: xschem/%.sch
 	  -n -s -q -x -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 	@sleep 0.5
+
+# tx_core's netlist: its leaves, then the level above them
+build/netlist/tx_core.spice: $(CORE_LEAVES:%=build/netlist/%.spice) spice/tx_core.spice
+	{ echo "* tx_core with its leaves, written by make from the xschem netlists and spice/tx_core.spice"; \
+	  cat $^; } > $@
 
 # MAIN JOB: THE WHOLE LINK AT TYPICAL
 link: netlist

@@ -16,7 +16,8 @@ set energies_off = ( )
 set extra = 0
 set missing = 0
 set v_aux_step = 0.98
-foreach leg 1 0
+set legs = ( 1 0 )
+foreach leg $legs
   set step = 0
   foreach level 1.00 1.04 1.08 1.12 1.16 1.20 1.24 1.28 1.32
     alterparam vdd = $level
@@ -95,9 +96,11 @@ foreach energy $energies_off
     let least = $energy
   end
 end
-let ratio_noaux = most / least
 echo "ratio = $&ratio"
-echo "ratio_noaux = $&ratio_noaux"
+if most > 0
+  let ratio_noaux = most / least
+  echo "ratio_noaux = $&ratio_noaux"
+end
 echo "v_aux_step = $v_aux_step"
 echo "extra_pulses = $extra"
 echo "missing_pulses = $missing"

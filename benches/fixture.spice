@@ -1,7 +1,6 @@
 * WHOLE-LINK FIXTURE
 * The link with its supplies and straps, data through 50 ohm from the deck's own din_source, and
 * the receiver held in precharge with rst high.
-.include spice/tx_core.spice
 .include spice/tx_top.spice
 .include spice/coil_pair.spice
 .include spice/rx_top.spice

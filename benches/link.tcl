@@ -110,9 +110,13 @@ for {set k 0} {$k < 127} {incr k} {
 }
 set errors [linklib::count_errors $times $dout $bits $sample_times [expr {$vdd_rx / 2.0}]]
 set energy [runspice::figure $log energy_j]
+set rx_energy [runspice::figure $log rx_energy_j]
+set duration [expr {127 * $period}]
 
 puts [format "errors = %d" $errors]
 puts [format "phase_ps = %.1f" [expr {$phase * 1e12}]]
 puts [format "window_ps = %.1f" [expr {$window * 1e12}]]
 puts [format "resid_mv = %.2f" [expr {$residual * 1e3}]]
 puts [format "energy_pj = %.4f" [expr {$energy / 127 * 1e12}]]
+puts [format "tx_prbs_mw = %.4f" [expr {$energy / $duration * 1e3}]]
+puts [format "rx_mw = %.4f" [expr {$rx_energy / $duration * 1e3}]]

@@ -4,25 +4,6 @@
 set root [pwd]
 source [file join $root scripts runspice.tcl]
 
-# A project deck with the corner's header and cells, its includes made absolute, at a given supply
-proc bench_deck {name supply} {
-    global root
-    set channel [open [file join $root benches $name.sp] r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set deck [runspice::preamble "$name deck at [format %.3f $supply] V" 0]
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
-            set line ".include \"[file join $root [string trim $path \"]]\""
-        }
-        if {$line eq ".end"} {
-            lappend deck [format ".param vdd=%.6g" $supply]
-        }
-        lappend deck $line
-    }
-    return [join $deck \n]
-}
-
 # The link bench at another transmitter supply, in a folder of its own; returns its error count
 proc link_errors {supply name} {
     global env root
@@ -42,7 +23,7 @@ proc link_errors {supply name} {
 
 # V_AUX AT THIS CORNER
 set searched {pr_r1 pr_f1 pr_r2 pr_f2 pc_r1 pc_f1 pc_r2 pc_f2 tg_r1 tg_f1}
-set log [runspice::run [bench_deck vaux $env(SIGNOFF_VDD)] vaux $searched]
+set log [runspice::run [runspice::bench_deck vaux $env(SIGNOFF_VDD)] vaux $searched]
 set v_aux [runspice::figure $log v_aux]
 
 # SUPPLY STEPS ON EACH SIDE
@@ -57,9 +38,9 @@ if {$above > 1.32} {
 }
 set below [expr {$above - 0.04}]
 
-set log [runspice::run [bench_deck pulse $below] pulse_below]
+set log [runspice::run [runspice::bench_deck pulse $below] pulse_below]
 set peak_below [runspice::figure $log rx_peak_mv]
-set log [runspice::run [bench_deck pulse $above] pulse_above]
+set log [runspice::run [runspice::bench_deck pulse $above] pulse_above]
 set peak_above [runspice::figure $log rx_peak_mv]
 
 set errors_below [link_errors $below link_below]

@@ -1,13 +1,17 @@
 namespace eval runspice {
-    variable levels {spice/tx_core.spice spice/tx_top.spice spice/coil_pair.spice spice/rx_top.spice spice/link.spice}
+    variable levels {spice/tx_top.spice spice/coil_pair.spice spice/rx_top.spice spice/link.spice}
 }
 
-# The corner's models and parameters and the listed cells; for a whole-link deck also the SPICE
-# levels and the shared bench settings
-proc runspice::preamble {title {link 1}} {
+# The corner's models and parameters and the listed cells (tx_core among them, drawn or not); for a
+# whole-link deck also the SPICE levels and the shared bench settings. header replaces the corner's
+# own header file.
+proc runspice::preamble {title {link 1} {header ""}} {
     global env root
     variable levels
-    set lines [list "* $title" ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""]
+    if {$header eq ""} {
+        set header $env(SIGNOFF_HEADER)
+    }
+    set lines [list "* $title" ".include \"$header\"" ".include \"$env(SIGNOFF_NETLIST)\""]
     if {$link} {
         foreach level $levels {
             lappend lines ".include \"[file join $root $level]\""
@@ -17,6 +21,45 @@ proc runspice::preamble {title {link 1}} {
     }
     lappend lines ".options method=gear"
     return $lines
+}
+
+# A project deck with the corner's header and cells, its includes made absolute, at a given
+# supply; the deck's own title line is dropped
+proc runspice::bench_deck {name supply {header ""}} {
+    global root
+    set channel [open [file join $root benches $name.sp] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set deck [preamble "$name deck at [format %.3f $supply] V" 0 $header]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
+            set line ".include \"[file join $root [string trim $path \"]]\""
+        }
+        if {$line eq ".end"} {
+            lappend deck [format ".param vdd=%.6g" $supply]
+        }
+        lappend deck $line
+    }
+    return [join $deck \n]
+}
+
+# A corner's header with its resistor and capacitor libraries moved to the opposite corner (wcs and
+# bcs); returns the new text and that corner
+proc runspice::cross_header {header} {
+    foreach library {RES CAP} prefix {res cap} {
+        set pattern "(corner${library}\\.lib\\s+${prefix}_)(wcs|bcs)\\M"
+        set lines [regexp -all -line -inline -- $pattern $header]
+        if {[llength $lines] != 3} {
+            error "cross_header: the header needs one wcs or bcs line for corner$library.lib"
+        }
+        set opposite [expr {[lindex $lines 2] eq "wcs" ? "bcs" : "wcs"}]
+        regsub -all -line -- $pattern $header "\\1$opposite" header
+        lappend corners $opposite
+    }
+    if {[lindex $corners 0] ne [lindex $corners 1]} {
+        error "cross_header: resistors and capacitors start at different corners"
+    }
+    return [list $header [lindex $corners 0]]
 }
 
 proc runspice::pwl {points} {
@@ -77,7 +120,7 @@ proc runspice::link_deck {args} {
     lappend lines ".control" "set wr_singlescale"
     set saved [list v(xlink.inp) v(vcm) v(dout)]
     if {[llength $option(-energy)] == 2} {
-        lappend saved i(vsup)
+        lappend saved i(vsup) i(vsuprx)
     }
     lappend lines "save [join $saved]"
     lappend lines [format "tran 1p %.6g 0 5p" $option(-stop)]
@@ -87,6 +130,9 @@ proc runspice::link_deck {args} {
         lappend lines [format "meas tran supply_charge integ i(vsup) from=%.6g to=%.6g" $from $to]
         lappend lines [format "let energy_j = -supply_charge * %.6g" $vdd]
         lappend lines {echo "energy_j = $&energy_j"}
+        lappend lines [format "meas tran rx_charge integ i(vsuprx) from=%.6g to=%.6g" $from $to]
+        lappend lines "let rx_energy_j = -rx_charge * $vdd_rx"
+        lappend lines {echo "rx_energy_j = $&rx_energy_j"}
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]

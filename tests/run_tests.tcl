@@ -118,5 +118,32 @@ check "first_error stops on a missing model" \
 set figures "peak = 0.5\nrx_peak_mv = 71.84\nbad_mv = 7x\n"
 check "figure reads a name = value line" {[runspice::figure $figures rx_peak_mv] == 71.84}
 
+# CROSSED CORNER HEADERS
+set channel [open [file join $cases header_slow.spice] r]
+set slow [read $channel]
+close $channel
+lassign [runspice::cross_header $slow] crossed opposite
+check "cross_header moves resistors and capacitors from wcs to bcs" \
+    {$opposite eq "bcs" && [regexp {cornerRES.lib res_bcs\n} $crossed] && [regexp {cornerCAP.lib cap_bcs\n} $crossed]}
+check "cross_header leaves the transistors and the bipolar corner alone" \
+    {[regexp {mos_ss\n} $crossed] && [regexp {hbt_wcs\n} $crossed] && [string length $crossed] == [string length $slow]}
+lassign [runspice::cross_header $crossed] back opposite
+check "cross_header moves bcs back to wcs" {$opposite eq "wcs" && $back eq $slow}
+fails "cross_header refuses a typical header" \
+    {runspice::cross_header [string map {res_wcs res_typ cap_wcs cap_typ} $slow]} "*needs one wcs or bcs line*"
+fails "cross_header refuses resistors and capacitors at different corners" \
+    {runspice::cross_header [string map {cap_wcs cap_bcs} $slow]} "*different corners*"
+fails "cross_header refuses a header without a capacitor line" \
+    {runspice::cross_header [string map {cornerCAP.lib cornerXYZ.lib} $slow]} "*cornerCAP.lib*"
+
+# DECKS AT ANOTHER SUPPLY
+set env(SIGNOFF_NETLIST) /run/cells.spice
+set deck [split [string trimright [runspice::bench_deck pulse 1.32 /run/crossed_header.spice]] \n]
+check "bench_deck takes the header it is given" {[lindex $deck 1] eq ".include \"/run/crossed_header.spice\""}
+check "bench_deck makes the fixture's include absolute" \
+    {[lsearch -exact $deck ".include \"[file join $root benches fixture.spice]\""] > 0}
+check "bench_deck sets the supply just before the end" \
+    {[lindex $deck end] eq ".end" && [lindex $deck end-1] eq ".param vdd=1.32"}
+
 puts "$count tests, $failures failed"
 exit [expr {$failures > 0}]

@@ -1,0 +1,7 @@
+* slow
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs
+.lib /kit/models/cornerHBT.lib hbt_wcs
+.temp 100
+.param vdd=1.0
