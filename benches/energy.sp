@@ -1,15 +1,14 @@
 * energy bench: transmitter energy per bit over the supply range, auxiliary leg on and off
 .include benches/fixture.spice
 
-* DATA: ALTERNATING FROM 3 NS, ONE EDGE A BIT
-vdin din_source 0 pwl(0 0 2.985n 0 3.015n {vdd} 3.985n {vdd} 4.015n 0 4.985n 0 5.015n {vdd}
-+ 5.985n {vdd} 6.015n 0 6.985n 0 7.015n {vdd} 7.985n {vdd} 8.015n 0 8.985n 0 9.015n {vdd}
-+ 9.985n {vdd} 10.015n 0 10.985n 0 11.015n {vdd} 11.985n {vdd} 12.015n 0)
+* DATA: ALTERNATING FROM 1 NS, ONE EDGE A BIT
+vdin din_source 0 pwl(0 0 0.985n 0 1.015n {vdd} 1.985n {vdd} 2.015n 0 2.985n 0 3.015n {vdd}
++ 3.985n {vdd} 4.015n 0 4.985n 0 5.015n {vdd} 5.985n {vdd} 6.015n 0 6.985n 0 7.015n {vdd})
 
 .control
 save v(vdd) v(xlink.xtx.xcore.ga) i(vsup) i(l.xlink.xcoil.ltx)
 
-* SIX WHOLE BITS IN STEADY STATE, THE SUPPLY STEPPED FROM 1.00 TO 1.32 V IN 40 MV
+* FOUR WHOLE BITS IN STEADY STATE, AFTER TWO, THE SUPPLY STEPPED FROM 1.00 TO 1.32 V IN 40 MV
 * Every tran opens a new plot, so the sweep keeps its results in shell variables.
 set energies_on = ( )
 set energies_off = ( )
@@ -23,30 +22,30 @@ foreach leg $legs
     alterparam vdd = $level
     alterparam aux_on = $leg
     reset
-    tran 1p 12.5n 0 5p
+    tran 1p 8n 0 5p
     let charge = 1
-    meas tran charge integ i(vsup) from=5.5n to=11.5n
+    meas tran charge integ i(vsup) from=3.5n to=7.5n
     if charge > 0
       echo "the supply charge has the wrong sign"
       quit 1
     end
-    let energy_pj = -charge * $level / 6 * 1e12
+    let energy_pj = -charge * $level / 4 * 1e12
 
     * coil pulses: rising crossings of a quarter of the peak inside the window
     let coil_current = i(l.xlink.xcoil.ltx)
     let peak = -1
-    meas tran peak max coil_current from=5.5n to=11.5n
+    meas tran peak max coil_current from=3.5n to=7.5n
     if peak <= 0
       echo "no coil current at $level V"
       quit 1
     end
     let samples = length(time)
     let above = coil_current gt (0.25 * peak)
-    let inside = (time gt 5.5n) * (time lt 11.5n)
+    let inside = (time gt 3.5n) * (time lt 7.5n)
     let now = above[1, samples - 1] * inside[1, samples - 1]
     let before = above[0, samples - 2]
     let crossings = floor(mean((now gt before) * now) * (samples - 1) + 0.5)
-    let extra_here = crossings - 6
+    let extra_here = crossings - 4
     if extra_here > 0
       let total = $extra + extra_here
       set extra = $&total
@@ -57,7 +56,7 @@ foreach leg $legs
     end
 
     let gate_peak = 0
-    meas tran gate_peak max v(xlink.xtx.xcore.ga) from=5.5n to=11.5n
+    meas tran gate_peak max v(xlink.xtx.xcore.ga) from=3.5n to=7.5n
     if $leg = 1
       set energies_on = ( $energies_on $&energy_pj )
       echo "energy_aux_pj_$step = $&energy_pj"
