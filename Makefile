@@ -10,7 +10,7 @@ CORE_LEAVES := tx_pgc tx_pgr tx_xorbuf tx_drv
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/tx_core.spice
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist link plots test unit clean
+.PHONY: all netlist link gates plots test unit clean
 
 all: netlist
 
@@ -34,6 +34,10 @@ build/netlist/tx_core.spice: $(CORE_LEAVES:%=build/netlist/%.spice) spice/tx_cor
 link: netlist
 	signoff sim signoff/coiltx.toml link --corner typical
 	signoff sim signoff/coiltx.toml power --corner typical
+
+# CHARGE INTO THE DRIVER GATES: schematic device names, so never on the drawn core
+gates: netlist
+	signoff sim signoff/coiltx.toml gates --corner typical --schematic
 
 # PLOT FOR THE README: energy bench at typical, then its curve
 plots: netlist
