@@ -54,6 +54,7 @@ proc via {n x1 y1 x2 y2} {
 proc stack {a b x1 y1 x2 y2} {
     for {set n $a} {$n < $b} {incr n} {
         if {$n == 5} {
+            if {$x2 - $x1 < 0.82 || $y2 - $y1 < 0.82} {error "TopVia1 area under 0.62 at $x1 $y1"}
             via 5 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
         } else {
             via $n $x1 $y1 $x2 $y2
@@ -112,7 +113,7 @@ proc gdsstr {s} {
     if {[string length $s] % 2} {append s "\0"}
     return $s
 }
-proc extblock {name x y hw hh} {
+proc extblock {name x y hw hh {layers {111}}} {
     global outdir top
     set cell eb_$name
     set file $outdir/$cell.gds
@@ -128,11 +129,13 @@ proc extblock {name x y hw hh} {
     puts -nonewline $f [gdsrec 0x03 0x05 [binary format H32 3E4189374BC6A7EF3944B82FA09B5A51]]
     puts -nonewline $f [gdsrec 0x05 0x02 $now]
     puts -nonewline $f [gdsrec 0x06 0x06 [gdsstr $cell]]
-    puts -nonewline $f [gdsrec 0x08 0x00]
-    puts -nonewline $f [gdsrec 0x0D 0x02 [binary format S 111]]
-    puts -nonewline $f [gdsrec 0x0E 0x02 [binary format S 0]]
-    puts -nonewline $f [gdsrec 0x10 0x03 $xy]
-    puts -nonewline $f [gdsrec 0x11 0x00]
+    foreach layer $layers {
+        puts -nonewline $f [gdsrec 0x08 0x00]
+        puts -nonewline $f [gdsrec 0x0D 0x02 [binary format S $layer]]
+        puts -nonewline $f [gdsrec 0x0E 0x02 [binary format S 0]]
+        puts -nonewline $f [gdsrec 0x10 0x03 $xy]
+        puts -nonewline $f [gdsrec 0x11 0x00]
+    }
     puts -nonewline $f [gdsrec 0x07 0x00]
     puts -nonewline $f [gdsrec 0x04 0x00]
     close $f
@@ -174,16 +177,17 @@ proc place {cell name x y {orient 0}} {
 proc mos {name type x y wf l nf} {
     global D
     # generator geometry: contact centre 0.19 from the gate (0.22 on a dogbone under 0.30), gate
-    # contact 0.22 beyond the diffusion. A dogbone's contact Metal1 is too small (M1.d) and too
-    # near the gate contact (M1.b), so its gate contacts are moved out to 0.35 and its contact
-    # Metal1 enlarged; the generator adds (0.30 - w) / 2 itself when l < 0.30.
+    # contact 0.22 beyond the diffusion. Under 0.44 the contact Metal1 is below Metal1's minimum
+    # area (M1.d) and, on a dogbone, too near the gate contact (M1.b): the gate contacts move out
+    # and the contact Metal1 grows to 0.30 x 0.32. The generator itself adds (0.30 - w) / 2 on a
+    # short dogbone.
     set gdc [expr {$wf < 0.30 ? 0.22 : 0.19}]
     set p [expr {$l + 2 * $gdc}]
     set g2pc 0.22
     set extra {}
-    if {$wf < 0.30} {
-        set g2pc 0.35
-        set g2 [expr {$l < 0.30 ? 0.35 - (0.30 - $wf) / 2.0 : 0.35}]
+    if {$wf < 0.44} {
+        set g2pc [q [expr {max(0.22, 0.43 - $wf / 2.0)}]]
+        set g2 [expr {$wf < 0.30 && $l < 0.30 ? $g2pc - (0.30 - $wf) / 2.0 : $g2pc}]
         set extra [list gate_to_polycont $g2]
     }
     set cell [gencell sg13_lv_${type}mos w $wf l $l nf $nf m 1 topc 1 botc 1 conn_gates 1 \
@@ -207,7 +211,7 @@ proc mos {name type x y wf l nf} {
     set D($name,gt) [expr {$y + $wf / 2.0 + $g2pc}]
     set D($name,gl) [expr {[lindex $cols 0] - 0.6}]
     set D($name,gr) [expr {[lindex $cols end] + 0.6}]
-    if {$wf < 0.30} {
+    if {$wf < 0.44} {
         foreach xc $cols {rect metal1 [expr {$xc - 0.15}] [expr {$y - 0.16}] [expr {$xc + 0.15}] [expr {$y + 0.16}]}
     }
     # gate bars over both contact rows, long enough for Metal1's minimum area
@@ -252,17 +256,25 @@ proc drop {name kind y {w 0.2}} {
     }
 }
 
-# rppd: w across x, l along y; head contacts (Metal1, via1, Metal2) at y +- (l/2 + 0.24)
-proc rppd {name x y w l} {
+# res NAME rppd|rhigh X Y W L [ORIENT]: w across, l along the body; head contacts (Metal1, via1,
+# Metal2) at +-(l/2 + 0.24) from the centre, in y, or in x when turned by 90
+proc res {name kind x y w l {orient 0}} {
     global D
-    set cell [gencell rppd w $w l $l m 1 nx 1 guard 0 bar 0 doports 0]
-    place $cell $name $x $y
-    extblock $name $x $y [expr {$w / 2.0 + 0.18}] [expr {$l / 2.0 + 0.43 + 0.18}]
+    set cell [gencell $kind w $w l $l m 1 nx 1 guard 0 bar 0 doports 0]
+    place $cell $name $x $y $orient
+    set h [expr {$l / 2.0 + 0.24}]
     set D($name,x) $x
-    set D($name,ht) [expr {$y + $l / 2.0 + 0.24}]
-    set D($name,hb) [expr {$y - $l / 2.0 - 0.24}]
+    set D($name,y) $y
+    set D($name,ht) [expr {$y + $h}]
+    set D($name,hb) [expr {$y - $h}]
     set D($name,x1) [expr {$x - $w / 2.0 + 0.07}]
     set D($name,x2) [expr {$x + $w / 2.0 - 0.07}]
+}
+
+# rppd with its own EXTBlock (poly grown by 0.18, Rppd.d)
+proc rppd {name x y w l} {
+    res $name rppd $x $y $w $l
+    extblock $name $x $y [expr {$w / 2.0 + 0.18}] [expr {$l / 2.0 + 0.43 + 0.18}]
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -303,33 +315,45 @@ proc groups {x groups} {
     return [expr {$x - 1.2}]
 }
 
-# block frame: B(y0 yn ych yp ytop x0 x1), tracks every 0.6 um
-proc frame {x0 x1 y0 wn k wp name} {
+# block frame: B(y0 yn ych yp yv ytop x0 x1), tracks every 0.6 um. wn, wp: tallest NMOS and PMOS
+# fingers; k tracks; ytop, when given, lifts the vdd rail to a common line; nwx: where the
+# block's n-well and n-well ties start (left of it the vdd rail is metal only)
+proc frame {x0 x1 y0 wn k wp name {ytop ""}} {
     global B
     set B(name) $name
     set B(x0) $x0
     set B(x1) $x1
+    set B(nwx) $x0
     set B(y0) $y0
     set B(yn) [expr {$y0 + 2.0 + $wn}]
     set B(ych) [expr {$B(yn) + 1.0}]
     set B(yp) [expr {$B(ych) + ($k - 1) * 0.6 + 1.0}]
     set B(yv) [expr {$B(yp) + $wp + 0.7}]
+    if {$ytop ne ""} {
+        if {$ytop - 1.4 < $B(yv)} {error "block $name does not fit under $ytop"}
+        set B(yv) [expr {$ytop - 1.4}]
+    }
     set B(ytop) [expr {$B(yv) + 1.4}]
     set B(drops) {}
     set B(tracks) {}
     set B(clashes) 0
 }
 proc endblock {} {
-    global B
+    global B D
     if {$B(clashes)} {puts stderr "$B(clashes) clashes"; exit 1}
+    foreach k {x0 x1 y0 yv ytop ych} {set D($B(name),$k) $B($k)}
 }
 proc trk {k} {global B; return [expr {$B(ych) + $k * 0.6}]}
 
 proc rails {} {
     global B
     rail ptap $B(x0) $B(y0) $B(x1) [expr {$B(y0) + 1.4}]
-    rail ntap $B(x0) $B(yv) $B(x1) $B(ytop)
-    rect nwell $B(x0) [expr {$B(yp) - 0.5}] $B(x1) [expr {$B(ytop) + 0.1}]
+    rail ntap $B(nwx) $B(yv) $B(x1) $B(ytop)
+    if {$B(nwx) > $B(x0)} {
+        rect metal1 $B(x0) $B(yv) $B(nwx) $B(ytop)
+        rect metal2 $B(x0) $B(yv) $B(nwx) $B(ytop)
+    }
+    rect nwell $B(nwx) [expr {$B(yp) - 0.5}] $B(x1) [expr {$B(ytop) + 0.1}]
 }
 
 # rail sources of a list of devices: NMOS down to vss, PMOS up to vdd
@@ -394,7 +418,7 @@ proc net {name k args} {
             lappend B(drops) [list $name $x $y1 $y2]
             wire metal2 0.2 $x $y $x $yt
             via 2 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
-            lappend xs $x
+            lappend xs [q $x]
         }
     }
     set xa [tcl::mathfunc::min {*}$xs]
@@ -407,7 +431,9 @@ proc net {name k args} {
     }
     lappend B(tracks) [list $name $k $xa $xb]
     wire metal3 0.3 $xa $yt $xb $yt
-    set P($B(name),$name,tag) [list $xa $yt]
+    # label point: between the first two vias
+    set xs [lsort -real -unique $xs]
+    set P($B(name),$name,tag) [list [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}] $yt]
 }
 
 # PMOS gate tied to vss: gate via, stack to Metal4, Metal4 down to the vss rail
@@ -555,7 +581,7 @@ proc pgc {x0 y0} {
 # ---------------------------------------------------------------------------------------------
 # Inputs pc, pr, aux_en at the left edge; gm, gf, ga at the right edge, all on Metal3 tracks.
 
-proc xorbuf {x0 y0} {
+proc xorbuf {x0 y0 {ytop ""}} {
     global B D
     # device groups, left to right: {PMOS} {NMOS}, each name finger-width l fingers [gap]
     set groups {
@@ -574,7 +600,7 @@ proc xorbuf {x0 y0} {
         {{{MPGABLOCK 4.67 0.13 3} {MPGA 4.67 0.13 3}} {{MNGA 5.0 0.13 1} {MNGABLOCK 5.0 0.13 1}}}
     }
     set k 7
-    frame $x0 0 $y0 6.5 $k 7.0 xorbuf
+    frame $x0 0 $y0 6.5 $k 7.0 xorbuf $ytop
     set B(x1) [expr {[groups [expr {$x0 + 1.5}] $groups] + 1.0}]
     rails
     sources MNPCIN MNSET MNSTART MNSTART1 MNSTART2 MNSTOPB MNSTOP MNSTOP1 MNPRSET MNBLOCKB \
@@ -610,27 +636,261 @@ proc xorbuf {x0 y0} {
 }
 
 # ---------------------------------------------------------------------------------------------
+# BLOCK tx_pgr: ratioed detector, hysteresis, enable inverters, NAND pulse former
+# ---------------------------------------------------------------------------------------------
+# Matching: mn_hold is split in two halves either side of mn_hyst, with mp_flip over their
+# centre, so the fight sees one centroid. mp_follow sits in its own n-well, tied to bias.
+# Inputs trig and bias at the left edge; pr at the right edge.
+
+proc pgr {x0 y0 ytop} {
+    global B D
+    # device groups, left to right: {PMOS} {NMOS}, each name finger-width l fingers [gap]
+    set groups {
+        {{{r_mp_follow 2.0 1.0 1}} {}}
+        {{{r_mp_flip 0.3 0.4 1 6.61}} {{r_mn_hold_a 0.71 1.0 1} {r_mn_hyst 0.15 6.0 1} {r_mn_hold_b 0.71 1.0 1}}}
+        {{} {{r_mn_hyst_sw 0.15 0.13 1}}}
+        {{{r_mp_s1 0.15 0.5 1}} {{r_mn_s1 0.15 0.5 1}}}
+        {{{r_mp_s2 0.3 0.13 1}} {{r_mn_s2 0.15 0.13 1}}}
+        {{{r_mp_na 0.3 0.13 1} {r_mp_nb 0.3 0.13 1}} {{r_mn_na 0.8 0.13 1} {r_mn_nb 0.8 0.13 1}}}
+        {{{r_mp_o 1.6 0.13 1}} {{r_mn_o 0.4 0.13 1}}}
+    }
+    frame $x0 0 $y0 0.8 5 2.0 pgr $ytop
+    set B(x1) [expr {[groups [expr {$x0 + 1.5}] $groups] + 1.0}]
+    # mp_follow's own n-well with a tie strip above it; the block's n-well starts 1 um to its right
+    set xf1 [expr {[lindex $D(r_mp_follow,cols) 0] - 0.8}]
+    set xf2 [expr {[lindex $D(r_mp_follow,cols) end] + 0.8}]
+    set B(nwx) [expr {$xf2 + 1.0}]
+    if {[lindex $D(r_mp_flip,cols) 0] - 0.8 < $B(nwx)} {error "pgr: mp_flip inside mp_follow's well"}
+    set yt1 [expr {$D(r_mp_follow,gt) + 0.45}]
+    rect nwell $xf1 [expr {$B(yp) - 0.5}] $xf2 [expr {$yt1 + 1.25}]
+    ntap [expr {$xf1 + 0.3}] $yt1 [expr {$xf2 - 0.3}] [expr {$yt1 + 1.0}]
+    set xs [lindex [cols r_mp_follow s] 0]
+    wire metal2 0.3 $xs $D(r_mp_follow,y) $xs [expr {$yt1 + 0.5}]
+    pvia 1 $xs [expr {$yt1 + 0.5}]
+    rails
+    sources r_mn_hold_a r_mn_hold_b r_mn_hyst_sw r_mn_s1 r_mn_s2 r_mn_nb r_mn_o
+    sources r_mp_flip r_mp_s1 r_mp_s2 r_mp_na r_mp_nb r_mp_o
+    foreach dev {r_mp_follow r_mp_flip} {gate_vss $dev}
+    col_vss r_mp_follow d
+    set yr [expr {$B(y0) + 0.7}]
+    foreach layer {metal3 metal4} {
+        rect $layer [expr {$D(r_mp_follow,gl) - 0.2}] [expr {$yr - 0.2}] \
+            [expr {[lindex [cols r_mp_follow d] 0] + 0.2}] [expr {$yr + 0.2}]
+    }
+
+    set xl $x0
+    set xr $B(x1)
+    net trig 0 <$xl r_mp_na.g r_mn_na.g
+    net pr 0 r_mp_o.d r_mn_o.d >$xr
+    net bias 1 <$xl r_mp_follow.s r_mn_hold_a.g r_mn_hyst.g r_mn_hold_b.g
+    net en 1 r_mp_s2.d r_mn_s2.d r_mp_nb.g r_mn_nb.g
+    net x 2 r_mp_flip.d r_mn_hold_a.d r_mn_hyst.d r_mn_hold_b.d r_mp_s1.g r_mn_s1.g
+    net hyst 3 r_mn_hyst.s r_mn_hyst_sw.d
+    net pr_b 4 r_mp_na.d r_mp_nb.d r_mn_na.d r_mp_o.g r_mn_o.g
+    net en_b 4 r_mp_s1.d r_mn_s1.d r_mn_hyst_sw.g r_mp_s2.g r_mn_s2.g
+    net na 3 r_mn_na.s r_mn_nb.d
+    endblock
+}
+
+# BIAS DIVIDER of tx_pgr: rh_bias (rhigh 0.5 x 30) from vdd to bias_mid, rp_bias (rppd 0.5 x 150)
+# from bias_mid to bias, as equal 15 um bars in series: rppd | rh rh | rppd, common-centroid about
+# the rhigh pair, with a shorted rppd dummy at each end. Bars are vertical; ports vdd (rh1 top)
+# and bias (rp10 top). The extra heads add 9 x 140 ohm to rp_bias and 320 ohm to rh_bias.
+proc pgr_div {x0 y0} {
+    global D
+    set l 15.0
+    set w 0.5
+    # bar, pitch from the bar before
+    set bars {
+        {r_dum_l 1.0} {r_rp1 1.1} {r_rp2 1.1} {r_rp3 1.1} {r_rp4 1.1} {r_rp5 1.1}
+        {r_rh1 1.5} {r_rh2 1.1}
+        {r_rp6 1.5} {r_rp7 1.1} {r_rp8 1.1} {r_rp9 1.1} {r_rp10 1.1} {r_dum_r 1.1}
+    }
+    set yc [expr {$y0 + 2.6 + $l / 2.0 + 0.43}]
+    set x $x0
+    foreach b $bars {
+        lassign $b name pitch
+        set x [expr {$x + $pitch}]
+        res $name [expr {[string match r_rh* $name] ? "rhigh" : "rppd"}] $x $yc $w $l
+    }
+    # EXTBlock over each group (the kit's deck types a resistor by its EXTBlock region), and on
+    # rhigh an nSD identical to the pSD that Magic writes over the pair (Rhi.b)
+    set hh [expr {$l / 2.0 + 0.43 + 0.18}]
+    foreach {g a b layers} {l r_dum_l r_rp5 111  h r_rh1 r_rh2 {111 7}  r r_rp6 r_dum_r 111} {
+        set xa [expr {$D($a,x) - 0.43}]
+        set xb [expr {$D($b,x) + 0.43}]
+        extblock r_div$g [expr {($xa + $xb) / 2}] $yc [expr {($xb - $xa) / 2}] $hh $layers
+    }
+    set yt $D(r_rp1,ht)
+    set yb $D(r_rp1,hb)
+    # series chain on Metal2 at the heads
+    foreach {a b side} {r_rh1 r_rh2 hb  r_rp5 r_rp4 hb  r_rp4 r_rp3 ht  r_rp3 r_rp2 hb  r_rp2 r_rp1 ht
+                        r_rp6 r_rp7 ht  r_rp7 r_rp8 hb  r_rp8 r_rp9 ht  r_rp9 r_rp10 hb} {
+        wire metal2 0.37 $D($a,x) $D($a,$side) $D($b,x) $D($b,$side)
+    }
+    # bias_mid over rh1's head, and rp1 to rp6 under the array, on Metal3
+    foreach {a b side dy} {r_rh2 r_rp5 ht 0.6  r_rp1 r_rp6 hb -0.6} {
+        set y [expr {$D($a,$side) + $dy}]
+        foreach n [list $a $b] {
+            wire metal2 0.3 $D($n,x) $D($n,$side) $D($n,x) $y
+            pvia 2 $D($n,x) $y
+        }
+        wire metal3 0.3 $D($a,x) $y $D($b,x) $y
+    }
+    # dummies: both heads to the vss rail
+    foreach n {r_dum_l r_dum_r} dx {-0.6 0.6} {
+        set xs [expr {$D($n,x) + $dx}]
+        wire metal2 0.3 $D($n,x) $D($n,ht) $xs $D($n,ht)
+        wire metal2 0.3 $xs $D($n,ht) $xs [expr {$y0 + 0.7}]
+        wire metal2 0.3 $D($n,x) $D($n,hb) $D($n,x) [expr {$y0 + 0.7}]
+    }
+    rail ptap $x0 $y0 [expr {$D(r_dum_r,x) + 1.5}] [expr {$y0 + 1.4}]
+    set D(div,x1) [expr {$D(r_dum_r,x) + 1.5}]
+    set D(div,vdd) [list $D(r_rh1,x) $D(r_rh1,ht)]
+    set D(div,bias) [list $D(r_rp10,x) $D(r_rp10,ht)]
+}
+
+# a source or drain column tied to vss: stack to Metal4 at the device centre, Metal4 to the rail
+proc col_vss {dev kind} {
+    global B D
+    foreach x [cols $dev $kind] {
+        set y $D($dev,y)
+        pvia 2 $x $y
+        pvia 3 $x $y
+        set yr [expr {$B(y0) + 0.7}]
+        wire metal4 0.3 $x $y $x $yr
+        pvia 3 $x $yr
+        pvia 2 $x $yr
+    }
+}
+
+# ---------------------------------------------------------------------------------------------
 # TOP
 # ---------------------------------------------------------------------------------------------
 
-if {$top eq "tx_pgc"} {
-    pgc 0 0
-    foreach n {trig t1 t0 pc} {
-        lassign $P(pgc,$n) x y
-        pin $n metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    }
-    pin vdd metal2 $B(x0) $B(yv) [expr {$B(x0) + 1.0}] $B(ytop)
-    pin vss metal2 $B(x0) $B(y0) [expr {$B(x0) + 1.0}] [expr {$B(y0) + 1.4}]
+# divider to its block: vdd riser on Metal4 to the vdd rail, bias on Metal3/Metal2 to the port
+proc div_connect {xj yvdd} {
+    global D P
+    lassign $D(div,vdd) x y
+    pvia 2 $x $y
+    pvia 3 $x $y
+    wire metal4 0.3 $x $y $x $yvdd
+    pvia 3 $x $yvdd
+    pvia 2 $x $yvdd
+    lassign $D(div,bias) x y
+    set yb [expr {$y + 0.6}]
+    wire metal2 0.3 $x $y $x $yb
+    pvia 2 $x $yb
+    wire metal3 0.3 $x $yb $xj $yb
+    pvia 2 $xj $yb
+    lassign $P(pgr,bias) xp yp
+    wire metal2 0.3 $xj $yb $xj $yp
+    pvia 2 $xj $yp
+    wire metal3 0.3 $xj $yp $xp $yp
 }
 
-if {$top eq "tx_xorbuf"} {
-    xorbuf 0 0
-    foreach n {pc pr aux_en gm gf ga} {
-        lassign $P(xorbuf,$n) x y
+# a block port on its Metal3 track, carried to x on Metal3, then on Metal4 to y, where it goes
+# back to Metal3 unless end is m4
+proc jog {block port x y {end m3}} {
+    global P
+    lassign $P($block,$port) xp yp
+    wire metal3 0.3 $xp $yp $x $yp
+    pvia 3 $x $yp
+    wire metal4 0.3 $x $yp $x $y
+    if {$end eq "m3"} {pvia 3 $x $y}
+}
+
+proc block_pins {block names} {
+    global P
+    foreach n $names {
+        lassign $P($block,$n) x y
         pin $n metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     }
-    pin vdd metal2 $B(x0) $B(yv) [expr {$B(x0) + 1.0}] $B(ytop)
-    pin vss metal2 $B(x0) $B(y0) [expr {$B(x0) + 1.0}] [expr {$B(y0) + 1.4}]
+}
+
+if {$top eq "tx_core"} {
+    set yvdd 25.8     ;# top of the vdd rail, all blocks
+    # DIVIDER, INPUT GAP, PULSE GENERATORS, GATE LOGIC, DRIVER
+    pgr_div 0 0
+    set xg1 $D(div,x1)
+    set xbj [expr {$xg1 + 0.6}]
+    set xt1 [expr {$xg1 + 1.3}]
+    set xt0 [expr {$xg1 + 2.0}]
+    set xtr [expr {$xg1 + 2.7}]
+    set xa [expr {$xg1 + 3.4}]
+    pgc $xa 0
+    pgr $xa 13.4 $yvdd
+    set xg2 [expr {max($D(pgc,x1), $D(pgr,x1))}]
+    set xpc [expr {$xg2 + 0.6}]
+    set xpr [expr {$xg2 + 1.3}]
+    set xae [expr {$xg2 + 2.0}]
+    xorbuf [expr {$xg2 + 2.6}] 0 $yvdd
+    set xg3 $D(xorbuf,x1)
+    set xgm [expr {$xg3 + 0.6}]
+    set xga [expr {$xg3 + 1.3}]
+    set xgf [expr {$xg3 + 2.0}]
+    set xd [expr {$xg3 + 2.6}]
+    drv $xd 0
+    set xe [expr {$xd + $D(drv,w)}]
+
+    # SUPPLIES: rails along the bottom and top, Metal4 straps to the pulse generators' inner
+    # rails, TopMetal1 plates over both rails
+    rail ptap 0 0 $xd 1.4
+    rect metal1 0 [expr {$yvdd - 1.4}] $xd $yvdd
+    rect metal2 0 [expr {$yvdd - 1.4}] $xd $yvdd
+    set xs [expr {$xa + 3.0}]
+    stack 2 4 [expr {$xs - 0.5}] 0.3 [expr {$xs + 0.5}] 1.1
+    stack 2 4 [expr {$xs - 0.5}] [expr {$D(pgr,y0) + 0.3}] [expr {$xs + 0.5}] [expr {$D(pgr,y0) + 1.1}]
+    wire metal4 1.1 $xs 0.7 $xs [expr {$D(pgr,y0) + 0.7}]
+    set xs [expr {$D(pgc,x1) - 1.5}]
+    stack 2 4 [expr {$xs - 0.5}] [expr {$D(pgc,yv) + 0.3}] [expr {$xs + 0.5}] [expr {$D(pgc,yv) + 1.1}]
+    stack 2 4 [expr {$xs - 0.5}] [expr {$yvdd - 1.1}] [expr {$xs + 0.5}] [expr {$yvdd - 0.3}]
+    wire metal4 1.1 $xs [expr {$D(pgc,yv) + 0.7}] $xs [expr {$yvdd - 0.7}]
+    foreach {x1 x2} [list 0.5 [expr {$xg1 - 0.5}] [expr {$xa + 0.5}] [expr {$xg2 - 2.5}] \
+                         [expr {$D(xorbuf,x0) + 0.5}] [expr {$xg3 - 0.5}]] {
+        stack 2 6 $x1 0.25 $x2 1.2
+        stack 2 6 $x1 [expr {$yvdd - 1.2}] $x2 [expr {$yvdd - 0.25}]
+    }
+    rect metal6 0 0 $xe 2.4
+    rect metal6 0 [expr {$yvdd - 2.4}] $xe $yvdd
+
+    # INPUTS on Metal3 at the left edge above the divider, aux_en on Metal5
+    div_connect $xbj [expr {$yvdd - 0.7}]
+    foreach {n x y} [list trig $xtr 20.0 t0 $xt0 20.8 t1 $xt1 21.6] {
+        pin $n metal3 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
+        wire metal3 0.3 0 $y $x $y
+        pvia 3 $x $y
+    }
+    jog pgc trig $xtr 20.0
+    jog pgr trig $xtr [lindex $P(pgr,trig) 1]
+    jog pgc t0 $xt0 20.8
+    jog pgc t1 $xt1 21.6
+    set y 22.8
+    pin aux_en metal5 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
+    wire metal5 0.3 0 $y $xae $y
+    pvia 4 $xae $y
+    jog xorbuf aux_en $xae $y
+    # PULSES TO THE GATE LOGIC
+    jog pgc pc $xpc [lindex $P(xorbuf,pc) 1]
+    wire metal3 0.3 $xpc [lindex $P(xorbuf,pc) 1] {*}$P(xorbuf,pc)
+    jog pgr pr $xpr [lindex $P(xorbuf,pr) 1]
+    wire metal3 0.3 $xpr [lindex $P(xorbuf,pr) 1] {*}$P(xorbuf,pr)
+    # GATES TO THE DRIVER
+    jog xorbuf gm $xgm [lindex $D(drv,gm) 1]
+    jog xorbuf ga $xga [lindex $D(drv,ga) 1] m4
+    jog xorbuf gf $xgf [lindex $D(drv,gf) 1]
+    wire metal3 0.3 $xgm [lindex $D(drv,gm) 1] {*}$D(drv,gm)
+    wire metal4 0.3 $xga [lindex $D(drv,ga) 1] {*}$D(drv,ga)
+    wire metal3 0.3 $xgf [lindex $D(drv,gf) 1] {*}$D(drv,gf)
+
+    # OUTPUT AND SUPPLY PINS on TopMetal1 at the right edge
+    pin coil metal6 {*}$D(drv,coil)
+    pin vdd metal6 [expr {$xe - 2.0}] [expr {$yvdd - 2.4}] $xe $yvdd
+    pin vss metal6 [expr {$xe - 2.0}] 0 $xe 2.4
+    # INNER NETS for probes
+    foreach {b n} {xorbuf pc xorbuf pr xorbuf gm xorbuf ga xorbuf gf} {
+        tag $n metal3 {*}$P($b,$n,tag)
+    }
 }
 
 if {$top eq "tx_drv"} {
@@ -642,6 +902,37 @@ if {$top eq "tx_drv"} {
     foreach n {coil vdd vss} {
         pin $n metal6 {*}$D(drv,$n)
     }
+}
+
+if {$top eq "tx_pgr"} {
+    pgr_div 0 0
+    pgr [expr {$D(div,x1) + 3.0}] 13.4 25.8
+    rect metal1 0 24.4 $D(pgr,x0) 25.8
+    rect metal2 0 24.4 $D(pgr,x0) 25.8
+    div_connect [expr {$D(div,x1) + 0.6}] 25.1
+    wire metal4 1.1 [expr {$D(pgr,x0) + 3.0}] 0.7 [expr {$D(pgr,x0) + 3.0}] 14.1
+    set xs [expr {$D(pgr,x0) + 3.0}]
+    stack 2 4 [expr {$xs - 0.5}] 0.3 [expr {$xs + 0.5}] 1.1
+    stack 2 4 [expr {$xs - 0.5}] 13.7 [expr {$xs + 0.5}] 14.5
+    rect metal1 $D(div,x1) 0 [expr {$xs + 1.0}] 1.4
+    rect metal2 $D(div,x1) 0 [expr {$xs + 1.0}] 1.4
+    block_pins pgr {trig pr}
+    pin vdd metal2 $B(x0) $B(yv) [expr {$B(x0) + 1.0}] $B(ytop)
+    pin vss metal2 0 0 1.0 1.4
+}
+
+if {$top eq "tx_pgc"} {
+    pgc 0 0
+    block_pins pgc {trig t1 t0 pc}
+    pin vdd metal2 $B(x0) $B(yv) [expr {$B(x0) + 1.0}] $B(ytop)
+    pin vss metal2 $B(x0) $B(y0) [expr {$B(x0) + 1.0}] [expr {$B(y0) + 1.4}]
+}
+
+if {$top eq "tx_xorbuf"} {
+    xorbuf 0 0
+    block_pins xorbuf {pc pr aux_en gm gf ga}
+    pin vdd metal2 $B(x0) $B(yv) [expr {$B(x0) + 1.0}] $B(ytop)
+    pin vss metal2 $B(x0) $B(y0) [expr {$B(x0) + 1.0}] [expr {$B(y0) + 1.4}]
 }
 
 select top cell
