@@ -289,7 +289,7 @@ proc rppd {name x y w l} {
 # GROUPS: devices placed left to right in groups; a group's NMOS and PMOS start at the same x.
 # A group is {{PMOS...} {NMOS...}}, each device {name wf l nf [gap]}; gap = first column of the
 # device less last column of the one before in its row (1.2 leaves room for a left gate via).
-proc place_row {type x yline devices} {
+proc place_row {type x yline devices {draw 1}} {
     global D
     set last [expr {$x - 1.2}]
     foreach dev $devices {
@@ -299,35 +299,38 @@ proc place_row {type x yline devices} {
         set first [expr {$last + $gap}]
         set xc [expr {$first + $nf * $p / 2.0}]
         if {$type eq "n"} {set yc [expr {$yline - $wf / 2.0}]} {set yc [expr {$yline + $wf / 2.0}]}
-        mos $name $type $xc $yc $wf $l $nf
-        set last [lindex $D($name,cols) end]
+        if {$draw} {mos $name $type $xc $yc $wf $l $nf}
+        set last [expr {$first + $nf * $p}]
     }
     return $last
 }
-proc groups {x groups} {
+# returns the last column's x; with draw 0 only measures
+proc groups {x groups {draw 1}} {
     global B
     foreach g $groups {
         lassign $g pdevs ndevs
-        set xp [place_row p $x $B(yp) $pdevs]
-        set xn [place_row n $x $B(yn) $ndevs]
+        set xp [place_row p $x [expr {$draw ? $B(yp) : 0}] $pdevs $draw]
+        set xn [place_row n $x [expr {$draw ? $B(yn) : 0}] $ndevs $draw]
         set x [expr {max($xp, $xn) + 1.2}]
     }
     return [expr {$x - 1.2}]
 }
 
-# block frame: B(y0 yn ych yp yv ytop x0 x1), tracks every 0.6 um. wn, wp: tallest NMOS and PMOS
-# fingers; k tracks; ytop, when given, lifts the vdd rail to a common line; nwx: where the
-# block's n-well and n-well ties start (left of it the vdd rail is metal only)
-proc frame {x0 x1 y0 wn k wp name {ytop ""}} {
+# block frame: B(y0 yn ych yp yv ytop x0 x1). wn, wp: tallest NMOS and PMOS fingers; k tracks,
+# tp apart (0.6 is the densest; 0.8 halves the coupling between neighbours); ytop, when given,
+# lifts the vdd rail to a common line; nwx: where the block's n-well and its ties start (left of
+# it the vdd rail is metal only)
+proc frame {x0 x1 y0 wn k wp name {ytop ""} {tp 0.6}} {
     global B
     set B(name) $name
+    set B(tp) $tp
     set B(x0) $x0
     set B(x1) $x1
     set B(nwx) $x0
     set B(y0) $y0
     set B(yn) [expr {$y0 + 2.0 + $wn}]
     set B(ych) [expr {$B(yn) + 1.0}]
-    set B(yp) [expr {$B(ych) + ($k - 1) * 0.6 + 1.0}]
+    set B(yp) [expr {$B(ych) + ($k - 1) * $tp + 1.0}]
     set B(yv) [expr {$B(yp) + $wp + 0.7}]
     if {$ytop ne ""} {
         if {$ytop - 1.4 < $B(yv)} {error "block $name does not fit under $ytop"}
@@ -343,7 +346,7 @@ proc endblock {} {
     if {$B(clashes)} {puts stderr "$B(clashes) clashes"; exit 1}
     foreach k {x0 x1 y0 yv ytop ych} {set D($B(name),$k) $B($k)}
 }
-proc trk {k} {global B; return [expr {$B(ych) + $k * 0.6}]}
+proc trk {k} {global B; return [expr {$B(ych) + $k * $B(tp)}]}
 
 proc rails {} {
     global B
@@ -430,10 +433,16 @@ proc net {name k args} {
         }
     }
     lappend B(tracks) [list $name $k $xa $xb]
+    # one terminal alone still gets 0.6 um of track (Metal3 minimum area)
+    if {$xb - $xa < 0.3} {
+        wire metal3 0.3 [expr {$xa - 0.15}] $yt [expr {$xb + 0.15}] $yt
+    }
     wire metal3 0.3 $xa $yt $xb $yt
     # label point: between the first two vias
     set xs [lsort -real -unique $xs]
+    if {[llength $xs] == 1} {lappend xs [lindex $xs 0]}
     set P($B(name),$name,tag) [list [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}] $yt]
+    set P($B(name),$name,track) [list $xa $xb $yt]
 }
 
 # PMOS gate tied to vss: gate via, stack to Metal4, Metal4 down to the vss rail
@@ -541,21 +550,25 @@ proc drv {x0 y0} {
 # ---------------------------------------------------------------------------------------------
 # BLOCK tx_pgc: edge delay, trimmed wait node, NAND pulse former
 # ---------------------------------------------------------------------------------------------
-# Inputs trig, t1, t0 at the left edge; pc at the right edge.
+# Inputs t1, t0 at the left edge; trig at its track's left end; pc at the right edge.
 
-proc pgc {x0 y0} {
+proc pgc {x0 y0 {xright ""}} {
     global B D
-    # device groups, left to right: {PMOS} {NMOS}, each name finger-width l fingers [gap]
+    # device groups, left to right: {PMOS} {NMOS}, each name finger-width l fingers [gap].
+    # Ordered so that a1, start, pc_b and pc, which set the pulse, stay short: the wait branch
+    # (stop inverter, trim capacitors, wait inverter) sits left of the input inverter.
     set groups {
+        {{{c_mp_s 1.8 0.13 1}} {{c_mn_s 0.9 0.13 1}}}
+        {{{c_mp_k0 1.15 0.27 1} {c_mp_k1 2.3 0.27 1}} {}}
+        {{{c_mp_w 1.1 0.13 1}} {{c_mn_w 0.6 0.13 1}}}
         {{{c_mp_a1 1.6 0.13 1}} {{c_mn_a1 0.8 0.13 1}}}
         {{{c_mp_a2 1.8 0.13 1}} {{c_mn_a2 0.9 0.13 1}}}
-        {{{c_mp_w 1.1 0.13 1}} {{c_mn_w 0.6 0.13 1}}}
-        {{{c_mp_k0 1.15 0.27 1} {c_mp_k1 2.3 0.27 1}} {}}
-        {{{c_mp_s 1.8 0.13 1}} {{c_mn_s 0.9 0.13 1}}}
         {{{c_mp_na 0.9 0.13 1} {c_mp_nb 1.8 0.13 1}} {{c_mn_na 1.8 0.13 1} {c_mn_nb 1.8 0.13 1}}}
         {{{c_mp_o 2.7 0.13 1}} {{c_mn_o 1.2 0.13 1}}}
     }
-    frame $x0 0 $y0 1.8 5 2.7 pgc
+    # right-aligned at xright when given, so that pc leaves next to the gate logic
+    if {$xright ne ""} {set x0 [expr {$xright - 1.0 - [groups 0 $groups 0] - 1.5}]}
+    frame $x0 0 $y0 1.8 5 2.7 pgc "" 0.8
     set B(x1) [expr {[groups [expr {$x0 + 1.5}] $groups] + 1.0}]
     rails
     sources c_mn_a1 c_mn_a2 c_mn_w c_mn_s c_mn_nb c_mn_o
@@ -563,35 +576,37 @@ proc pgc {x0 y0} {
 
     set xl $x0
     set xr $B(x1)
-    net trig 0 <$xl c_mp_a1.g c_mn_a1.g
+    net trig 0 c_mp_a1.g c_mn_a1.g
     net start 0 c_mp_a2.d c_mn_a2.d c_mp_na.g c_mn_na.g
     net pc 0 c_mp_o.d c_mn_o.d >$xr
+    net t0 1 <$xl c_mp_k0.d c_mp_k0.s
     net a1 1 c_mp_a1.d c_mn_a1.d c_mp_a2.g c_mn_a2.g c_mp_w.g c_mn_w.g
-    net stop_b 1 c_mp_s.d c_mn_s.d c_mp_nb.g c_mn_nb.g
-    net wait 2 c_mp_w.d c_mn_w.d c_mp_k0.g c_mp_k1.g c_mp_s.g c_mn_s.g
-    net t0 3 <$xl c_mp_k0.d c_mp_k0.s
-    net na 3 c_mn_na.s c_mn_nb.d
-    net t1 4 <$xl c_mp_k1.d c_mp_k1.s
-    net pc_b 4 c_mp_na.d c_mp_nb.d c_mn_na.d c_mp_o.g c_mn_o.g
+    net t1 2 <$xl c_mp_k1.d c_mp_k1.s
+    net na 2 c_mn_na.s c_mn_nb.d
+    net wait 3 c_mp_w.d c_mn_w.d c_mp_k0.g c_mp_k1.g c_mp_s.g c_mn_s.g
+    net pc_b 3 c_mp_na.d c_mp_nb.d c_mn_na.d c_mp_o.g c_mn_o.g
+    net stop_b 4 c_mp_s.d c_mn_s.d c_mp_nb.g c_mn_nb.g
     endblock
 }
 
 # ---------------------------------------------------------------------------------------------
 # BLOCK tx_xorbuf: start and stop latches and chains, pulse gate, gm gf ga drivers
 # ---------------------------------------------------------------------------------------------
-# Inputs pc, pr, aux_en at the left edge; gm, gf, ga at the right edge, all on Metal3 tracks.
+# Inputs pc and aux_en at the left edge, pr at its track's right end; gm, gf, ga at the right
+# edge, all on Metal3 tracks.
 
 proc xorbuf {x0 y0 {ytop ""}} {
     global B D
-    # device groups, left to right: {PMOS} {NMOS}, each name finger-width l fingers [gap]
+    # device groups, left to right: {PMOS} {NMOS}, each name finger-width l fingers [gap].
+    # The stop latch sits next to the start latch it clears, so that stop_b stays short.
     set groups {
         {{{MPPCIN 0.9 0.13 1}} {{MNPCIN 1.0 0.13 1}}}
+        {{{MPSTOPCLEAR 1.0 0.13 1} {MPHOLDSTOP 0.15 2 1}} {{MNSTOPA 2.6 0.13 1} {MNSTOPB 2.6 0.13 1}}}
         {{{MPCLEAR 1.0 0.13 1} {MPHOLD 0.15 2 1}} {{MNSET 1.5 0.13 1}}}
         {{{MPSTART 2.4 0.13 1}} {{MNSTART 1.2 0.13 1}}}
+        {{{MPSTOP 7.0 0.13 1}} {{MNSTOP 3.5 0.13 1}}}
         {{{MPSTART1 7.0 0.13 1}} {{MNSTART1 3.5 0.13 1}}}
         {{{MPSTART2 4.0 0.13 4}} {{MNSTART2 4.0 0.13 2}}}
-        {{{MPSTOPCLEAR 1.0 0.13 1} {MPHOLDSTOP 0.15 2 1}} {{MNSTOPA 2.6 0.13 1} {MNSTOPB 2.6 0.13 1}}}
-        {{{MPSTOP 7.0 0.13 1}} {{MNSTOP 3.5 0.13 1}}}
         {{{MPSTOP1 4.0 0.13 4}} {{MNSTOP1 4.0 0.13 2}}}
         {{{MPPRCLEAR 1.0 0.13 1} {MPHOLDPR 0.15 2 1}} {{MNPRSET 1.5 0.13 1}}}
         {{{MPBLOCKA 0.6 0.13 1} {MPBLOCKB 0.6 0.13 1}} {{MNBLOCKA 0.6 0.13 1} {MNBLOCKB 0.6 0.13 1}}}
@@ -600,7 +615,7 @@ proc xorbuf {x0 y0 {ytop ""}} {
         {{{MPGABLOCK 4.67 0.13 3} {MPGA 4.67 0.13 3}} {{MNGA 5.0 0.13 1} {MNGABLOCK 5.0 0.13 1}}}
     }
     set k 7
-    frame $x0 0 $y0 6.5 $k 7.0 xorbuf $ytop
+    frame $x0 0 $y0 6.5 $k 7.0 xorbuf $ytop 0.8
     set B(x1) [expr {[groups [expr {$x0 + 1.5}] $groups] + 1.0}]
     rails
     sources MNPCIN MNSET MNSTART MNSTART1 MNSTART2 MNSTOPB MNSTOP MNSTOP1 MNPRSET MNBLOCKB \
@@ -612,26 +627,26 @@ proc xorbuf {x0 y0 {ytop ""}} {
     set xl $x0
     set xr $B(x1)
     net pc 0 <$xl MNPCIN.g MPPCIN.g MNSET.g
-    net start_1 0 MPSTART1.d MNSTART1.d MPSTART2.g MNSTART2.g
-    net stop_stack 0 MNSTOPA.s MNSTOPB.d
     net stop 0 MPSTOP.d MNSTOP.d MPSTOP1.g MNSTOP1.g
     net pr_seen_b 0 MPPRCLEAR.d MPHOLDPR.d MNPRSET.d MPBLOCKA.g MNBLOCKA.g
     net pulse_stack 0 MNPULSEA.s MNPULSEB.d
     net gm 0 MPGM.d MNGM.d >$xr
     net pc_b 1 MPPCIN.d MNPCIN.d MNSTOPA.g
+    net start_b 1 MPCLEAR.d MPHOLD.d MNSET.d MPSTART.g MNSTART.g
+    net start_1 1 MPSTART1.d MNSTART1.d MPSTART2.g MNSTART2.g
     net stop_1 1 MPSTOP1.d MNSTOP1.d MPPULSEA.g MNPULSEA.g
-    net ga_stack 6 MPGABLOCK.d MPGA.s
-    net start_b 2 MPCLEAR.d MPHOLD.d MNSET.d MPSTART.g MNSTART.g
+    net stop_stack 2 MNSTOPA.s MNSTOPB.d
     net start_2 2 MPSTART2.d MNSTART2.d MPPULSEB.g MNPULSEB.g
     net gf 2 MPGF.d MNGF.d >$xr
     net start 3 MPSTART.d MNSTART.d MPSTART1.g MNSTART1.g MPSTOPCLEAR.g MNSTOPB.g MPPRCLEAR.g
-    net aux_block_stack 3 MNBLOCKA.s MNBLOCKB.d
     net pulse_b 3 MPPULSEA.d MPPULSEB.d MNPULSEA.d MPGM.g MNGM.g MPGF.g MNGF.g MPGA.gr MNGA.g
     net stop_b 4 MPCLEAR.g MPSTOPCLEAR.d MPHOLDSTOP.d MNSTOPA.d MPSTOP.g MNSTOP.g
+    net aux_block_stack 3 MNBLOCKA.s MNBLOCKB.d
     net aux_block 4 MPBLOCKA.d MPBLOCKB.d MNBLOCKA.d MPGABLOCK.g MNGABLOCK.gr
-    net pr 5 <$xl MNPRSET.gr
+    net pr 5 MNPRSET.gr
     net ga 5 MPGA.d MNGA.d MNGABLOCK.d >$xr
     net aux_en 6 <$xl MPBLOCKB.g MNBLOCKB.g
+    net ga_stack 6 MPGABLOCK.d MPGA.s
     endblock
 }
 
@@ -640,7 +655,7 @@ proc xorbuf {x0 y0 {ytop ""}} {
 # ---------------------------------------------------------------------------------------------
 # Matching: mn_hold is split in two halves either side of mn_hyst, with mp_flip over their
 # centre, so the fight sees one centroid. mp_follow sits in its own n-well, tied to bias.
-# Inputs trig and bias at the left edge; pr at the right edge.
+# Input bias at the left edge, trig at its track's left end; pr at the right edge.
 
 proc pgr {x0 y0 ytop} {
     global B D
@@ -656,17 +671,16 @@ proc pgr {x0 y0 ytop} {
     }
     frame $x0 0 $y0 0.8 5 2.0 pgr $ytop
     set B(x1) [expr {[groups [expr {$x0 + 1.5}] $groups] + 1.0}]
-    # mp_follow's own n-well with a tie strip above it; the block's n-well starts 1 um to its right
+    # mp_follow's own n-well, its tie strip right of the source column and joined to it on
+    # Metal1; the block's n-well starts 1 um further right
+    set xs [lindex [cols r_mp_follow s] 0]
     set xf1 [expr {[lindex $D(r_mp_follow,cols) 0] - 0.8}]
-    set xf2 [expr {[lindex $D(r_mp_follow,cols) end] + 0.8}]
+    set xf2 [expr {$xs + 1.85}]
     set B(nwx) [expr {$xf2 + 1.0}]
     if {[lindex $D(r_mp_flip,cols) 0] - 0.8 < $B(nwx)} {error "pgr: mp_flip inside mp_follow's well"}
-    set yt1 [expr {$D(r_mp_follow,gt) + 0.45}]
-    rect nwell $xf1 [expr {$B(yp) - 0.5}] $xf2 [expr {$yt1 + 1.25}]
-    ntap [expr {$xf1 + 0.3}] $yt1 [expr {$xf2 - 0.3}] [expr {$yt1 + 1.0}]
-    set xs [lindex [cols r_mp_follow s] 0]
-    wire metal2 0.3 $xs $D(r_mp_follow,y) $xs [expr {$yt1 + 0.5}]
-    pvia 1 $xs [expr {$yt1 + 0.5}]
+    rect nwell $xf1 [expr {$D(r_mp_follow,yb) - 0.5}] $xf2 [expr {$D(r_mp_follow,yt) + 0.5}]
+    ntap [expr {$xs + 0.55}] $D(r_mp_follow,yb) [expr {$xs + 1.55}] $D(r_mp_follow,yt)
+    wire metal1 0.3 $xs $D(r_mp_follow,y) [expr {$xs + 0.7}] $D(r_mp_follow,y)
     rails
     sources r_mn_hold_a r_mn_hold_b r_mn_hyst_sw r_mn_s1 r_mn_s2 r_mn_nb r_mn_o
     sources r_mp_flip r_mp_s1 r_mp_s2 r_mp_na r_mp_nb r_mp_o
@@ -680,7 +694,7 @@ proc pgr {x0 y0 ytop} {
 
     set xl $x0
     set xr $B(x1)
-    net trig 0 <$xl r_mp_na.g r_mn_na.g
+    net trig 0 r_mp_na.g r_mn_na.g
     net pr 0 r_mp_o.d r_mn_o.d >$xr
     net bias 1 <$xl r_mp_follow.s r_mn_hold_a.g r_mn_hyst.g r_mn_hold_b.g
     net en 1 r_mp_s2.d r_mn_s2.d r_mp_nb.g r_mn_nb.g
@@ -769,7 +783,7 @@ proc col_vss {dev kind} {
 # ---------------------------------------------------------------------------------------------
 
 # divider to its block: vdd riser on Metal4 to the vdd rail, bias on Metal3/Metal2 to the port
-proc div_connect {xj yvdd} {
+proc div_connect {yvdd} {
     global D P
     lassign $D(div,vdd) x y
     pvia 2 $x $y
@@ -778,15 +792,10 @@ proc div_connect {xj yvdd} {
     pvia 3 $x $yvdd
     pvia 2 $x $yvdd
     lassign $D(div,bias) x y
-    set yb [expr {$y + 0.6}]
-    wire metal2 0.3 $x $y $x $yb
-    pvia 2 $x $yb
-    wire metal3 0.3 $x $yb $xj $yb
-    pvia 2 $xj $yb
     lassign $P(pgr,bias) xp yp
-    wire metal2 0.3 $xj $yb $xj $yp
-    pvia 2 $xj $yp
-    wire metal3 0.3 $xj $yp $xp $yp
+    wire metal2 0.3 $x $y $x $yp
+    pvia 2 $x $yp
+    wire metal3 0.3 $x $yp $xp $yp
 }
 
 # a block port on its Metal3 track, carried to x on Metal3, then on Metal4 to y, where it goes
@@ -813,13 +822,13 @@ if {$top eq "tx_core"} {
     # DIVIDER, INPUT GAP, PULSE GENERATORS, GATE LOGIC, DRIVER
     pgr_div 0 0
     set xg1 $D(div,x1)
-    set xbj [expr {$xg1 + 0.6}]
     set xt1 [expr {$xg1 + 1.3}]
     set xt0 [expr {$xg1 + 2.0}]
     set xtr [expr {$xg1 + 2.7}]
     set xa [expr {$xg1 + 3.4}]
-    pgc $xa 0
-    pgr $xa 13.4 $yvdd
+    pgr $xa 14.2 $yvdd
+    pgc $xa 0 $D(pgr,x1)
+    set xtrig [expr {min([lindex $P(pgc,trig,track) 0], [lindex $P(pgr,trig,track) 0]) - 0.7}]
     set xg2 [expr {max($D(pgc,x1), $D(pgr,x1))}]
     set xpc [expr {$xg2 + 0.6}]
     set xpr [expr {$xg2 + 1.3}]
@@ -849,22 +858,32 @@ if {$top eq "tx_core"} {
     foreach {x1 x2} [list 0.5 [expr {$xg1 - 0.5}] [expr {$xa + 0.5}] [expr {$xg2 - 2.5}] \
                          [expr {$D(xorbuf,x0) + 0.5}] [expr {$xg3 - 0.5}]] {
         stack 2 6 $x1 0.25 $x2 1.2
+    }
+    foreach {x1 x2} [list 0.5 [expr {$xg1 - 0.5}] [expr {$xa + 0.5}] [expr {$xtrig - 1.0}] \
+                         [expr {$xtrig + 1.0}] [expr {$xg2 - 2.5}] \
+                         [expr {$D(xorbuf,x0) + 0.5}] [expr {$xg3 - 0.5}]] {
         stack 2 6 $x1 [expr {$yvdd - 1.2}] $x2 [expr {$yvdd - 0.25}]
     }
     rect metal6 0 0 $xe 2.4
     rect metal6 0 [expr {$yvdd - 2.4}] $xe $yvdd
 
-    # INPUTS on Metal3 at the left edge above the divider, aux_en on Metal5
-    div_connect $xbj [expr {$yvdd - 0.7}]
-    foreach {n x y} [list trig $xtr 20.0 t0 $xt0 20.8 t1 $xt1 21.6] {
-        pin $n metal3 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
-        wire metal3 0.3 0 $y $x $y
+    # INPUTS: trig at the top edge, on Metal4 straight down to both pulse generators' tracks;
+    # t0, t1 on Metal3 at the left edge above the divider; aux_en on Metal5
+    div_connect [expr {$yvdd - 0.7}]
+    foreach {n x y} [list t0 $xt0 20.8 t1 $xt1 21.6] {
+        pin $n metal3 0.15 [expr {$y - 0.15}] 0.45 [expr {$y + 0.15}]
+        wire metal3 0.3 0.15 $y $x $y
         pvia 3 $x $y
     }
-    jog pgc trig $xtr 20.0
-    jog pgr trig $xtr [lindex $P(pgr,trig) 1]
     jog pgc t0 $xt0 20.8
     jog pgc t1 $xt1 21.6
+    foreach b {pgc pgr} {
+        lassign $P($b,trig,track) x1 x2 y
+        wire metal3 0.3 $xtrig $y $x1 $y
+        pvia 3 $xtrig $y
+    }
+    wire metal4 0.3 $xtrig [lindex $P(pgc,trig,track) 2] $xtrig [expr {$yvdd - 0.15}]
+    pin trig metal4 [expr {$xtrig - 0.15}] [expr {$yvdd - 0.3}] [expr {$xtrig + 0.15}] $yvdd
     set y 22.8
     pin aux_en metal5 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
     wire metal5 0.3 0 $y $xae $y
@@ -873,8 +892,17 @@ if {$top eq "tx_core"} {
     # PULSES TO THE GATE LOGIC
     jog pgc pc $xpc [lindex $P(xorbuf,pc) 1]
     wire metal3 0.3 $xpc [lindex $P(xorbuf,pc) 1] {*}$P(xorbuf,pc)
-    jog pgr pr $xpr [lindex $P(xorbuf,pr) 1]
-    wire metal3 0.3 $xpr [lindex $P(xorbuf,pr) 1] {*}$P(xorbuf,pr)
+    # pr on Metal5 over the gate logic, down on Metal4 beside its gate
+    lassign $P(pgr,pr) x y
+    lassign $P(xorbuf,pr,track) x1 x2 ypr
+    set xp [expr {$x2 + 0.7}]
+    wire metal3 0.3 $x2 $ypr $xp $ypr
+    pvia 3 $x $y
+    pvia 4 $x $y
+    wire metal5 0.3 $x $y $xp $y
+    pvia 4 $xp $y
+    wire metal4 0.3 $xp $y $xp $ypr
+    pvia 3 $xp $ypr
     # GATES TO THE DRIVER
     jog xorbuf gm $xgm [lindex $D(drv,gm) 1]
     jog xorbuf ga $xga [lindex $D(drv,ga) 1] m4
@@ -906,31 +934,37 @@ if {$top eq "tx_drv"} {
 
 if {$top eq "tx_pgr"} {
     pgr_div 0 0
-    pgr [expr {$D(div,x1) + 3.0}] 13.4 25.8
+    pgr [expr {$D(div,x1) + 3.0}] 14.2 25.8
     rect metal1 0 24.4 $D(pgr,x0) 25.8
     rect metal2 0 24.4 $D(pgr,x0) 25.8
-    div_connect [expr {$D(div,x1) + 0.6}] 25.1
-    wire metal4 1.1 [expr {$D(pgr,x0) + 3.0}] 0.7 [expr {$D(pgr,x0) + 3.0}] 14.1
+    div_connect 25.1
+    wire metal4 1.1 [expr {$D(pgr,x0) + 3.0}] 0.7 [expr {$D(pgr,x0) + 3.0}] 14.9
     set xs [expr {$D(pgr,x0) + 3.0}]
     stack 2 4 [expr {$xs - 0.5}] 0.3 [expr {$xs + 0.5}] 1.1
-    stack 2 4 [expr {$xs - 0.5}] 13.7 [expr {$xs + 0.5}] 14.5
+    stack 2 4 [expr {$xs - 0.5}] 14.5 [expr {$xs + 0.5}] 15.3
     rect metal1 $D(div,x1) 0 [expr {$xs + 1.0}] 1.4
     rect metal2 $D(div,x1) 0 [expr {$xs + 1.0}] 1.4
-    block_pins pgr {trig pr}
+    block_pins pgr {pr}
+    lassign $P(pgr,trig,track) x1 x2 y
+    pin trig metal3 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x1 + 0.15}] [expr {$y + 0.15}]
     pin vdd metal2 $B(x0) $B(yv) [expr {$B(x0) + 1.0}] $B(ytop)
     pin vss metal2 0 0 1.0 1.4
 }
 
 if {$top eq "tx_pgc"} {
     pgc 0 0
-    block_pins pgc {trig t1 t0 pc}
+    block_pins pgc {t1 t0 pc}
+    lassign $P(pgc,trig,track) x1 x2 y
+    pin trig metal3 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x1 + 0.15}] [expr {$y + 0.15}]
     pin vdd metal2 $B(x0) $B(yv) [expr {$B(x0) + 1.0}] $B(ytop)
     pin vss metal2 $B(x0) $B(y0) [expr {$B(x0) + 1.0}] [expr {$B(y0) + 1.4}]
 }
 
 if {$top eq "tx_xorbuf"} {
     xorbuf 0 0
-    block_pins xorbuf {pc pr aux_en gm gf ga}
+    block_pins xorbuf {pc aux_en gm gf ga}
+    lassign $P(xorbuf,pr,track) x1 x2 y
+    pin pr metal3 [expr {$x2 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
     pin vdd metal2 $B(x0) $B(yv) [expr {$B(x0) + 1.0}] $B(ytop)
     pin vss metal2 $B(x0) $B(y0) [expr {$B(x0) + 1.0}] [expr {$B(y0) + 1.4}]
 }
