@@ -9,7 +9,7 @@ LEAVES := tx_edge tx_pgc tx_pgr tx_xorbuf tx_drv rx_latch rx_tff
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist link plots test unit clean
+.PHONY: all netlist layout layout-png link plots test unit clean
 
 all: netlist
 
@@ -23,6 +23,27 @@ build/netlist/%.spice: xschem/%.sch
 	  -n -s -q -x -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 	@sleep 0.5
+
+# DRAWN TRANSMITTER CORE: GDS from the Magic script, and its LVS schematic: tx_core's instance
+# lines (no wire-load capacitors) with the children's netlists
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+TX_CORE_CHILDREN := $(addprefix build/netlist/,tx_pgc.spice tx_pgr.spice tx_xorbuf.spice tx_drv.spice)
+
+layout: build/layout/tx_core.gds build/lvs/tx_core.spice
+
+build/layout/tx_core.gds: layout/tx_core.tcl
+	@mkdir -p build/layout
+	LAYOUT_TOP=tx_core magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
+
+build/lvs/tx_core.spice: spice/tx_core.spice $(TX_CORE_CHILDREN)
+	@mkdir -p build/lvs
+	grep -iv '^cwire_' spice/tx_core.spice > $@
+	cat $(TX_CORE_CHILDREN) >> $@
+
+# picture for the docs (KLayout renders it)
+layout-png: build/layout/tx_core.gds
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=doc/tx_core-layout.png
 
 # MAIN JOB: THE WHOLE LINK AT TYPICAL
 link: netlist
@@ -42,6 +63,7 @@ unit:
 test:
 	$(MAKE) clean
 	$(MAKE) netlist
+	$(MAKE) layout
 	$(MAKE) unit
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \

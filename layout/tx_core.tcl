@@ -598,23 +598,24 @@ proc pgc {x0 y0 {xright ""}} {
 proc xorbuf {x0 y0 {ytop ""}} {
     global B D
     # device groups, left to right: {PMOS} {NMOS}, each name finger-width l fingers [gap].
-    # The stop latch sits next to the start latch it clears, so that stop_b stays short.
+    # The latches set the cycle time at slow corners, so their nodes stay short: the stop
+    # inverter, stop latch, start latch, start inverter and its loads sit side by side.
     set groups {
         {{{MPPCIN 0.9 0.13 1}} {{MNPCIN 1.0 0.13 1}}}
+        {{{MPSTOP 7.0 0.13 1}} {{MNSTOP 3.5 0.13 1}}}
         {{{MPSTOPCLEAR 1.0 0.13 1} {MPHOLDSTOP 0.15 2 1}} {{MNSTOPA 2.6 0.13 1} {MNSTOPB 2.6 0.13 1}}}
         {{{MPCLEAR 1.0 0.13 1} {MPHOLD 0.15 2 1}} {{MNSET 1.5 0.13 1}}}
         {{{MPSTART 2.4 0.13 1}} {{MNSTART 1.2 0.13 1}}}
-        {{{MPSTOP 7.0 0.13 1}} {{MNSTOP 3.5 0.13 1}}}
         {{{MPSTART1 7.0 0.13 1}} {{MNSTART1 3.5 0.13 1}}}
-        {{{MPSTART2 4.0 0.13 4}} {{MNSTART2 4.0 0.13 2}}}
-        {{{MPSTOP1 4.0 0.13 4}} {{MNSTOP1 4.0 0.13 2}}}
         {{{MPPRCLEAR 1.0 0.13 1} {MPHOLDPR 0.15 2 1}} {{MNPRSET 1.5 0.13 1}}}
         {{{MPBLOCKA 0.6 0.13 1} {MPBLOCKB 0.6 0.13 1}} {{MNBLOCKA 0.6 0.13 1} {MNBLOCKB 0.6 0.13 1}}}
+        {{{MPSTART2 4.0 0.13 4}} {{MNSTART2 4.0 0.13 2}}}
+        {{{MPSTOP1 4.0 0.13 4}} {{MNSTOP1 4.0 0.13 2}}}
         {{{MPPULSEA 6.5 0.13 4} {MPPULSEB 6.5 0.13 4}} {{MNPULSEA 6.5 0.13 4} {MNPULSEB 6.5 0.13 4}}}
         {{{MPGM 4.0 0.13 4} {MPGF 4.0 0.13 8}} {{MNGM 4.0 0.13 2} {MNGF 4.0 0.13 4 2.22}}}
         {{{MPGABLOCK 4.67 0.13 3} {MPGA 4.67 0.13 3}} {{MNGA 5.0 0.13 1} {MNGABLOCK 5.0 0.13 1}}}
     }
-    set k 7
+    set k 8
     frame $x0 0 $y0 6.5 $k 7.0 xorbuf $ytop 0.8
     set B(x1) [expr {[groups [expr {$x0 + 1.5}] $groups] + 1.0}]
     rails
@@ -626,27 +627,28 @@ proc xorbuf {x0 y0 {ytop ""}} {
 
     set xl $x0
     set xr $B(x1)
-    net pc 0 <$xl MNPCIN.g MPPCIN.g MNSET.g
-    net stop 0 MPSTOP.d MNSTOP.d MPSTOP1.g MNSTOP1.g
-    net pr_seen_b 0 MPPRCLEAR.d MPHOLDPR.d MNPRSET.d MPBLOCKA.g MNBLOCKA.g
+    # static aux_en on track 4 shields start (5) from stop_b (3)
+    net stop_stack 0 MNSTOPA.s MNSTOPB.d
+    net start_1 0 MPSTART1.d MNSTART1.d MPSTART2.g MNSTART2.g
     net pulse_stack 0 MNPULSEA.s MNPULSEB.d
     net gm 0 MPGM.d MNGM.d >$xr
-    net pc_b 1 MPPCIN.d MNPCIN.d MNSTOPA.g
-    net start_b 1 MPCLEAR.d MPHOLD.d MNSET.d MPSTART.g MNSTART.g
-    net start_1 1 MPSTART1.d MNSTART1.d MPSTART2.g MNSTART2.g
-    net stop_1 1 MPSTOP1.d MNSTOP1.d MPPULSEA.g MNPULSEA.g
-    net stop_stack 2 MNSTOPA.s MNSTOPB.d
-    net start_2 2 MPSTART2.d MNSTART2.d MPPULSEB.g MNPULSEB.g
-    net gf 2 MPGF.d MNGF.d >$xr
-    net start 3 MPSTART.d MNSTART.d MPSTART1.g MNSTART1.g MPSTOPCLEAR.g MNSTOPB.g MPPRCLEAR.g
-    net pulse_b 3 MPPULSEA.d MPPULSEB.d MNPULSEA.d MPGM.g MNGM.g MPGF.g MNGF.g MPGA.gr MNGA.g
-    net stop_b 4 MPCLEAR.g MPSTOPCLEAR.d MPHOLDSTOP.d MNSTOPA.d MPSTOP.g MNSTOP.g
-    net aux_block_stack 3 MNBLOCKA.s MNBLOCKB.d
-    net aux_block 4 MPBLOCKA.d MPBLOCKB.d MNBLOCKA.d MPGABLOCK.g MNGABLOCK.gr
-    net pr 5 MNPRSET.gr
-    net ga 5 MPGA.d MNGA.d MNGABLOCK.d >$xr
-    net aux_en 6 <$xl MPBLOCKB.g MNBLOCKB.g
-    net ga_stack 6 MPGABLOCK.d MPGA.s
+    net pc 1 <$xl MNPCIN.g MPPCIN.g MNSET.g
+    net aux_block_stack 1 MNBLOCKA.s MNBLOCKB.d
+    net gf 1 MPGF.d MNGF.d >$xr
+    net pc_b 2 MPPCIN.d MNPCIN.d MNSTOPA.g
+    net start_b 2 MPCLEAR.d MPHOLD.d MNSET.d MPSTART.g MNSTART.g
+    net pr_seen_b 2 MPPRCLEAR.d MPHOLDPR.d MNPRSET.d MPBLOCKA.g MNBLOCKA.g
+    net stop_1 2 MPSTOP1.d MNSTOP1.d MPPULSEA.g MNPULSEA.g
+    net stop_b 3 MPCLEAR.g MPSTOPCLEAR.d MPHOLDSTOP.d MNSTOPA.d MPSTOP.g MNSTOP.g
+    net start_2 3 MPSTART2.d MNSTART2.d MPPULSEB.g MNPULSEB.g
+    net aux_en 4 <$xl MPBLOCKB.g MNBLOCKB.g
+    net pulse_b 4 MPPULSEA.d MPPULSEB.d MNPULSEA.d MPGM.g MNGM.g MPGF.g MNGF.g MPGA.gr MNGA.g
+    net start 5 MPSTART.d MNSTART.d MPSTART1.g MNSTART1.g MPSTOPCLEAR.g MNSTOPB.g MPPRCLEAR.g
+    net aux_block 5 MPBLOCKA.d MPBLOCKB.d MNBLOCKA.d MPGABLOCK.g MNGABLOCK.gr
+    net stop 6 MPSTOP.d MNSTOP.d MPSTOP1.g MNSTOP1.g
+    net ga 6 MPGA.d MNGA.d MNGABLOCK.d >$xr
+    net pr 7 MNPRSET.gr
+    net ga_stack 7 MPGABLOCK.d MPGA.s
     endblock
 }
 
@@ -885,8 +887,8 @@ if {$top eq "tx_core"} {
     wire metal4 0.3 $xtrig [lindex $P(pgc,trig,track) 2] $xtrig [expr {$yvdd - 0.15}]
     pin trig metal4 [expr {$xtrig - 0.15}] [expr {$yvdd - 0.3}] [expr {$xtrig + 0.15}] $yvdd
     set y 22.8
-    pin aux_en metal5 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
-    wire metal5 0.3 0 $y $xae $y
+    pin aux_en metal5 0.15 [expr {$y - 0.15}] 0.45 [expr {$y + 0.15}]
+    wire metal5 0.3 0.15 $y $xae $y
     pvia 4 $xae $y
     jog xorbuf aux_en $xae $y
     # PULSES TO THE GATE LOGIC

@@ -203,3 +203,86 @@ still open say so.
 - Symptom: the energy bench printed extra_pulses = 2.7e-15.
 - Cause: the crossings were counted as a mean times a count.
 - Fix: rounded to a whole count.
+
+## Layout
+
+The transmitter core is drawn by layout/tx_core.tcl (Magic, the kit's device generators) and checked by
+signoff/tx_core.toml. Figures below are from `signoff run` and `signoff sim` on that configuration, or
+from the same decks with capacitors of the extracted netlist scaled, as named.
+
+### Resistors that are no devices
+- Symptom: LVS said the rppd "has no EXTBlock (111/0), so it is no device", and the coil port lacked both
+  resistor ends.
+- Cause: Magic's GDS output writes no EXTBlock over rppd and rhigh, and no nSD over rhigh.
+- Fix: the script writes a one-rectangle GDS cell for each resistor group (111/0, and 7/0 over rhigh),
+  reads it back with `gds readonly true` and places it over the resistor, so Magic copies it unchanged.
+
+### Resistor rules crossed between rppd and rhigh
+- Symptom: the kit's deck flagged Rppd.c at the rhigh contacts and Rhi.d at every rppd contact of the
+  divider.
+- Cause: one EXTBlock over the whole divider; the deck types a resistor by its EXTBlock region.
+- Fix: one EXTBlock for each rppd group and one for the rhigh pair. The rhigh pair sits 1.5 um from its
+  rppd neighbours, so that Magic's pSD over them stays apart from the rppd's, and its nSD is drawn to the
+  same rectangle (Rhi.b).
+
+### Snake resistors extracted as nonsense
+- Symptom: a generator snake (rppd 0.5 x 15, nx 5) extracted as one resistor with both ends on R1,
+  l = 155 um and w = -2 um.
+- Fix: the divider is drawn as straight 15 um bars in series, joined on Metal2; netgen merges series
+  resistors, so l matches exactly. The extra heads add 9 x 140 ohm to rp_bias (+1.6%) and 320 ohm to
+  rh_bias (+0.4%) in simulation.
+
+### Small transistors below Metal1's rules
+- Symptom: M1.d (area) at the contacts of every device narrower than 0.44 um and at the spare gate
+  contact of single fingers; M1.b between contact and gate contact on 0.15 um devices with l = 2 um.
+- Cause: the generator's contact Metal1 is 0.30 x (w - 0.14) and a single finger's gate pad 0.51 x 0.16
+  (0.082 um2, limit 0.09); it moves the gate contact out for a narrow device only when l < 0.30.
+- Fix: under 0.44 um the script asks for the gate contact 0.43 - w/2 from the diffusion
+  (gate_to_polycont) and grows the contact Metal1 to 0.30 x 0.32; every gate bar is 0.1 um longer than
+  the contact row.
+
+### Via pads, notches and TopVia1
+- Symptom: M2.d and M3.d at lone gate vias; M3.b and M4.b notches where a strap met its via stack; at
+  GDS output Magic reported 6 problems, and the TopMetal1 plates over the rails had no cuts.
+- Cause: 0.3 um pads are under Metal2-5's 0.144 um2; a 1.0 um strap on a 1.1 um stack leaves a 0.05 um
+  step; a TopVia1 area under 0.62 um holds no cut, and Magic only notes it.
+- Fix: 0.4 um pads, straps as wide as their stacks, and the stack helper stops on a TopVia1 area under
+  0.62 um.
+
+### Finger width off the grid
+- Symptom: 14 um in 3 fingers is 4.667 um a finger, off the 5 nm grid.
+- Fix: 4.67 um fingers (14.01 um, within LVS's 1%).
+
+### Pulse generator lost in the extracted core at 1.0 V
+- Symptom: with 130 ps trig pulses through 50 ohm, the extracted core gave no coil current at typical,
+  slow and slow_cold, 1.0 V; the schematic gave 7.9 to 9.6 mA.
+- Cause: at 1.0 V the wait branch of tx_pgc is slower than a 130 ps trig, so pc is the trig pulse passed
+  through two inverters, and 1 to 3 fF more on a1 or start kills it (schematic with added capacitors,
+  slow_cold and slow). The layout puts 4 to 6 fF on each. tx_edge gives 206 and 221 ps at 1.0 V, typical,
+  into the drawn core (about 150 ps at fast and 270 ps at slow, 155 ps at 1.2 V).
+- Fix: the pulse generator is reordered so that a1, start, pc_b and pc stay short, and the bench drives
+  trig with the 200 ps that tx_edge gives at 1.0 V. With that, typical, fast and fast_hot pass. The
+  margin of tx_pgc against wiring is open for its designer: its inner nets carry no wire load in the
+  schematic.
+
+### trig starved by its wiring
+- Symptom: driven by tx_edge, the drawn core lost every other pulse at typical, 1.0 V: trig peaked at 0.86
+  and 0.93 V for rising and falling data, 206 and 221 ps wide.
+- Cause: tx_edge's trig buffer drives about 3 fF of wire in the schematic estimate. trig first ran from the
+  core's left edge to both pulse generators, 17 fF; with the extracted trig unloaded, it reaches 1.03 V.
+- Fix, partly: trig enters at the top edge on Metal4 straight down to both generators' input gates, 6.8
+  fF. The rest is open: tx_edge's trig buffer needs the drive for it.
+
+### Pulses missed at 1 Gb/s at the slow corners (open)
+- Symptom: coil bench, extracted, slow and slow_cold (and the crossings ss with bcs at 0 and 100 C): some
+  pulses 1 ns apart give no current (0.3 uA); 2 ns apart every pulse gives 7.8 and 8.3 mA.
+- Cause: tx_xorbuf's start and stop latches do not recover within a bit. Halving the extracted capacitance
+  of both start (11.7 fF) and stop_b (9.1 fF) restores 6.3 mA at slow_cold; halving either alone does not.
+- Fix so far: the latches and their loads side by side, channel tracks 0.8 um apart, the static aux_en
+  track between start and stop_b. That took about 10% off each. The rest needs the latch sizing redone
+  with these wire loads.
+
+### Low margin at ff with wcs resistors
+- Symptom: the crossings ff with wcs at 0 and 100 C give 5.7 and 5.5 mA extracted (schematic 5.4 and 5.2
+  mA), against a 5 mA minimum.
+- Cause: the main leg is resistor-limited, I = V / (R + R_s + R_on), and wcs rppd is at its highest.
