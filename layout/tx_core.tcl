@@ -917,9 +917,12 @@ if {$top eq "tx_core"} {
     pin coil metal6 {*}$D(drv,coil)
     pin vdd metal6 [expr {$xe - 2.0}] [expr {$yvdd - 2.4}] $xe $yvdd
     pin vss metal6 [expr {$xe - 2.0}] 0 $xe 2.4
-    # INNER NETS for probes
+    # INNER NETS for probes, by their flattened schematic names
     foreach {b n} {xorbuf pc xorbuf pr xorbuf gm xorbuf ga xorbuf gf} {
         tag $n metal3 {*}$P($b,$n,tag)
+    }
+    foreach n {start stop pulse_b} {
+        tag xgate_$n metal3 {*}$P(xorbuf,$n,tag)
     }
 }
 

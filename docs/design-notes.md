@@ -286,3 +286,11 @@ from the same decks with capacitors of the extracted netlist scaled, as named.
 - Symptom: the crossings ff with wcs at 0 and 100 C give 5.7 and 5.5 mA extracted (schematic 5.4 and 5.2
   mA), against a 5 mA minimum.
 - Cause: the main leg is resistor-limited, I = V / (R + R_s + R_on), and wcs rppd is at its highest.
+
+### Wire loads of the drawn core
+Total extracted capacitance of each inner net's wiring (fF, devices' own junctions and gates excluded),
+for sizing against the layout. tx_core: coil 38.5, gf 31.1, ga 19.4, gm 18.8, aux_en 12.0, t1 9.2, t0
+8.4, pc 7.7, trig 6.8, pr 5.9. tx_drv: sink 13.7, aux_d 10.7. tx_xorbuf: pulse_b 51.0, pulse_stack 21.0,
+start_2 19.2, stop_1 17.1, stop 14.4, ga_stack 12.4, start 11.7, start_1 11.3, aux_block 10.7, stop_b 9.1,
+pr_seen_b 6.0, start_b 5.6, pc_b 4.1. tx_pgc: wait 7.1, a1 6.4, pc_b 6.2, stop_b 6.2, start 4.1, na 3.0.
+tx_pgr: bias 9.6, x 7.1, pr_b 4.7, en_b 4.5, en 4.0, hyst 2.3.
