@@ -1,8 +1,8 @@
 # TRANSMITTER CORE LAYOUT
 # Draws tx_core (tx_pgc, tx_pgr, tx_xorbuf, tx_drv) from the kit's Magic device generators, with
 # explicit wires and vias, and writes build/layout/TOP.gds. Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-#     layout/tx_core.tcl
+#   make layout, or magic -dnull -noconsole -rcfile \
+#     $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tx_core.tcl
 # env LAYOUT_TOP = tx_core (default) or one block name, drawn alone with its own pins.
 # Units are um. A device is placed by its centre; sizes live in each block's device table.
 
@@ -42,11 +42,11 @@ proc wire {layer w x1 y1 x2 y2} {
 }
 
 # via n (1: Metal1-Metal2 ... 5: Metal5-TopMetal1) over an area; Magic fills it with cuts
+# (TopMetal1 encloses TopVia1 by 0.42 from its cuts, 0.32 from the area's edge)
 proc via {n x1 y1 x2 y2} {
     rect via$n $x1 $y1 $x2 $y2
-    set lo [expr {$n <= 4 ? 0.05 : 0.05}]
     set hi [expr {$n <= 4 ? 0.05 : 0.32}]
-    rect metal$n [expr {$x1 - $lo}] [expr {$y1 - $lo}] [expr {$x2 + $lo}] [expr {$y2 + $lo}]
+    rect metal$n [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
     rect metal[expr {$n + 1}] [expr {$x1 - $hi}] [expr {$y1 - $hi}] [expr {$x2 + $hi}] [expr {$y2 + $hi}]
 }
 
@@ -463,15 +463,14 @@ proc gate_vss {dev} {
 # Peak currents: main leg 12 mA, auxiliary 8 mA, flyback 12 mA from coil to vdd.
 # Limits (process specification, maximum current densities): Metal1 1 mA/um, Metal2-5 2 mA/um,
 # TopMetal1 15 mA/um, via1-4 0.4 mA a cut, TopVia1 1.4 mA a cut, rppd 1.2 mA/um.
-# Straps below carry the peak at those limits; the finger columns carry 2.4 mA at most each.
+# Rails, plates and straps carry the peak at those limits, and the stacks have the cuts for it. A
+# finger column carries up to 4.8 mA at the peak, about a tenth of that on average at 1 Gb/s.
 # Inputs gm, ga, gf on the left edge; coil, vdd, vss on TopMetal1 across the block to its right edge.
 
 proc drv {x0 y0} {
     global D
-    # device table: sizes from tx_drv (w total / fingers)
-    set W 22.0
-    # y levels
-    set yvss 2.0             ;# vss rail top
+    # sizes from tx_drv in the mos and rppd lines below (finger width = w / fingers)
+    set W 22.0                   ;# block width
     set ynb [expr {$y0 + 3.1}]   ;# NMOS diffusion bottom
     set yh 10.2              ;# resistor bottom heads (sink, aux_d)
     set ypb [expr {$y0 + 17.6}]  ;# PMOS diffusion bottom
@@ -489,10 +488,18 @@ proc drv {x0 y0} {
     rail ptap $x0 $y0 [expr {$x0 + $W}] [expr {$y0 + 2.4}]
     drop mnmain s [expr {$y0 + 1.2}] 0.26
     drop mnaux s [expr {$y0 + 1.2}] 0.26
+    # source plates under the NMOS, Metal2 + Metal3 as wide as the device (2.85 um: 11 mA)
+    foreach dev {mnmain mnaux} {
+        set px1 [expr {[lindex $D($dev,cols) 0] - 0.15}]
+        set px2 [expr {[lindex $D($dev,cols) end] + 0.15}]
+        set py2 [expr {$D($dev,yb) - 0.18}]
+        rect metal2 $px1 [expr {$y0 + 2.0}] $px2 $py2
+        via 2 [expr {$px1 + 0.05}] [expr {$y0 + 0.4}] [expr {$px2 - 0.05}] [expr {$py2 - 0.05}]
+    }
 
     # sink and aux_d straps: Metal2 + Metal3, 1.6 um (6.4 mA sideways each way)
     foreach {dev res} {mnmain rmain mnaux raux} {
-        set sy1 [expr {$D($dev,yt) + 0.6}]
+        set sy1 [expr {$D($dev,yt) + 0.25}]
         set sy2 [expr {$D($res,hb) + 0.2}]
         rect metal2 [expr {$D($res,x1)}] $sy1 $D($res,x2) $sy2
         via 2 [expr {$D($res,x1) + 0.1}] [expr {$sy1 + 0.1}] [expr {$D($res,x2) - 0.1}] [expr {$sy2 - 0.1}]
@@ -535,6 +542,9 @@ proc drv {x0 y0} {
     set vy2 [expr {$vy1 + 2.4}]
     rail ntap $x0 $vy1 [expr {$x0 + $W}] $vy2
     drop mpfly s [expr {$vy1 + 1.2}] 0.26
+    # source plate over the flyback, Metal2 as wide as the device (7.4 um: 15 mA)
+    rect metal2 [expr {[lindex $D(mpfly,cols) 0] - 0.15}] [expr {$D(mpfly,yt) + 0.25}] \
+        [expr {[lindex $D(mpfly,cols) end] + 0.15}] [expr {$vy1 + 0.5}]
     rect nwell [expr {$x0}] [expr {$D(mpfly,yb) - 0.5}] [expr {$x0 + $W}] [expr {$vy2 + 0.1}]
     stack 2 6 [expr {$x0 + 0.5}] [expr {$vy1 + 0.3}] [expr {$x0 + $W - 0.5}] [expr {$vy2 - 0.3}]
     rect metal6 $x0 $vy1 [expr {$x0 + $W}] $vy2
