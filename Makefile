@@ -10,7 +10,7 @@ CORE_LEAVES := tx_pgc tx_pgr tx_xorbuf tx_drv
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/tx_core.spice
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist link gates plots test unit clean
+.PHONY: all netlist layout layout-png link gates plots test unit clean
 
 all: netlist
 
@@ -29,6 +29,27 @@ build/netlist/%.spice: xschem/%.sch
 build/netlist/tx_core.spice: $(CORE_LEAVES:%=build/netlist/%.spice) spice/tx_core.spice
 	{ echo "* tx_core with its leaves, written by make from the xschem netlists and spice/tx_core.spice"; \
 	  cat $^; } > $@
+
+# DRAWN TRANSMITTER CORE: GDS from the Magic script, and its LVS schematic: tx_core's instance
+# lines (no wire-load capacitors) with the children's netlists
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+TX_CORE_CHILDREN := $(CORE_LEAVES:%=build/netlist/%.spice)
+
+layout: build/layout/tx_core.gds build/lvs/tx_core.spice
+
+build/layout/tx_core.gds: layout/tx_core.tcl
+	@mkdir -p build/layout
+	LAYOUT_TOP=tx_core magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
+
+build/lvs/tx_core.spice: spice/tx_core.spice $(TX_CORE_CHILDREN)
+	@mkdir -p build/lvs
+	grep -iv '^cwire_' spice/tx_core.spice > $@
+	cat $(TX_CORE_CHILDREN) >> $@
+
+# picture for the docs (KLayout renders it)
+layout-png: build/layout/tx_core.gds
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=doc/tx_core-layout.png
 
 # MAIN JOB: THE WHOLE LINK AT TYPICAL
 link: netlist
@@ -52,6 +73,7 @@ unit:
 test:
 	$(MAKE) clean
 	$(MAKE) netlist
+	$(MAKE) layout
 	$(MAKE) unit
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
