@@ -204,6 +204,28 @@ still open say so.
 - Cause: the crossings were counted as a mean times a count.
 - Fix: rounded to a whole count.
 
+### vaux bench too slow on the whole core
+- Symptom: once the vaux deck drove tx_edge and the whole tx_core (drivers and coil included), so that
+  it runs unchanged on the drawn core, one run took 3.8 CPU minutes at typical, and the 20 mismatch
+  samples over an hour.
+- Cause: 51 transient runs, one every 10 mV from 0.90 to 1.40 V.
+- Fix: 13 steps of 40 mV from 0.92 to 1.40 V, then three bisection steps to 5 mV between the highest
+  step where pr misses pc and the next: 17 runs, 66 s. V_aux (1.135 V) and cover (43.8 ps) at typical
+  are unchanged (vaux bench, schematic).
+
+### Offset bench a minute a sample
+- Symptom: the 50 offset samples took about as much CPU as the whole energy bench.
+- Cause: a single ramp of 120 clocks at 0.4 mV a clock.
+- Fix: a coarse ramp of 24 clocks at 2 mV a clock finds the threshold, then a fine ramp of 20 clocks
+  at 0.4 mV a clock measures it: 17 s a sample. Six samples at typical agree with the single ramp
+  within 0.2 mV (the new runs also carry the receiver's wire loads).
+
+### Energy window longer than it needs
+- Symptom: each energy run simulated 12.5 ns for six bits.
+- Cause: 3 ns of idle before the data, and six bits measured.
+- Fix: data from 1 ns, four bits measured after two: 8 ns a run. Every energy per bit at typical agrees
+  with the old window within 0.05 %, and the ratio is unchanged at 1.380.
+
 ## Layout
 
 The transmitter core is drawn by layout/tx_core.tcl (Magic, the kit's device generators) and checked by
