@@ -50,6 +50,62 @@ still open say so.
 - Fix: tx_pgc scaled two to three times along the start, stop, NAND and output stages, with the width
   pull-up and trim capacitors re-sized to keep four widths.
 
+### V_aux left its window where MOS and passive corners cross
+- Symptom: V_aux 1.28 V at ss with bcs passives and 0 C, above 1.305 V at 100 C; 0.965 V and 0.94 V
+  at ff with wcs passives (vaux bench on copies of the corner decks with the passive corners swapped).
+- Cause: the hold gate sat one PMOS threshold plus an overdrive set by (vdd - bias) / R through rhigh
+  and rppd in series. Sheet resistance moved V_aux about as much as the MOS corner did, in the opposite
+  direction, so the two cancelled at the paired corners only.
+- Fix: the trip point is a ratio. A tap at k = 19/21 of an rppd divider of equal units drives an NMOS
+  follower, and the flip PMOS takes its gate from the follower's source, so it wins where
+  (1 - k) vdd = Vsg(flip) - Vgs(follower). The NMOS and PMOS threshold shifts cancel in that
+  difference. Sheet resistance still sets the follower current and the hold reference, but the
+  follower and the flip run in weak inversion, where a 10 % change of current moves a Vgs by about
+  3 mV, and V_aux moves about 20 mV for each 10 % of sheet resistance. The crossings now give 1.075
+  to 1.19 V.
+
+### One device type's threshold spreads about 110 mV each way
+- Symptom: in scratch tables of Vgs at fixed current over the corners, a trip point scaled from one
+  Vgs (flip and hold both NMOS on divider taps, or a Vgs at its zero-temperature-coefficient current
+  density) moved V_aux by about 10 % between ss and ff.
+- Cause: in this kit a Vgs at fixed current moves 46 to 55 mV between tt and ss or ff at any density,
+  about a tenth of the 0.5 V it is, and the divider scales that by 1.13 / 0.5.
+- Fix: none for one device type; the ratioed trip point above takes the difference of an NMOS and a
+  PMOS Vgs instead.
+
+### V_aux drifted 0.8 mV/K with a resistor-set hold
+- Symptom: with the follower loaded by a resistor into an NMOS diode and the hold mirrored from that
+  diode, V_aux rose from 1.10 V at 0 C to 1.18 V at 100 C at ss.
+- Cause: that current is (k vdd - 2 Vgs) / R, and both Vgs fall with temperature, so the hold grew
+  faster than the flip.
+- Fix: the follower has a plain rppd load (one Vgs in the numerator) and the hold reference is
+  (vdd - Vgs) / R from vdd into its own diode. V_aux now moves 5 to 30 mV from 0 to 100 C.
+
+### A decision that was only the hold's source
+- Symptom: a variant with a source-degenerated hold device seemed to trip near 1.14 V within 30 mV
+  over nine corners, but en never rose.
+- Cause: x cannot fall below the degenerated source, about 0.5 V, so x crossing 0.5 V followed vdd
+  and marked no decision.
+- Fix: the hold is mirrored from a diode whose source is at vss, and every trip point is read at en,
+  after the gain stage.
+
+### V_aux spread 22 mV (sigma) with mismatch
+- Symptom: 20 fixed-seed samples at typical gave mean +- 3 sigma of 1.076 to 1.208 V, with one sample
+  at 1.215 V, where the auxiliary leg still fires at the 1.2 V power point.
+- Cause: a 0.3u x 0.4u flip (about 6 mV of threshold sigma) and single hold and bias devices.
+- Fix: every device that sets the trip point is an array of equal units: the follower 6 x 6, the hold
+  mirror 4 x 4 on each side (to be drawn interleaved), the flip 2 x 2. The divider is 21 equal units.
+  The same 20 seeds now give a sigma of 5.3 mV, mean +- 3 sigma 1.142 to 1.174 V.
+
+### Typical sits above both process corners
+- Symptom: slow_cold and fast trip 25 and 40 mV below typical.
+- Cause: V_aux is 20 mV lower at 0 C than at 27 C even at tt, and ff takes another 20 mV off, because
+  the kit's PMOS moves further at ff than at ss (in weak inversion +47 and -50 mV, the NMOS +46 and
+  -43 mV) and the trip point scales the difference by about 8.
+- Fix: none in the circuit. Typical is set at 1.155 V, near the top of its window, so fast (1.115 V)
+  stays inside the corner window, and the mismatch spread is kept small enough for mean + 3 sigma to
+  stay under 1.18 V.
+
 ## Gate logic and driver
 
 ### Narrow pulses lost in the buffer chains
