@@ -44,25 +44,25 @@ C {lab_pin.sym} 580 270 0 0 {name=l22 lab=d_b}
 C {lab_pin.sym} 540 240 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 580 240 0 0 {name=l24 lab=vdd}
 T {pass gate} 620 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 240 0 0 {name=mn_c1 w=0.3u l=0.18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 240 0 0 {name=mn_c1 w=0.3u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 210 0 0 {name=l25 lab=c1}
 C {lab_pin.sym} 1140 270 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 1100 240 0 0 {name=l27 lab=d}
 C {lab_pin.sym} 1140 240 0 0 {name=l28 lab=vss}
-T {delay, sets the trig width} 1180 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 240 0 0 {name=mp_c1 w=0.6u l=0.18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {delay, long channel: trig outlasts the widest pc even at ff, 1.0 V} 1180 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 240 0 0 {name=mp_c1 w=0.6u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 210 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 1700 270 0 0 {name=l30 lab=c1}
 C {lab_pin.sym} 1660 240 0 0 {name=l31 lab=d}
 C {lab_pin.sym} 1700 240 0 0 {name=l32 lab=vdd}
 T {delay} 1740 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=mn_c2 w=0.3u l=0.18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=mn_c2 w=0.3u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l33 lab=c2}
 C {lab_pin.sym} 20 510 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} -20 480 0 0 {name=l35 lab=c1}
 C {lab_pin.sym} 20 480 0 0 {name=l36 lab=vss}
 T {delay} 60 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 480 0 0 {name=mp_c2 w=0.6u l=0.18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 480 0 0 {name=mp_c2 w=0.6u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 450 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 580 510 0 0 {name=l38 lab=c2}
 C {lab_pin.sym} 540 480 0 0 {name=l39 lab=c1}

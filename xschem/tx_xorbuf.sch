@@ -14,7 +14,7 @@ C {iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vss}
 T {pc is a 60-110 ps pulse, too short to pass through a fan-out chain in this process. Its two edges set two latches (start, stop)} -400 -500 0 0 0.3 0.3 {}
 T {whose outputs are wide, so the chains carry edges only; the pulse is formed again at one gate (pulse_b) in front of the drivers.} -400 -460 0 0 0.3 0.3 {}
-T {Every latch has one idle state (soft pull-ups, clears driven at idle), so the operating point is unique.} -400 -420 0 0 0.3 0.3 {}
+T {The start and stop latches have one idle state (soft pull-ups, clears driven at idle), so the operating point is unique. The pr latch keeps its state on purpose; the first pc sets or clears it.} -400 -420 0 0 0.3 0.3 {}
 T {START LATCH: SET BY THE RISING EDGE OF PC, CLEARED BY STOP} 0 -160 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPCLEAR w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=start_b}
@@ -41,6 +41,7 @@ T {small: start_b stays light} 1310 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 160 0 0 {name=MNSTART w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 190 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1220 160 0 1 {name=l16 lab=vss}
+T {half the PMOS} 1310 150 0 0 0.2 0.2 {}
 N 1220 30 1220 80 {lab=start}
 N 1220 80 1220 130 {lab=start}
 N 1180 0 1180 80 {lab=start_b}
@@ -49,13 +50,14 @@ N 1140 80 1180 80 {lab=start_b}
 N 1220 80 1260 80 {lab=start}
 C {lab_pin.sym} 1140 80 0 0 {name=l17 lab=start_b}
 C {lab_pin.sym} 1260 80 0 1 {name=l18 lab=start}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPSTART1 w=7u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPSTART1 w=4.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1820 0 0 1 {name=l20 lab=vdd}
-T {fan-out 2.3} 1910 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 160 0 0 {name=MNSTART1 w=3.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fan-out 2.4 into start_2 and its wire} 1910 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 160 0 0 {name=MNSTART1 w=2.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 190 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 1820 160 0 1 {name=l22 lab=vss}
+T {half the PMOS} 1910 150 0 0 0.2 0.2 {}
 N 1820 30 1820 80 {lab=start_1}
 N 1820 80 1820 130 {lab=start_1}
 N 1780 0 1780 80 {lab=start}
@@ -64,13 +66,14 @@ N 1740 80 1780 80 {lab=start}
 N 1820 80 1860 80 {lab=start_1}
 C {lab_pin.sym} 1740 80 0 0 {name=l23 lab=start}
 C {lab_pin.sym} 1860 80 0 1 {name=l24 lab=start_1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPSTART2 w=16u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPSTART2 w=10u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 2420 0 0 1 {name=l26 lab=vdd}
-T {drives the pulse gate, fan-out 2} 2510 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 160 0 0 {name=MNSTART2 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives the pulse gate, fan-out 2.3: it carries an edge, not the pulse} 2510 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 160 0 0 {name=MNSTART2 w=5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 190 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 2420 160 0 1 {name=l28 lab=vss}
+T {half the PMOS} 2510 150 0 0 0.2 0.2 {}
 N 2420 30 2420 80 {lab=start_2}
 N 2420 80 2420 130 {lab=start_2}
 N 2380 0 2380 80 {lab=start_1}
@@ -120,13 +123,14 @@ C {lab_pin.sym} 580 700 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 620 670 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 620 700 0 1 {name=l52 lab=vdd}
 T {soft pull-up} 710 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 700 0 0 {name=MPSTOP w=7u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 700 0 0 {name=MPSTOP w=4.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 670 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 1220 700 0 1 {name=l54 lab=vdd}
 T {as start_1} 1310 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 860 0 0 {name=MNSTOP w=3.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 860 0 0 {name=MNSTOP w=2.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 890 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1220 860 0 1 {name=l56 lab=vss}
+T {as start_1} 1310 850 0 0 0.2 0.2 {}
 N 1220 730 1220 780 {lab=stop}
 N 1220 780 1220 830 {lab=stop}
 N 1180 700 1180 780 {lab=stop_b}
@@ -135,13 +139,14 @@ N 1140 780 1180 780 {lab=stop_b}
 N 1220 780 1260 780 {lab=stop}
 C {lab_pin.sym} 1140 780 0 0 {name=l57 lab=stop_b}
 C {lab_pin.sym} 1260 780 0 1 {name=l58 lab=stop}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 700 0 0 {name=MPSTOP1 w=16u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 700 0 0 {name=MPSTOP1 w=10u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 670 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1820 700 0 1 {name=l60 lab=vdd}
 T {as start_2} 1910 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 860 0 0 {name=MNSTOP1 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 860 0 0 {name=MNSTOP1 w=5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 890 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 1820 860 0 1 {name=l62 lab=vss}
+T {as start_2} 1910 850 0 0 0.2 0.2 {}
 N 1820 730 1820 780 {lab=stop_1}
 N 1820 780 1820 830 {lab=stop_1}
 N 1780 700 1780 780 {lab=stop}
@@ -150,35 +155,36 @@ N 1740 780 1780 780 {lab=stop}
 N 1820 780 1860 780 {lab=stop_1}
 C {lab_pin.sym} 1740 780 0 0 {name=l63 lab=stop}
 C {lab_pin.sym} 1860 780 0 1 {name=l64 lab=stop_1}
-T {PULSE GATE AND GATE DRIVERS: GM AND GF FROM ONE NODE, FAN-OUT ABOUT 1.5} 0 1340 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPPULSEA w=26u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PULSE GATE AND GATE DRIVERS: GM AND GF FROM ONE NODE, FAN-OUT ABOUT 2} 0 1340 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPPULSEA w=17u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l65 lab=pulse_b}
 C {lab_pin.sym} -20 1500 0 0 {name=l66 lab=stop_1}
 C {lab_pin.sym} 20 1470 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 20 1500 0 1 {name=l68 lab=vdd}
 T {stop_1 ends the pulse} 110 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=MNPULSEA w=26u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=MNPULSEA w=17u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 1 {name=l69 lab=pulse_b}
-C {lab_pin.sym} -20 1700 0 0 {name=l70 lab=stop_1}
+C {lab_pin.sym} -20 1700 0 0 {name=l70 lab=start_2}
 C {lab_pin.sym} 20 1730 0 1 {name=l71 lab=pulse_stack}
 C {lab_pin.sym} 20 1700 0 1 {name=l72 lab=vss}
-T {stack: start_2 nearest vss} 110 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=MPPULSEB w=26u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {start_2 nearest the output: pulse_b falls without first draining the stack node} 110 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=MPPULSEB w=17u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1530 0 1 {name=l73 lab=pulse_b}
 C {lab_pin.sym} 580 1500 0 0 {name=l74 lab=start_2}
 C {lab_pin.sym} 620 1470 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 620 1500 0 1 {name=l76 lab=vdd}
-T {fan-out 2 into 92u of drivers} 710 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1700 0 0 {name=MNPULSEB w=26u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fan-out 2 into 69u of drivers} 710 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1700 0 0 {name=MNPULSEB w=17u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1670 0 1 {name=l77 lab=pulse_stack}
-C {lab_pin.sym} 580 1700 0 0 {name=l78 lab=start_2}
+C {lab_pin.sym} 580 1700 0 0 {name=l78 lab=stop_1}
 C {lab_pin.sym} 620 1730 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 620 1700 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1500 0 0 {name=MPGM w=16u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stop_1 holds the stack node at vss between pulses} 710 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1500 0 0 {name=MPGM w=10u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1470 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 1520 1500 0 1 {name=l82 lab=vdd}
-T {gm rise: 58 fF of main gate and wire} 1610 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1660 0 0 {name=MNGM w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm rise: 45 fF of main gate and wire} 1610 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1660 0 0 {name=MNGM w=7u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1690 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1520 1660 0 1 {name=l84 lab=vss}
 T {gm fall against the drain's Miller step} 1610 1650 0 0 0.2 0.2 {}
@@ -190,14 +196,14 @@ N 1440 1580 1480 1580 {lab=pulse_b}
 N 1520 1580 1560 1580 {lab=gm}
 C {lab_pin.sym} 1440 1580 0 0 {name=l85 lab=pulse_b}
 C {lab_pin.sym} 1560 1580 0 1 {name=l86 lab=gm}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1500 0 0 {name=MPGF w=32u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1500 0 0 {name=MPGF w=20u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1470 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 2120 1500 0 1 {name=l88 lab=vdd}
-T {flyback off, same fan-out as gm} 2210 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1660 0 0 {name=MNGF w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {flyback off as gm rises} 2210 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1660 0 0 {name=MNGF w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1690 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 2120 1660 0 1 {name=l90 lab=vss}
-T {flyback on with the gm fall} 2210 1650 0 0 0.2 0.2 {}
+T {flyback on about 10 ps before the main switch opens, so the drain stays near vdd} 2210 1650 0 0 0.2 0.2 {}
 N 2120 1530 2120 1580 {lab=gf}
 N 2120 1580 2120 1630 {lab=gf}
 N 2080 1500 2080 1580 {lab=pulse_b}
@@ -206,68 +212,107 @@ N 2040 1580 2080 1580 {lab=pulse_b}
 N 2120 1580 2160 1580 {lab=gf}
 C {lab_pin.sym} 2040 1580 0 0 {name=l91 lab=pulse_b}
 C {lab_pin.sym} 2160 1580 0 1 {name=l92 lab=gf}
-T {PR LATCH: A LIVE PR BLOCKS GA UNTIL START HAS CLEARED} 0 2140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=MPPRCLEAR w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2330 0 1 {name=l93 lab=pr_seen_b}
-C {lab_pin.sym} -20 2300 0 0 {name=l94 lab=start}
-C {lab_pin.sym} 20 2270 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} 20 2300 0 1 {name=l96 lab=vdd}
-T {clear while start is low; pr wins against it} 110 2290 0 0 0.2 0.2 {}
+T {PR LATCH: HOLDS ITS STATE FROM PULSE TO PULSE, SO IT SWITCHES ONLY WHEN THE SUPPLY CROSSES V_AUX} 0 2140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2500 0 0 {name=MNPRSET w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2470 0 1 {name=l97 lab=pr_seen_b}
 C {lab_pin.sym} -20 2500 0 0 {name=l98 lab=pr}
 C {lab_pin.sym} 20 2530 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 20 2500 0 1 {name=l100 lab=vss}
 T {set, as start's} 110 2490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2300 0 0 {name=MPHOLDPR w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2300 0 0 {name=MPHOLDPR w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2330 0 1 {name=l101 lab=pr_seen_b}
-C {lab_pin.sym} 580 2300 0 0 {name=l102 lab=vss}
+C {lab_pin.sym} 580 2300 0 0 {name=l102 lab=pr_seen}
 C {lab_pin.sym} 620 2270 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 620 2300 0 1 {name=l104 lab=vdd}
-T {soft pull-up} 710 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2300 0 0 {name=MPBLOCKA w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch feedback: holds pr_seen_b high; MNPRSET wins against it 4 to 1} 710 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2300 0 0 {name=MPBLOCKA w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2330 0 1 {name=l105 lab=aux_block}
 C {lab_pin.sym} 1180 2300 0 0 {name=l106 lab=pr_seen_b}
 C {lab_pin.sym} 1220 2270 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 1220 2300 0 1 {name=l108 lab=vdd}
-T {aux blocked: disabled or pr seen} 1310 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2500 0 0 {name=MNBLOCKA w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {aux blocked: disabled or pr seen; switches only when the state changes} 1310 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2500 0 0 {name=MNBLOCKA w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2470 0 1 {name=l109 lab=aux_block}
 C {lab_pin.sym} 1180 2500 0 0 {name=l110 lab=pr_seen_b}
 C {lab_pin.sym} 1220 2530 0 1 {name=l111 lab=aux_block_stack}
 C {lab_pin.sym} 1220 2500 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2300 0 0 {name=MPBLOCKB w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as the PMOS: 40 fF of static ga gate load, changed only with the state} 1310 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2300 0 0 {name=MPBLOCKB w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 2330 0 1 {name=l113 lab=aux_block}
 C {lab_pin.sym} 1780 2300 0 0 {name=l114 lab=aux_en}
 C {lab_pin.sym} 1820 2270 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 1820 2300 0 1 {name=l116 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2500 0 0 {name=MNBLOCKB w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {aux_en low blocks ga} 1910 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2500 0 0 {name=MNBLOCKB w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 2470 0 1 {name=l117 lab=aux_block_stack}
 C {lab_pin.sym} 1780 2500 0 0 {name=l118 lab=aux_en}
 C {lab_pin.sym} 1820 2530 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 1820 2500 0 1 {name=l120 lab=vss}
+T {series pair} 1910 2490 0 0 0.2 0.2 {}
 T {GA GATE: NOR OF PULSE_B AND THE BLOCK, ALIGNED WITH GM} 0 2740 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2900 0 0 {name=MPGABLOCK w=14u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2900 0 0 {name=MPGABLOCK w=18u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2930 0 1 {name=l121 lab=ga_stack}
 C {lab_pin.sym} -20 2900 0 0 {name=l122 lab=aux_block}
 C {lab_pin.sym} 20 2870 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 20 2900 0 1 {name=l124 lab=vdd}
-T {static during the pulse} 110 2890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3100 0 0 {name=MPGA w=14u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {static: made wide, so ga rises nearly as fast as an inverter} 110 2890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3100 0 0 {name=MPGA w=9u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3130 0 1 {name=l125 lab=ga}
 C {lab_pin.sym} -20 3100 0 0 {name=l126 lab=pulse_b}
 C {lab_pin.sym} 20 3070 0 1 {name=l127 lab=ga_stack}
 C {lab_pin.sym} 20 3100 0 1 {name=l128 lab=vdd}
-T {series pair: twice an inverter's width} 110 3090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3100 0 0 {name=MNGA w=5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {series pair, the static header twice as wide} 110 3090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3100 0 0 {name=MNGA w=3.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 3070 0 1 {name=l129 lab=ga}
 C {lab_pin.sym} 580 3100 0 0 {name=l130 lab=pulse_b}
 C {lab_pin.sym} 620 3130 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 620 3100 0 1 {name=l132 lab=vss}
 T {ga fall with gm} 710 3090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3100 0 0 {name=MNGABLOCK w=5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3100 0 0 {name=MNGABLOCK w=3.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3070 0 1 {name=l133 lab=ga}
 C {lab_pin.sym} 1180 3100 0 0 {name=l134 lab=aux_block}
 C {lab_pin.sym} 1220 3130 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 1220 3100 0 1 {name=l136 lab=vss}
 T {holds ga low when blocked} 1310 3090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2500 0 0 {name=MNKEEPPR w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 2470 0 1 {name=l141 lab=pr_seen_b}
+C {lab_pin.sym} 2380 2500 0 0 {name=l142 lab=pr_seen}
+C {lab_pin.sym} 2420 2530 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 2420 2500 0 1 {name=l144 lab=vss}
+T {latch feedback: holds pr_seen_b low through idle bits} 2510 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 2300 0 0 {name=MPPRSEEN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 2330 0 1 {name=l145 lab=pr_seen}
+C {lab_pin.sym} 2980 2300 0 0 {name=l146 lab=pr_seen_b}
+C {lab_pin.sym} 3020 2270 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 3020 2300 0 1 {name=l148 lab=vdd}
+T {latch forward inverter; the clear stack wins against it 5 to 1} 3110 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 2500 0 0 {name=MNPRSEEN w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 2470 0 1 {name=l149 lab=pr_seen}
+C {lab_pin.sym} 2980 2500 0 0 {name=l150 lab=pr_seen_b}
+C {lab_pin.sym} 3020 2530 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 3020 2500 0 1 {name=l152 lab=vss}
+T {small: loads pr_seen_b lightly} 3110 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2300 0 0 {name=MNPRCLEAR w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2270 0 1 {name=l153 lab=pr_seen}
+C {lab_pin.sym} -20 2300 0 0 {name=l154 lab=pc}
+C {lab_pin.sym} 20 2330 0 1 {name=l155 lab=pr_clear_stack}
+C {lab_pin.sym} 20 2300 0 1 {name=l156 lab=vss}
+T {clear only while pc is high: pr covers pc, so a live pr never meets it} 110 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2420 0 0 {name=MNPRCLEARB w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2390 0 1 {name=l157 lab=pr_clear_stack}
+C {lab_pin.sym} -20 2420 0 0 {name=l158 lab=pr_b}
+C {lab_pin.sym} 20 2450 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 20 2420 0 1 {name=l160 lab=vss}
+T {and only when pr is absent} 110 2410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 2300 0 0 {name=MPPRB w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 2330 0 1 {name=l161 lab=pr_b}
+C {lab_pin.sym} 3580 2300 0 0 {name=l162 lab=pr}
+C {lab_pin.sym} 3620 2270 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} 3620 2300 0 1 {name=l164 lab=vdd}
+T {pr inverted; with MNPRSET pr sees 3 um of gate, as the vaux bench assumes} 3710 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 2500 0 0 {name=MNPRB w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 2470 0 1 {name=l165 lab=pr_b}
+C {lab_pin.sym} 3580 2500 0 0 {name=l166 lab=pr}
+C {lab_pin.sym} 3620 2530 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 3620 2500 0 1 {name=l168 lab=vss}
+T {pr inverted} 3710 2490 0 0 0.2 0.2 {}
