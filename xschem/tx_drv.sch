@@ -11,10 +11,10 @@ C {iopin.sym} -400 120 0 0 {name=p4 lab=coil}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
 T {MAIN LEG} 0 -160 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RMAIN w=10e-6 l=6.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RMAIN w=10e-6 l=7.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=coil}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=sink}
-T {184 ohm: 6.4 mA at 1.32 V, ss (flyback overshoot), and damps the drain ring} 60 -10 0 0 0.2 0.2 {}
+T {200 ohm: 5.8 mA at 1.32 V, ss, for the flyback overshoot; damps the drain ring} 60 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNMAIN w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l3 lab=sink}
 C {lab_pin.sym} 780 0 0 0 {name=l4 lab=gm}
@@ -22,20 +22,20 @@ C {lab_pin.sym} 820 30 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l6 lab=vss}
 T {about 10 ohm in triode at 7 mA, typical} 910 -10 0 0 0.2 0.2 {}
 T {AUXILIARY LEG} 0 340 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RAUX w=10e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RAUX w=10e-6 l=2.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 470 0 0 {name=l7 lab=coil}
 C {lab_pin.sym} 0 530 0 0 {name=l8 lab=aux_d}
-T {85 ohm: adds 3 mA at 1.0 V} 60 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MNAUX w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {69 ohm: with the main leg, 7.2 mA at 1.0 V, slow} 60 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MNAUX w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 470 0 1 {name=l9 lab=aux_d}
 C {lab_pin.sym} 780 500 0 0 {name=l10 lab=ga}
 C {lab_pin.sym} 820 530 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 820 500 0 1 {name=l12 lab=vss}
-T {aux switch, ga inside gm} 910 490 0 0 0.2 0.2 {}
+T {about 10 ohm at 1.0 V; ga inside gm} 910 490 0 0 0.2 0.2 {}
 T {FLYBACK} 0 840 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MPFLY w=66u l=0.13u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1030 0 1 {name=l13 lab=coil}
 C {lab_pin.sym} 780 1000 0 0 {name=l14 lab=gf}
 C {lab_pin.sym} 820 970 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 820 1000 0 1 {name=l16 lab=vdd}
-T {about 30 ohm at ss, 100 C: drain 165 mV above vdd at 5.5 mA} 910 990 0 0 0.2 0.2 {}
+T {about 30 ohm at ss, 100 C: drain 155 mV above vdd at 5 mA} 910 990 0 0 0.2 0.2 {}

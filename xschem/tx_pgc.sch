@@ -40,24 +40,24 @@ C {lab_pin.sym} 20 270 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} -20 240 0 0 {name=l19 lab=a1}
 C {lab_pin.sym} 20 240 0 0 {name=l20 lab=vss}
 T {width delay, strong pull-down: quick recovery} 60 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 240 0 0 {name=mp_w w=1.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 240 0 0 {name=mp_w w=0.92u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 210 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 580 270 0 0 {name=l22 lab=wait}
 C {lab_pin.sym} 540 240 0 0 {name=l23 lab=a1}
 C {lab_pin.sym} 580 240 0 0 {name=l24 lab=vdd}
-T {width delay pull-up: with its wire and the trim caps, gm is 103 ps at typical, trim 00} 620 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 240 0 0 {name=mp_k0 w=0.5u l=0.27u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {width delay pull-up: with its wire and the trim caps, gm is 106 ps at typical, trim 00} 620 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 240 0 0 {name=mp_k0 w=0.45u l=0.27u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 210 0 0 {name=l25 lab=t0}
 C {lab_pin.sym} 1140 270 0 0 {name=l26 lab=t0}
 C {lab_pin.sym} 1100 240 0 0 {name=l27 lab=wait}
 C {lab_pin.sym} 1140 240 0 0 {name=l28 lab=vdd}
-T {trim capacitor, one step (about 10 ps): on when t0 is high} 1180 230 0 0 0.2 0.2 {}
+T {trim capacitor, one step (about 9 ps): on when t0 is high} 1180 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 240 0 0 {name=mp_k1 w=1.5u l=0.27u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 210 0 0 {name=l29 lab=t1}
 C {lab_pin.sym} 1700 270 0 0 {name=l30 lab=t1}
 C {lab_pin.sym} 1660 240 0 0 {name=l31 lab=wait}
 C {lab_pin.sym} 1700 240 0 0 {name=l32 lab=vdd}
-T {trim capacitor, larger step (about 25 ps)} 1740 230 0 0 0.2 0.2 {}
+T {trim capacitor, larger step (about 27 ps)} 1740 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=mn_s w=0.9u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l33 lab=stop_b}
 C {lab_pin.sym} 20 510 0 0 {name=l34 lab=vss}

@@ -50,11 +50,11 @@ N 1140 80 1180 80 {lab=start_b}
 N 1220 80 1260 80 {lab=start}
 C {lab_pin.sym} 1140 80 0 0 {name=l17 lab=start_b}
 C {lab_pin.sym} 1260 80 0 1 {name=l18 lab=start}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPSTART1 w=4.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPSTART1 w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1820 0 0 1 {name=l20 lab=vdd}
-T {fan-out 2.4 into start_2 and its wire} 1910 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 160 0 0 {name=MNSTART1 w=2.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fan-out 3 into start_2 and its wire} 1910 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 160 0 0 {name=MNSTART1 w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 190 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 1820 160 0 1 {name=l22 lab=vss}
 T {half the PMOS} 1910 150 0 0 0.2 0.2 {}
@@ -66,11 +66,11 @@ N 1740 80 1780 80 {lab=start}
 N 1820 80 1860 80 {lab=start_1}
 C {lab_pin.sym} 1740 80 0 0 {name=l23 lab=start}
 C {lab_pin.sym} 1860 80 0 1 {name=l24 lab=start_1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPSTART2 w=10u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPSTART2 w=8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 2420 0 0 1 {name=l26 lab=vdd}
-T {drives the pulse gate, fan-out 2.3: it carries an edge, not the pulse} 2510 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 160 0 0 {name=MNSTART2 w=5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives the pulse gate, fan-out 3: it carries an edge, not the pulse} 2510 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 160 0 0 {name=MNSTART2 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 190 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 2420 160 0 1 {name=l28 lab=vss}
 T {half the PMOS} 2510 150 0 0 0.2 0.2 {}
@@ -123,11 +123,11 @@ C {lab_pin.sym} 580 700 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 620 670 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 620 700 0 1 {name=l52 lab=vdd}
 T {soft pull-up} 710 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 700 0 0 {name=MPSTOP w=4.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 700 0 0 {name=MPSTOP w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 670 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 1220 700 0 1 {name=l54 lab=vdd}
 T {as start_1} 1310 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 860 0 0 {name=MNSTOP w=2.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 860 0 0 {name=MNSTOP w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 890 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1220 860 0 1 {name=l56 lab=vss}
 T {as start_1} 1310 850 0 0 0.2 0.2 {}
@@ -139,11 +139,11 @@ N 1140 780 1180 780 {lab=stop_b}
 N 1220 780 1260 780 {lab=stop}
 C {lab_pin.sym} 1140 780 0 0 {name=l57 lab=stop_b}
 C {lab_pin.sym} 1260 780 0 1 {name=l58 lab=stop}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 700 0 0 {name=MPSTOP1 w=10u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 700 0 0 {name=MPSTOP1 w=8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 670 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1820 700 0 1 {name=l60 lab=vdd}
 T {as start_2} 1910 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 860 0 0 {name=MNSTOP1 w=5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 860 0 0 {name=MNSTOP1 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 890 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 1820 860 0 1 {name=l62 lab=vss}
 T {as start_2} 1910 850 0 0 0.2 0.2 {}
