@@ -103,24 +103,81 @@ still open say so.
 - Cause: the Miller load of the ga gate on the gm chain, then a third and slower path.
 - Fix: ga = NOR(pulse_b, aux_block), from the same node as gm, driving a separate auxiliary switch.
 
-### Transmitter power above target (open)
-- Symptom: 1.88 mW at 1.2 V, typical (power bench), against the 1.45 mW target (limit 2.0 mW).
-- Cause: tx_xorbuf takes about 1.0 pJ a bit, because the pulse gate and the gm and gf drivers run at a
-  fan-out of 1.5 to 2 so that a 60 ps window reaches full swing on about 200 fF of driver gates. This part
-  scales as V^2 and also sets the energy ratio at the fast corners (1.49 and 1.55).
-- Fix: none yet. A stronger auxiliary leg added only 0.03 pJ at 1.0 V, because the flyback returns most
-  of the coil energy to vdd; only less gate energy moves the ratio.
+### Transmitter power above target
+- Symptom: 1.88 mW at 1.2 V, typical (power bench), against the 1.45 mW target, and 2.19 mW once the
+  inner nets of the core carried wire estimates.
+- Cause: the pulse gate and the gm and gf drivers ran at a fan-out of 1.5 to 2, about 1.0 pJ a bit, and
+  the coil current spends most of each pulse on its resistor-limited plateau, which costs energy and
+  makes no received signal. Over the four trims the power follows the gm width at 9 fJ a ps.
+- Fix: the start and stop chains at a fan-out of 3, the pulse gate and the drivers at about 2 (0.65
+  of the former widths), the narrowest clean pulse made shorter by the stack order of the pulse gate
+  (below), a 200 ohm main leg with a 20u switch, and a 66u flyback. 1.60 mW with the wire estimates.
 
-### Auxiliary leg dead at the narrowest trim (open)
-- Symptom: at trim 00 the energy ratio is 1.78 to 1.96 at every corner (energy bench at trim 0), and the
-  auxiliary leg adds 0.02 pJ at 1.0 V.
-- Cause: ga, from the same pulse node as gm, reaches only 0.6 to 0.7 V in the narrowest window.
-- Fix: none yet.
+### Wire on the width-delay node widened every pulse
+- Symptom: with wire estimates on the inverter-chain PG's inner nets, gm went from 96 to 131 ps at trim
+  01 and from 70 to 119 ps at trim 00 (typical, 1.2 V), and the power rose by 0.3 mW.
+- Cause: the width is set by a 1.1u pull-up charging wait, about 10 fF, so 2 to 3 fF of wire is a fifth
+  of it; wire on pc_b and on the stop chain delays the stop edge as well.
+- Fix: the PG calibrated with its wire in place: pull-up 0.92u, trim capacitors 0.45u and 1.5u. gm is
+  now 106, 115, 133 and 140 ps at typical, 1.2 V. The layout must keep wait short.
 
-### Auxiliary block toggles above V_aux (open)
-- Symptom: at 1.32 V the energy with aux_en high is 0.06 pJ above aux_en low.
-- Cause: the pr latch sets and clears once a pulse, so the block signal swings the ga NOR's gates even
-  when ga stays low.
+### Narrow pulses lost once the gate logic was scaled down
+- Symptom: at a fan-out of 2.5, a pc under 65 ps gave no gm at typical, and at ss, 1.0 V a pc under
+  about 125 ps was itself a runt that set the start latch only half way.
+- Cause: the pulse gate had start_2 on the transistor next to vss, so pulse_b could fall only after the
+  stack node, held near vdd by stop_1, had discharged too. The PG's NAND and output stage could not
+  swing pc fully in less than about 150 ps at ss, 1.0 V.
+- Fix: start_2 on the transistor next to pulse_b (a 73 ps pc now gives a 106 ps gm at typical, where
+  it gave 72 ps at 0.9 V), the PG's NAND and output about 1.6 times wider, and trim 00 set where it is
+  still clean at 1.0 V at ss and ff. Taking the start and stop chains from a fan-out of 2.3 to 3 cut
+  the stretch between pc and gm, and trim 00 at fast_hot, 1.0 V fell to a 0.78 V runt until the PG's
+  pull-up went from 1.0u to 0.92u (gm 0.92 V, ga 0.80 V there now, the worst case).
+
+### trig shorter than the PG's width delay at ff, 1.0 V
+- Symptom: at fast, 1.0 V, pc was 116 ps after a rising data edge and 178 ps after a falling one at
+  trim 10.
+- Cause: trig, about 160 ps there, fell before the width delay ended, so trig's own width and its
+  asymmetry set the end of pc.
+- Fix: the first two delay inverters of tx_edge at L = 0.3u. pc is 116 ps after either edge, and pr,
+  gated by trig, lags pc by 116 ps at typical, 1.32 V.
+
+### Drain overshoot at the ss / bcs crossing
+- Symptom: at ss with bcs resistors and capacitors, 100 C, 1.32 V, the drain rose 208 mV above vdd
+  with the auxiliary leg off (limit 200 mV). The figure of the second design review at this crossing
+  therefore comes from the main leg, not from V_aux.
+- Cause: the bcs resistor let 8.2 mA flow into a flyback of about 30 ohm at ss, and gf fell together
+  with gm, so the flyback was only half on when the main switch opened.
+- Fix: main resistor 200 ohm, a 20u gf pull-down so that gf leads gm by about 10 ps, flyback 66u. The
+  drain now stays 154 mV above vdd there; the static part, I Ron of the flyback, is what remains.
+
+### Auxiliary leg dead at the narrowest trim
+- Symptom: at trim 00 the energy ratio was 1.78 to 1.96 at every corner (energy bench at trim 0), and
+  the auxiliary leg added 0.02 pJ at 1.0 V.
+- Cause: ga, from the same pulse node as gm, reached only 0.6 to 0.7 V in the narrowest window, partly
+  because its NOR pulled up through a series pair of equal width. In a pulse this short the coil
+  current is also limited by L, not by R, so a stronger leg adds little: a 62 ohm leg with a 20u switch
+  moved the energy at 1.0 V, fast_hot, trim 00 from 1.135 to 1.133 pJ.
+- Fix: the static header of the ga NOR twice the width of the switching device, and trim 00 made wider
+  relative to the narrowest pulse the gate logic passes (entries above). The ratio at trim 00 is now
+  1.27 to 1.48 over the five corners, the highest at fast_hot, where ga still reaches only 0.83 V.
+
+### Auxiliary block toggled above V_aux
+- Symptom: at 1.32 V the energy with aux_en high was 0.06 pJ above aux_en low.
+- Cause: the pr latch was cleared after every pulse, so aux_block and the 19 um of ga gate under it
+  switched once a bit even while ga stayed low.
+- Fix: the pr latch keeps its state from pulse to pulse. pr sets it; a stack gated by pc and pr_b
+  clears it (pr covers pc, so a live pr never meets the clear); a cross-coupled pair holds it. It now
+  switches only when the supply crosses V_aux, and the ga NOR's header is static.
+
+### pr latch that never cleared at 1.0 V
+- Symptom: in the first holding pr latch, ga never fired at 1.0 V on the pulse bench (typical and
+  slow), so the auxiliary leg was dead below V_aux.
+- Cause: its keeper was closed through the aux_block NAND, which drives 40 fF and took longer to flip
+  than the keeper took to undo the clear. A second version cleared through two PMOS gated by pc_b and
+  pr: at ss, 1.0 V it could not clear within pc, and its gate on pc_b delayed the stop edge, adding
+  15 ps to every pulse.
+- Fix: the keeper closed through a minimum inverter, and the clear moved to an NMOS stack on pc and
+  pr_b, which pulls the inverted node down.
 
 ## Receiver
 
