@@ -150,6 +150,15 @@ still open say so.
 - Fix: main resistor 200 ohm, a 20u gf pull-down so that gf leads gm by about 10 ps, flyback 66u. The
   drain now stays 154 mV above vdd there; the static part, I Ron of the flyback, is what remains.
 
+### Coil current at the ff / wcs crossing with the auxiliary leg dead (open)
+- Symptom: at ff with wcs resistors and capacitors, 1.0 V, the pulse bench gives 4.4 mA at 0 C and
+  4.3 mA at 100 C (limit 5 mA) and a received peak of 48 and 45 mV.
+- Cause: V_aux sits below 1.0 V at this crossing, so the auxiliary leg never fires, and the main leg
+  alone, now 218 ohm at wcs, carries the whole current. With pr held low in a scratch deck, so that the
+  leg fires, the same crossing gives 8.4 and 7.9 mA.
+- Fix: none in the driver. It closes with a V_aux that holds at the crossings; a main leg strong enough
+  to carry 5 mA alone would cost the overshoot margin at ss / bcs and about 0.05 mW at typical.
+
 ### Auxiliary leg dead at the narrowest trim
 - Symptom: at trim 00 the energy ratio was 1.78 to 1.96 at every corner (energy bench at trim 0), and
   the auxiliary leg added 0.02 pJ at 1.0 V.
