@@ -1,5 +1,5 @@
 # Crossings bench: the corner's transistors against the opposite resistor and capacitor corner. Runs
-# the vaux deck, the pulse deck at 1.32 V and the energy sweep with the auxiliary leg on.
+# the vaux deck, the pulse deck at 1.0 and 1.32 V and the energy sweep with the auxiliary leg on.
 
 set root [pwd]
 source [file join $root scripts runspice.tcl]
@@ -25,10 +25,12 @@ set log [runspice::run [runspice::bench_deck vaux $env(SIGNOFF_VDD) $crossed_hea
 set v_aux [runspice::figure $log v_aux]
 set cover [runspice::figure $log cover_ps]
 
-# DRAIN OVERSHOOT AT 1.32 V
-set log [runspice::run [runspice::bench_deck pulse 1.32 $crossed_header] pulse]
-set drain_over [runspice::figure $log drain_over_mv]
+# RECEIVED PEAK AND COIL CURRENT AT 1.0 V, DRAIN OVERSHOOT AT 1.32 V
+set log [runspice::run [runspice::bench_deck pulse 1.0 $crossed_header] pulse_low]
 set rx_peak [runspice::figure $log rx_peak_mv]
+set coil_ipeak [runspice::figure $log coil_ipeak_ma]
+set log [runspice::run [runspice::bench_deck pulse 1.32 $crossed_header] pulse_high]
+set drain_over [runspice::figure $log drain_over_mv]
 
 # ENERGY SWEEP, AUXILIARY LEG ON
 set deck [runspice::bench_deck energy $env(SIGNOFF_VDD) $crossed_header]
@@ -43,8 +45,9 @@ set missing [runspice::figure $log missing_pulses]
 
 puts [format "v_aux = %.4f" $v_aux]
 puts [format "cover_ps = %.1f" $cover]
+puts [format "rx_peak_mv = %.2f" $rx_peak]
+puts [format "coil_ipeak_ma = %.3f" $coil_ipeak]
 puts [format "drain_over_mv = %.2f" $drain_over]
-puts [format "rx_peak_132_mv = %.2f" $rx_peak]
 puts [format "ratio = %.4f" $ratio]
 puts [format "extra_pulses = %d" $extra]
 puts [format "missing_pulses = %d" $missing]
