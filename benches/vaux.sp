@@ -64,8 +64,8 @@ set pc_w2 = $&pc_w2
 set trig_w = $&trig_w
 set idle = $&idle
 
-* widest trim: supply 0.92 to 1.40 V in 40 mV steps (pc must work from 1.00 to 1.32 V), then three
-* bisection steps to 5 mV between the highest step where pr misses pc and the next one
+* widest trim: supply 0.92 to 1.40 V in 40 mV steps (pc must work from 1.00 to 1.32 V), then four
+* bisection steps to 2.5 mV between the highest step where pr misses pc and the next one
 * each tran starts a new plot, so the sweep keeps its results in shell variables
 alterparam tt1=1
 alterparam tt0=1
@@ -75,7 +75,7 @@ set coverlist = ( )
 set lo = 0
 set hi = 0
 set k = 0
-while $k < 16
+while $k < 17
   if $k < 13
     let vnow = 0.92 + 0.04 * $k
   else
@@ -148,7 +148,7 @@ while $k < 16
     if $lastfail > 1.395 or $lastfail < 0.9
       echo "vaux: pr never covers pc, or covers it at every supply"
       set bad = 1
-      set k = 16
+      set k = 17
     end
   end
   let next = $k + 1

@@ -106,6 +106,28 @@ still open say so.
   stays inside the corner window, and the mismatch spread is kept small enough for mean + 3 sigma to
   stay under 1.18 V.
 
+### Detector units paid for in every transient
+- Symptom: the unit arrays made tx_pgr 85 MOS devices, a third of the transmitter's, and every bench
+  evaluated them at every time point (vaux bench, five corners: 15 CPU minutes).
+- Cause: each parallel column of the follower, mirror and flip arrays was a separate chain of series
+  units, although the columns are alike.
+- Fix: the columns of each series position are one device with a finger for each column (the follower
+  six in series of 6 fingers, the mirror four in series of 4 fingers a side, the flip two in series of
+  2 fingers). The series units stay, because a long single device loses the short units' halo
+  threshold and moved V_aux above 1.4 V. The kit's mismatch scales with the total area, so the spread
+  is the same in kind. V_aux was unchanged at all five corners and the vaux bench ran 36 % faster.
+
+### V_aux mismatch against the power point
+- Symptom: with the merged fingers, 20 samples at typical gave mean + 3 sigma of 1.178 V against
+  1.18 V (vaux bench, schematic).
+- Cause: V_aux moves by the n-p threshold mismatch divided by (1 - k) = 2/21, about 10 mV for each mV;
+  the margin left by the unit arrays was within the spread of a 20-sample estimate.
+- Fix: the follower, mirror and flip twice as wide, and the follower load and hold reference half as
+  long, so the currents double at the same densities; the hysteresis pair doubled with them. V_aux
+  stays at 1.155 V at typical (1.12 to 1.155 V at the other corners), and the 20 samples, now bisected
+  to 2.5 mV, give mean 1.154 V and sigma 5.3 mV, mean + 3 sigma 1.170 V. The detector draws 22 uW at
+  typical instead of 13 uW, and its resistors take half the area.
+
 ## Gate logic and driver
 
 ### Narrow pulses lost in the buffer chains
