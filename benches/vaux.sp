@@ -29,7 +29,7 @@ save v(vdd) v(trig) v(xcore.pc) v(xcore.pr) i(vsup)
 set bad = 0
 
 * the corner's own supply, default trim (t1 t0 = 0 1)
-tran 2p 2.6n
+tran 5p 2.6n
 let vc = v(vdd)[length(v(vdd))-1]
 let h = vc/2
 let pc_r1 = -1
@@ -84,7 +84,7 @@ while $k < 17
   set vnow = "$&vnow"
   alterparam vs=$vnow
   reset
-  tran 2p 2.6n
+  tran 5p 2.6n
   let h = $vnow/2
   let pc_r1 = -1
   let pc_f1 = -1
