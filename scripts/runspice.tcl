@@ -123,7 +123,7 @@ proc runspice::link_deck {args} {
         lappend saved i(vsup) i(vsuprx)
     }
     lappend lines "save [join $saved]"
-    lappend lines [format "tran 1p %.6g 0 5p" $option(-stop)]
+    lappend lines [format "tran 1p %.6g 0 10p" $option(-stop)]
     lappend lines "wrdata $option(-data) [join $option(-save)]"
     if {[llength $option(-energy)] == 2} {
         lassign $option(-energy) from to

@@ -370,6 +370,14 @@ still open say so.
 - Fix: data from 1 ns, four bits measured after two: 8 ns a run. Every energy per bit at typical agrees
   with the old window within 0.05 %, and the ratio is unchanged at 1.380.
 
+### Link runs bound by their step limit
+- Symptom: a link run at one supply took over two CPU minutes, most of it in stretches with nothing
+  switching.
+- Cause: a 5 ps limit on the time step over 140 ns.
+- Fix: a 10 ps limit for the link decks: 32 % faster at slow, with the same errors (0), the phase 3 ps
+  and the window 1 ps different, and the energy within 0.3 %. The energy deck keeps 5 ps, because 10 ps
+  moved its energy per bit by 0.6 % and 20 ps by 3.6 % (energy bench, typical).
+
 ## Layout
 
 The transmitter core is drawn by layout/tx_core.tcl (Magic, the kit's device generators) and checked by
