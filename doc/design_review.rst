@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan was reviewed twice before design work: once for ordinary operation, limits and budgets
-(R1 to R9), and once more by reading the plan against the specification (S1 to S3). Each row keeps
+(R1 to R9), and once more by reading the plan against the specification (S1 to S3). A third review
+(T1 to T6) was held when the whole link first worked at five corners, before the core was drawn: the
+netlists, benches and sign-off records were read, and the crossings of MOS and passive corners were
+simulated once with the project's decks. Each row keeps
 the failing case, how serious it is, the fix taken and the bench or test that covers it. What those
 benches show now is in the review table, docs/review.md.
 
@@ -86,3 +89,49 @@ benches show now is in the review table, docs/review.md.
      - serious
      - V_aux budgeted as corner plus 3 sigma of mismatch inside 1.04 to 1.28 V.
      - vaux bench, 20 fixed-seed samples at typical, and at every corner
+   * - T1
+     - Where MOS and passive corners cross, V_aux leaves its window: ff with wcs resistors gave
+       0.94 to 0.965 V (the leg never fires, ratio 1.65 at 100 C); ss with bcs resistors gave
+       1.28 V at 0 C and over 1.305 V at 100 C, with the drain 208.5 mV above vdd at 1.32 V. The
+       rhigh/rppd divider cancelled only the paired corners.
+     - serious
+     - tx_pgr's threshold as a ratio of like devices: an rppd divider of 21 matched units against
+       an NMOS follower and a PMOS flip, so sheet resistance drops out.
+     - crossings bench at the four crossings; rows v_aux_crossings, drain_overshoot_crossings,
+       energy_ratio_crossings, rx_peak_crossings, coil_ipeak_crossings
+   * - T2
+     - A receive clock at one fixed phase tolerates only 15 to 40 mV of supply change: the transmit
+       latency moves 260 to 590 ps over 1.00 to 1.32 V against sampling windows of 53 to 89 ps.
+     - serious
+     - stated in the README's clk row and results with the phase and window at both supply ends per
+       corner; the model takes latency against supply from these runs and runs the droop with a
+       forwarded and a fixed-phase clock.
+     - link bench phase_ps and window_ps at every corner at 1.0 and 1.32 V; model bench (not built
+       yet, on the pending list)
+   * - T3
+     - Drawing tx_core would stop four benches: vaux.sp instantiated tx_pgc and tx_pgr, the bench
+       script added a second tx_core, and power.sp probed devices by schematic name.
+     - serious
+     - every bench instantiates tx_core and probes only nets labelled in its layout; gate charges come
+       from a schematic-only bench (gates) that gates nothing; spice/tx_core.spice is the LVS
+       schematic alone.
+     - the whole sign-off run with tx_core's layout key
+   * - T4
+     - V_aux mismatch reaches the 1.2 V power point: one of 20 samples at 1.215 V, where the leg fires
+       at 1.2 V and the power bench reads about 2.01 mW.
+     - serious
+     - tx_pgr's matched devices at twice the area; mean + 3 sigma at or under 1.18 V.
+     - vaux bench, 20 fixed-seed samples at typical; row v_aux_mismatch with the 1.18 V top
+   * - T5
+     - The power margin (1.884 mW against 2.0 mW) was smaller than extraction adds: the inner
+       gate-driver nets carried no wire estimate.
+     - serious
+     - wire estimates on every inner net, then the drawn core; the pr latch holds above V_aux
+       instead of toggling each pulse; smaller gate-driver fan-out.
+     - power bench on the extracted core (row tx_power)
+   * - T6
+     - The offset row judged one side: mean + 3 sigma only, and a negative figure passed; the low
+       side was -7.6 mV, and the receiver had no wire estimates.
+     - moderate
+     - a project row with min -10 mV over the same 50 samples; wire estimates on inp, inn, hp, hn.
+     - offset bench; rows latch_offset and latch_offset_low

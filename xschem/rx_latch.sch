@@ -127,9 +127,9 @@ T {reset buffer} 2240 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MPDQ w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l75 lab=vdd_rx}
 C {lab_pin.sym} 20 1330 0 0 {name=l76 lab=q}
-C {lab_pin.sym} -20 1300 0 0 {name=l77 lab=on}
+C {lab_pin.sym} -20 1300 0 0 {name=l77 lab=snb}
 C {lab_pin.sym} 20 1300 0 0 {name=l78 lab=vdd_rx}
-T {q pull-up: one stage from on} 140 1290 0 0 0.2 0.2 {}
+T {q pull-up: from snb, so q's state never loads on} 140 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1300 0 0 {name=MNDQ w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1270 0 0 {name=l79 lab=q}
 C {lab_pin.sym} 720 1330 0 0 {name=l80 lab=vss}
@@ -139,9 +139,9 @@ T {q pull-down} 840 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1300 0 0 {name=MPDQB w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1270 0 0 {name=l83 lab=vdd_rx}
 C {lab_pin.sym} 1420 1330 0 0 {name=l84 lab=qb}
-C {lab_pin.sym} 1380 1300 0 0 {name=l85 lab=op}
+C {lab_pin.sym} 1380 1300 0 0 {name=l85 lab=rnb}
 C {lab_pin.sym} 1420 1300 0 0 {name=l86 lab=vdd_rx}
-T {qb pull-up: loads op as MPDQ loads on} 1540 1290 0 0 0.2 0.2 {}
+T {qb pull-up: from rnb, as MPDQ} 1540 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1300 0 0 {name=MNDQB w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1270 0 0 {name=l87 lab=qb}
 C {lab_pin.sym} 2120 1330 0 0 {name=l88 lab=vss}
@@ -172,3 +172,27 @@ C {lab_pin.sym} 2120 1590 0 0 {name=l104 lab=vss}
 C {lab_pin.sym} 2080 1560 0 0 {name=l105 lab=q}
 C {lab_pin.sym} 2120 1560 0 0 {name=l106 lab=vss}
 T {keeper} 2240 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MPSB w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 0 {name=l107 lab=vdd_rx}
+C {lab_pin.sym} 20 1850 0 0 {name=l108 lab=snb}
+C {lab_pin.sym} -20 1820 0 0 {name=l109 lab=sn}
+C {lab_pin.sym} 20 1820 0 0 {name=l110 lab=vdd_rx}
+T {second set buffer: small, slow edge into MPDQ} 140 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1820 0 0 {name=MNSB w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1790 0 0 {name=l111 lab=snb}
+C {lab_pin.sym} 720 1850 0 0 {name=l112 lab=vss}
+C {lab_pin.sym} 680 1820 0 0 {name=l113 lab=sn}
+C {lab_pin.sym} 720 1820 0 0 {name=l114 lab=vss}
+T {second set buffer} 840 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1820 0 0 {name=MPRB w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1790 0 0 {name=l115 lab=vdd_rx}
+C {lab_pin.sym} 1420 1850 0 0 {name=l116 lab=rnb}
+C {lab_pin.sym} 1380 1820 0 0 {name=l117 lab=rn}
+C {lab_pin.sym} 1420 1820 0 0 {name=l118 lab=vdd_rx}
+T {second reset buffer} 1540 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1820 0 0 {name=MNRB w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1790 0 0 {name=l119 lab=rnb}
+C {lab_pin.sym} 2120 1850 0 0 {name=l120 lab=vss}
+C {lab_pin.sym} 2080 1820 0 0 {name=l121 lab=rn}
+C {lab_pin.sym} 2120 1820 0 0 {name=l122 lab=vss}
+T {second reset buffer} 2240 1810 0 0 0.2 0.2 {}

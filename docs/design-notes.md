@@ -328,11 +328,19 @@ still open say so.
 - Fix: that inverter is 2u/1u. The keeper node now holds 0.93 V or more and the master settles to
   within 50 mV of the rail before each toggle (link bench, slow_cold, 1.0 V).
 
-### Decisions lean on the one before at the fast corners (open)
-- Symptom: on the offset bench at fast (ff, 1.32 V, 0 C) the decisions alternate over a band of 2.4 mV
-  around the threshold, against 1.6 mV at typical, so the bench prints no offset there; the row itself is
-  at typical.
-- Cause: not yet traced; each decision leaves a little charge that biases the next.
+### Decisions lean on the one before at the fast corners
+- Symptom: on the offset bench at fast (ff, 1.32 V, 0 C) the decisions alternated over a band of 2.4 mV
+  around the threshold, against 1.6 mV at typical, so the bench printed no offset there. With inp - inn
+  held at 1.2 mV the decisions went 1, 0, 1, 0 while the preamplifier's outputs were the same to 1 uV
+  in every cycle.
+- Cause: q's pull-up PMOS (3u) and qb's took their gates straight from on and op. A PMOS whose drain
+  already sits at vdd inverts its whole channel as its gate falls, so the side of the last decision
+  carried more gate capacitance and fell later, and the latch leaned to the other side. The buffers
+  added for the SR latch's hysteresis covered the pull-downs only.
+- Fix: the pull-ups take their gates from a second, small buffer (0.6u/0.3u) behind sn and rn, so on
+  and op each see one inverter whose state is reset in every precharge. Offset bench without mismatch:
+  -0.4 to 0.8 mV at the five corners and 0.4 to 1.2 mV at the four crossings, band 0 (schematic). Kept
+  as the row latch_offset_corners (within +-2 mV at every corner).
 
 ## Benches
 
