@@ -342,6 +342,13 @@ still open say so.
   -0.4 to 0.8 mV at the five corners and 0.4 to 1.2 mV at the four crossings, band 0 (schematic). Kept
   as the row latch_offset_corners (within +-2 mV at every corner).
 
+### Receiver at the crossings (one-off runs, met)
+- Run once by hand with the project's decks, the corner's resistor and capacitor lines swapped to the
+  opposite corner (schematic, 1.0 V for ss and 1.32 V for ff): offset bench without mismatch 0.4 to
+  1.2 mV, band 0; link bench 0 errors, phase 1299.8 / 1251.3 ps and window 110.4 / 90.5 ps at ss with
+  bcs (0 / 100 C), phase 483.5 / 510.0 ps and window 51.9 / 45.8 ps at ff with wcs (0 / 100 C). No row
+  needed mending; the transmitter's crossings are rows of the crossings bench.
+
 ## Benches
 
 ### Phase search missed the pulse at 1.0 V
