@@ -1,13 +1,11 @@
 # TRANSMITTER CORE LAYOUT
 # Draws tx_core (tx_pgc, tx_pgr, tx_xorbuf, tx_drv) from the kit's Magic device generators, with
-# explicit wires and vias, and writes build/layout/TOP.gds. Run from the project's root:
+# explicit wires and vias, and writes build/layout/tx_core.gds. Run from the project's root:
 #   make layout, or magic -dnull -noconsole -rcfile \
 #     $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tx_core.tcl
-# env LAYOUT_TOP = tx_core (default) or one block name, drawn alone with its own pins.
-# Units are um. A device is placed by its centre; sizes live in each block's device table.
+# Units are um.
 
 set top tx_core
-if {[info exists env(LAYOUT_TOP)] && $env(LAYOUT_TOP) ne ""} {set top $env(LAYOUT_TOP)}
 set outdir build/layout
 file mkdir $outdir
 
@@ -34,7 +32,7 @@ proc rect {layer x1 y1 x2 y2} {
 # wire of width w from (x1,y1) to (x2,y2), horizontal or vertical, ends square
 proc wire {layer w x1 y1 x2 y2} {
     set h [expr {$w / 2.0}]
-    if {$y1 == $y2} {
+    if {abs($y1 - $y2) < 1e-6} {
         rect $layer [expr {min($x1,$x2) - $h}] [expr {$y1 - $h}] [expr {max($x1,$x2) + $h}] [expr {$y1 + $h}]
     } else {
         rect $layer [expr {$x1 - $h}] [expr {min($y1,$y2) - $h}] [expr {$x1 + $h}] [expr {max($y1,$y2) + $h}]
@@ -67,6 +65,13 @@ proc pvia {n x y} {
     rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     rect metal$n [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect metal[expr {$n + 1}] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# via1 with pads narrow enough for terminals 0.51 um apart: Metal1 0.3 x 0.32, Metal2 0.3 x 0.5
+proc nvia {x y} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
 }
 
 # port label on metal, in the top cell
@@ -103,9 +108,9 @@ proc rail {kind x1 y1 x2 y2} {
     rect metal2 $x1 $y1 $x2 $y2
 }
 
-# Magic writes no EXTBlock (111/0) over its rppd and rhigh, and the kit's decks then see no
-# resistor. Each resistor gets a tiny GDS cell holding that rectangle, read back with
-# 'gds readonly true' so that Magic copies it into its GDS untouched.
+# Magic writes no EXTBlock (111/0) over its rppd, and the kit's decks then see no resistor. Each
+# resistor group gets a tiny GDS cell holding that rectangle, read back with 'gds readonly true'
+# so that Magic copies it into its GDS untouched.
 proc gdsrec {type dtype {data ""}} {
     return [binary format SccA* [expr {4 + [string length $data]}] $type $dtype $data]
 }
@@ -113,15 +118,15 @@ proc gdsstr {s} {
     if {[string length $s] % 2} {append s "\0"}
     return $s
 }
-proc extblock {name x y hw hh {layers {111}}} {
+proc extblock {name x1 y1 x2 y2} {
     global outdir top
     set cell eb_$name
     set file $outdir/$cell.gds
     set now [binary format S12 {2025 1 1 0 0 0 2025 1 1 0 0 0}]
-    set x1 [expr {round(-$hw * 1000)}]
-    set y1 [expr {round(-$hh * 1000)}]
-    set xy [binary format I10 [list $x1 $y1 [expr {-$x1}] $y1 [expr {-$x1}] [expr {-$y1}] $x1 \
-        [expr {-$y1}] $x1 $y1]]
+    set hw [expr {round(($x2 - $x1) * 500)}]
+    set hh [expr {round(($y2 - $y1) * 500)}]
+    set xy [binary format I10 [list [expr {-$hw}] [expr {-$hh}] $hw [expr {-$hh}] $hw $hh \
+        [expr {-$hw}] $hh [expr {-$hw}] [expr {-$hh}]]]
     set f [open $file wb]
     puts -nonewline $f [gdsrec 0x00 0x02 [binary format S 600]]
     puts -nonewline $f [gdsrec 0x01 0x02 $now]
@@ -129,31 +134,27 @@ proc extblock {name x y hw hh {layers {111}}} {
     puts -nonewline $f [gdsrec 0x03 0x05 [binary format H32 3E4189374BC6A7EF3944B82FA09B5A51]]
     puts -nonewline $f [gdsrec 0x05 0x02 $now]
     puts -nonewline $f [gdsrec 0x06 0x06 [gdsstr $cell]]
-    foreach layer $layers {
-        puts -nonewline $f [gdsrec 0x08 0x00]
-        puts -nonewline $f [gdsrec 0x0D 0x02 [binary format S $layer]]
-        puts -nonewline $f [gdsrec 0x0E 0x02 [binary format S 0]]
-        puts -nonewline $f [gdsrec 0x10 0x03 $xy]
-        puts -nonewline $f [gdsrec 0x11 0x00]
-    }
+    puts -nonewline $f [gdsrec 0x08 0x00]
+    puts -nonewline $f [gdsrec 0x0D 0x02 [binary format S 111]]
+    puts -nonewline $f [gdsrec 0x0E 0x02 [binary format S 0]]
+    puts -nonewline $f [gdsrec 0x10 0x03 $xy]
+    puts -nonewline $f [gdsrec 0x11 0x00]
     puts -nonewline $f [gdsrec 0x07 0x00]
     puts -nonewline $f [gdsrec 0x04 0x00]
     close $f
     gds readonly true
     gds read $file
     load $top -silent
-    place $cell ${cell}_0 $x $y
+    place $cell ${cell}_0 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
 }
 
 # ---------------------------------------------------------------------------------------------
 # DEVICES
 # ---------------------------------------------------------------------------------------------
-# mos NAME n|p X Y WF L NF: WF is the finger width. Gate contacts on both ends, joined on Metal1;
-# every source and drain column has Metal1, via1 and Metal2. Columns alternate d s d s from the left.
-# Records, in D(NAME,*): cols, kinds, pitch, diffusion yb yt, gate bar y gb gt, gate via x gl gr.
 
 array set D {}
 array set gencells {}
+array set geom {}
 
 proc gencell {kind args} {
     global gencells
@@ -174,51 +175,71 @@ proc place {cell name x y {orient 0}} {
     select clear
 }
 
-proc mos {name type x y wf l nf} {
+# centre y of one layer's paint in a generated cell, relative to its origin
+proc layer_cy {cell layer} {
+    global geom top
+    if {![info exists geom($cell,$layer)]} {
+        load $cell
+        select top cell
+        select area $layer
+        lassign [select bbox] x1 y1 x2 y2
+        set geom($cell,$layer) [expr {($y1 + $y2) / 2.0}]
+        load $top -silent
+    }
+    return $geom($cell,$layer)
+}
+
+# mos NAME n|p X0 YC WF L NF SIDE [FIRST]: X0 is the first source/drain column, YC the channel
+# centre, WF the finger width, SIDE the gate contact row (t above the channel, b below, n none),
+# FIRST the kind of the first column (s or d; they alternate). Columns carry Metal1 only.
+# Records D(NAME,*): type cols kinds p yb yt (channel) yc gy (contact row) side narrow
+proc mos {name type x0 yc wf l nf side {first s} {vias 0}} {
     global D
-    # generator geometry: contact centre 0.19 from the gate (0.22 on a dogbone under 0.30), gate
-    # contact 0.22 beyond the diffusion. Under 0.44 the contact Metal1 is below Metal1's minimum
-    # area (M1.d) and, on a dogbone, too near the gate contact (M1.b): the gate contacts move out
-    # and the contact Metal1 grows to 0.30 x 0.32. The generator itself adds (0.30 - w) / 2 on a
-    # short dogbone.
+    # contact centre 0.19 from the gate (0.22 on a dogbone under 0.30); under 0.44 the gate
+    # contact moves out so that the contact Metal1, grown to 0.30 x 0.32, keeps M1.b from it
     set gdc [expr {$wf < 0.30 ? 0.22 : 0.19}]
     set p [expr {$l + 2 * $gdc}]
-    set g2pc 0.22
     set extra {}
     if {$wf < 0.44} {
         set g2pc [q [expr {max(0.22, 0.43 - $wf / 2.0)}]]
         set g2 [expr {$wf < 0.30 && $l < 0.30 ? $g2pc - (0.30 - $wf) / 2.0 : $g2pc}]
         set extra [list gate_to_polycont $g2]
     }
-    set cell [gencell sg13_lv_${type}mos w $wf l $l nf $nf m 1 topc 1 botc 1 conn_gates 1 \
-                  viagate 0 guard 0 doports 0 {*}$extra]
-    place $cell $name $x $y
+    set cell [gencell sg13_lv_${type}mos w $wf l $l nf $nf m 1 topc [expr {$side eq "t"}] \
+                  botc [expr {$side eq "b"}] conn_gates 1 viagate 0 viasrc $vias viadrn $vias guard 0 \
+                  doports 0 {*}$extra]
+    set cy [layer_cy $cell ${type}mos]
+    set xc [expr {$x0 + $nf * $p / 2.0}]
+    set oy [q [expr {$yc - $cy}]]
+    set yc [expr {$oy + $cy}]
+    place $cell $name $xc $oy
     set cols {}
     set kinds {}
+    set other [expr {$first eq "s" ? "d" : "s"}]
     for {set i 0} {$i <= $nf} {incr i} {
-        lappend cols [expr {$x + ($i - $nf / 2.0) * $p}]
-        lappend kinds [expr {$i % 2 ? "s" : "d"}]
+        lappend cols [expr {$x0 + $i * $p}]
+        lappend kinds [expr {$i % 2 ? $other : $first}]
     }
     set D($name,type) $type
-    set D($name,x) $x
-    set D($name,y) $y
     set D($name,cols) $cols
     set D($name,kinds) $kinds
     set D($name,p) $p
-    set D($name,yb) [expr {$y - $wf / 2.0}]
-    set D($name,yt) [expr {$y + $wf / 2.0}]
-    set D($name,gb) [expr {$y - $wf / 2.0 - $g2pc}]
-    set D($name,gt) [expr {$y + $wf / 2.0 + $g2pc}]
-    set D($name,gl) [expr {[lindex $cols 0] - 0.6}]
-    set D($name,gr) [expr {[lindex $cols end] + 0.6}]
-    if {$wf < 0.44} {
-        foreach xc $cols {rect metal1 [expr {$xc - 0.15}] [expr {$y - 0.16}] [expr {$xc + 0.15}] [expr {$y + 0.16}]}
+    set D($name,nf) $nf
+    set D($name,yc) $yc
+    set D($name,yb) [expr {$yc - $wf / 2.0}]
+    set D($name,yt) [expr {$yc + $wf / 2.0}]
+    set D($name,side) $side
+    set D($name,narrow) [expr {$wf < 0.49}]
+    if {$side ne "n"} {
+        set D($name,gy) [expr {$oy + [layer_cy $cell polycont]}]
+        # gate bar long enough for Metal1's minimum area
+        rect metal1 [expr {[lindex $cols 0] - 0.05}] [expr {$D($name,gy) - 0.08}] \
+            [expr {[lindex $cols end] + 0.05}] [expr {$D($name,gy) + 0.08}]
     }
-    # gate bars over both contact rows, long enough for Metal1's minimum area
-    foreach yg [list $D($name,gb) $D($name,gt)] {
-        rect metal1 [expr {[lindex $cols 0] - 0.05}] [expr {$yg - 0.08}] \
-            [expr {[lindex $cols end] + 0.05}] [expr {$yg + 0.08}]
+    if {$D($name,narrow)} {
+        foreach xc $cols {rect metal1 [expr {$xc - 0.15}] [expr {$yc - 0.16}] [expr {$xc + 0.15}] [expr {$yc + 0.16}]}
     }
+    return [lindex $cols end]
 }
 
 # column x positions of one terminal (d or s)
@@ -231,37 +252,20 @@ proc cols {name kind} {
     return $out
 }
 
-# gate via: extend the gate bar (side b: bottom or t: top) to the left (l) or right (r) end and
-# drop a via1 there; returns {x y} of the via
-proc gvia {name side end} {
+# end of a column's contact Metal1 on one side (t or b)
+proc colend {name side} {
     global D
-    set y $D($name,g$side)
-    set x $D($name,g$end)
-    set c0 [lindex $D($name,cols) 0]
-    set c1 [lindex $D($name,cols) end]
-    if {$end eq "l"} {
-        rect metal1 [expr {$x - 0.15}] [expr {$y - 0.08}] $c1 [expr {$y + 0.08}]
-    } else {
-        rect metal1 $c0 [expr {$y - 0.08}] [expr {$x + 0.15}] [expr {$y + 0.08}]
+    if {$D($name,narrow)} {
+        return [expr {$D($name,yc) + ($side eq "t" ? 0.16 : -0.16)}]
     }
-    pvia 1 $x $y
-    return [list $x $y]
+    return [expr {$side eq "t" ? $D($name,yt) - 0.07 : $D($name,yb) + 0.07}]
 }
 
-# run each column of one terminal on Metal2 from inside the device to y (a strap or rail)
-proc drop {name kind y {w 0.2}} {
+# rppd bar: w across, l along y; head contacts at +-(l/2 + 0.24) from the centre
+proc res {name x y w l} {
     global D
-    foreach x [cols $name $kind] {
-        wire metal2 $w $x $D($name,y) $x $y
-    }
-}
-
-# res NAME rppd|rhigh X Y W L [ORIENT]: w across, l along the body; head contacts (Metal1, via1,
-# Metal2) at +-(l/2 + 0.24) from the centre, in y, or in x when turned by 90
-proc res {name kind x y w l {orient 0}} {
-    global D
-    set cell [gencell $kind w $w l $l m 1 nx 1 guard 0 bar 0 doports 0]
-    place $cell $name $x $y $orient
+    set cell [gencell rppd w $w l $l m 1 nx 1 guard 0 bar 0 doports 0]
+    place $cell $name $x $y
     set h [expr {$l / 2.0 + 0.24}]
     set D($name,x) $x
     set D($name,y) $y
@@ -271,224 +275,499 @@ proc res {name kind x y w l {orient 0}} {
     set D($name,x2) [expr {$x + $w / 2.0 - 0.07}]
 }
 
-# rppd with its own EXTBlock (poly grown by 0.18, Rppd.d)
-proc rppd {name x y w l} {
-    res $name rppd $x $y $w $l
-    extblock $name $x $y [expr {$w / 2.0 + 0.18}] [expr {$l / 2.0 + 0.43 + 0.18}]
-}
-
 # ---------------------------------------------------------------------------------------------
-# LOGIC BLOCKS: ONE ROW OF NMOS, A CHANNEL, ONE ROW OF PMOS
+# LOGIC ROWS
 # ---------------------------------------------------------------------------------------------
-# vss rail at the bottom, NMOS with their diffusion tops on one line, horizontal Metal3 tracks in
-# the channel, PMOS with their diffusion bottoms on one line, vdd rail on top. Every terminal that
-# is not on a rail drops on Metal2 straight into the channel to its net's track. Gates are reached
-# at the channel-side gate bar, beyond the device's left (g) or right (gr) end. Rail sources drop
-# outwards. Track numbers are given by hand; drop and track clashes between nets stop the script.
+# A row is a vss rail at y0, NMOS with channel tops on yn and gate contacts above them, a 3 um gap,
+# PMOS with channel bottoms on yp and gate contacts below them, and a vdd rail on top. Sources run
+# on Metal1 straight into the rails. Drains and gates rise into the gap on short Metal2 drops and
+# meet on Metal3 tracks there (track k at yn + 0.6 + 0.6 k; tracks below 0 and above 3 run over
+# the devices). Devices are ordered so that each net joins neighbours, which keeps tracks short.
+# Nets that change rows rise on Metal4.
 
-# GROUPS: devices placed left to right in groups; a group's NMOS and PMOS start at the same x.
-# A group is {{PMOS...} {NMOS...}}, each device {name wf l nf [gap]}; gap = first column of the
-# device less last column of the one before in its row (1.2 leaves room for a left gate via).
-proc place_row {type x yline devices {draw 1}} {
-    global D
-    set last [expr {$x - 1.2}]
-    foreach dev $devices {
-        lassign $dev name wf l nf gap
-        if {$gap eq ""} {set gap 1.2}
-        set p [expr {$l + 2 * ($wf < 0.30 ? 0.22 : 0.19)}]
-        set first [expr {$last + $gap}]
-        set xc [expr {$first + $nf * $p / 2.0}]
-        if {$type eq "n"} {set yc [expr {$yline - $wf / 2.0}]} {set yc [expr {$yline + $wf / 2.0}]}
-        if {$draw} {mos $name $type $xc $yc $wf $l $nf}
-        set last [expr {$first + $nf * $p}]
-    }
-    return $last
-}
-# returns the last column's x; with draw 0 only measures
-proc groups {x groups {draw 1}} {
-    global B
-    foreach g $groups {
-        lassign $g pdevs ndevs
-        set xp [place_row p $x [expr {$draw ? $B(yp) : 0}] $pdevs $draw]
-        set xn [place_row n $x [expr {$draw ? $B(yn) : 0}] $ndevs $draw]
-        set x [expr {max($xp, $xn) + 1.2}]
-    }
-    return [expr {$x - 1.2}]
+array set R {}
+
+proc row {r x0 x1 y0 wn wp} {
+    global R
+    set R($r,x0) $x0
+    set R($r,x1) $x1
+    set R($r,y0) $y0
+    set R($r,yn) [expr {$y0 + 2.0 + $wn}]
+    set R($r,yp) [expr {$R($r,yn) + 3.0}]
+    set R($r,yv) [expr {$R($r,yp) + $wp + 0.7}]
+    set R($r,ytop) [expr {$R($r,yv) + 1.4}]
+    set R($r,drops) {}
+    set R($r,tracks) {}
+    set R($r,clashes) 0
 }
 
-# block frame: B(y0 yn ych yp yv ytop x0 x1). wn, wp: tallest NMOS and PMOS fingers; k tracks,
-# tp apart (0.6 is the densest; 0.8 halves the coupling between neighbours); ytop, when given,
-# lifts the vdd rail to a common line; nwx: where the block's n-well and its ties start (left of
-# it the vdd rail is metal only)
-proc frame {x0 x1 y0 wn k wp name {ytop ""} {tp 0.6}} {
-    global B
-    set B(name) $name
-    set B(tp) $tp
-    set B(x0) $x0
-    set B(x1) $x1
-    set B(nwx) $x0
-    set B(y0) $y0
-    set B(yn) [expr {$y0 + 2.0 + $wn}]
-    set B(ych) [expr {$B(yn) + 1.0}]
-    set B(yp) [expr {$B(ych) + ($k - 1) * $tp + 1.0}]
-    set B(yv) [expr {$B(yp) + $wp + 0.7}]
-    if {$ytop ne ""} {
-        if {$ytop - 1.4 < $B(yv)} {error "block $name does not fit under $ytop"}
-        set B(yv) [expr {$ytop - 1.4}]
-    }
-    set B(ytop) [expr {$B(yv) + 1.4}]
-    set B(drops) {}
-    set B(tracks) {}
-    set B(clashes) 0
-}
-proc endblock {} {
-    global B D
-    if {$B(clashes)} {puts stderr "$B(clashes) clashes"; exit 1}
-    foreach k {x0 x1 y0 yv ytop ych} {set D($B(name),$k) $B($k)}
-}
-proc trk {k} {global B; return [expr {$B(ych) + $k * $B(tp)}]}
-
-proc rails {} {
-    global B
-    rail ptap $B(x0) $B(y0) $B(x1) [expr {$B(y0) + 1.4}]
-    rail ntap $B(nwx) $B(yv) $B(x1) $B(ytop)
-    if {$B(nwx) > $B(x0)} {
-        rect metal1 $B(x0) $B(yv) $B(nwx) $B(ytop)
-        rect metal2 $B(x0) $B(yv) $B(nwx) $B(ytop)
-    }
-    rect nwell $B(nwx) [expr {$B(yp) - 0.5}] $B(x1) [expr {$B(ytop) + 0.1}]
+proc trk {r k} {
+    global R
+    return [expr {$R($r,yn) + 0.6 + 0.6 * $k}]
 }
 
-# rail sources of a list of devices: NMOS down to vss, PMOS up to vdd
+proc rowrails {r {nwx ""}} {
+    global R
+    if {$nwx eq ""} {set nwx $R($r,x0)}
+    rail ptap $R($r,x0) $R($r,y0) $R($r,x1) [expr {$R($r,y0) + 1.4}]
+    rail ntap $nwx $R($r,yv) $R($r,x1) $R($r,ytop)
+    rect nwell $nwx [expr {$R($r,yp) - 0.5}] $R($r,x1) $R($r,ytop)
+}
+
+# NMOS (n) or PMOS (p) in a row, channel against the gap, gate contacts on the gap side
+proc fet {r type name x0 wf l nf {kinds {s d}}} {
+    global R D
+    set h [expr {max($wf, 0.30) / 2.0}]
+    if {$type eq "n"} {
+        set yc [expr {$R($r,yn) - $h}]
+        set side t
+    } else {
+        set yc [expr {$R($r,yp) + $h}]
+        set side b
+    }
+    set xe [mos $name $type $x0 $yc $wf $l $nf $side [lindex $kinds 0]]
+    set other [lindex $kinds 1]
+    set D($name,kinds) {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend D($name,kinds) [lindex $kinds [expr {$i % 2}]]
+    }
+    set D($name,row) $r
+    return $xe
+}
+
+# source columns (kind s) into the device's rail on Metal1
 proc sources {args} {
-    global B D
+    global R D
     foreach name $args {
+        set r $D($name,row)
         if {$D($name,type) eq "n"} {
-            drop $name s [expr {$B(y0) + 0.7}]
+            set y1 [colend $name b]
+            set y2 [expr {$R($r,y0) + 0.7}]
         } else {
-            drop $name s [expr {$B(yv) + 0.7}]
+            set y1 [colend $name t]
+            set y2 [expr {$R($r,yv) + 0.7}]
+        }
+        foreach x [cols $name s] {
+            rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
         }
     }
 }
 
-# terminal points {x y} of DEV.d, DEV.s, DEV.g, DEV.gr
+# terminal points {x y} where a via1 goes: NAME.KIND (columns of that kind, at their gap-side
+# end), NAME.cN (column N alone), NAME.g (gate, over the first s column or else column 0),
+# NAME.gN (gate over column N)
 proc tpoints {term} {
     global D
-    lassign [split $term .] name t
+    set i [string last . $term]
+    set name [string range $term 0 [expr {$i - 1}]]
+    set t [string range $term [expr {$i + 1}] end]
+    set n [expr {$D($name,type) eq "n"}]
     set pts {}
-    switch $t {
-        d - s {
-            foreach x [cols $name $t] {lappend pts [list $x $D($name,y)]}
+    if {[string index $t 0] eq "g"} {
+        if {$t eq "g"} {
+            set k [lsearch $D($name,kinds) s]
+            if {$k < 0} {set k 0}
+        } else {
+            set k [string range $t 1 end]
         }
-        g - gr {
-            set side [expr {$D($name,type) eq "n" ? "t" : "b"}]
-            set end [expr {$t eq "g" ? "l" : "r"}]
-            lappend pts [gvia $name $side $end]
+        set x [lindex $D($name,cols) $k]
+        set y [expr {$D($name,gy) + ($D($name,side) eq "t" ? 0.1 : -0.1)}]
+        lappend pts [list $x $y]
+    } else {
+        set side [expr {$n ? "t" : "b"}]
+        set y [expr {[colend $name $side] + ($n ? -0.18 : 0.18)}]
+        if {$D($name,narrow)} {set y $D($name,yc)}
+        if {[regexp {^c([0-9]+)$} $t -> k]} {
+            set xs [list [lindex $D($name,cols) $k]]
+        } else {
+            set xs [cols $name $t]
         }
+        foreach x $xs {lappend pts [list $x $y]}
     }
     return $pts
 }
 
-proc clash {what} {
-    global B
-    puts stderr "LAYOUT CLASH: $what"
-    incr B(clashes)
+# via2 onto a track: Metal2 pad 0.3 x 0.5, the track's Metal3 (0.26 wide) encloses the cut
+proc nvia2 {x y} {
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
 }
 
-# net NAME TRACK TERMINAL...: a terminal is DEV.d|s|g|gr, or <X / >X to run the track to x = X
-# (a port of the block, recorded as P(NAME))
-proc net {name k args} {
-    global B P
-    set yt [trk $k]
+proc clash {r what} {
+    global R
+    puts stderr "LAYOUT CLASH: $what"
+    incr R($r,clashes)
+}
+
+# net ROW NAME TRACK TERMINAL...: a terminal is DEV.KIND, DEV.g, DEV.gN, @X,Y (a Metal2 point
+# already drawn), or <X / >X to run the track to x = X. Records P(ROW,NAME) = {xa xb y}.
+proc net {r name k args} {
+    global R P
+    set yt [trk $r $k]
     set xs {}
     foreach term $args {
-        if {[string index $term 0] in {< >}} {
-            set x [string range $term 1 end]
-            lappend xs $x
-            set P($B(name),$name) [list $x $yt]
+        set c0 [string index $term 0]
+        if {$c0 in {< >}} {
+            lappend xs [string range $term 1 end]
             continue
         }
-        foreach pt [tpoints $term] {
+        if {$c0 eq "@"} {
+            set pts [list [split [string range $term 1 end] ,]]
+            set pad 0
+        } else {
+            set pts [tpoints $term]
+            set pad 1
+        }
+        foreach pt $pts {
             lassign $pt x y
             set y1 [expr {min($y, $yt)}]
             set y2 [expr {max($y, $yt)}]
-            foreach d $B(drops) {
+            foreach d $R($r,drops) {
                 lassign $d n2 x2 a2 b2
-                if {$n2 ne $name && abs($x2 - $x) < 0.47 && $a2 < $y2 + 0.42 && $b2 > $y1 - 0.42} {
-                    clash "net $name at $term (x $x) against net $n2 (x $x2)"
+                if {$n2 ne $name && abs($x2 - $x) < 0.505 && $a2 < $y2 + 0.71 && $b2 > $y1 - 0.71} {
+                    clash $r "net $name at $term (x $x) against net $n2 (x $x2)"
                 }
             }
-            lappend B(drops) [list $name $x $y1 $y2]
-            wire metal2 0.2 $x $y $x $yt
-            via 2 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
-            lappend xs [q $x]
+            lappend R($r,drops) [list $name $x $y1 $y2]
+            if {$pad} {nvia $x $y}
+            wire metal2 [expr {abs($y - $yt) < 0.75 ? 0.3 : 0.2}] $x $y $x $yt
+            nvia2 $x $yt
+            lappend xs $x
         }
     }
     set xa [tcl::mathfunc::min {*}$xs]
     set xb [tcl::mathfunc::max {*}$xs]
-    foreach t $B(tracks) {
+    foreach t $R($r,tracks) {
         lassign $t n2 k2 a2 b2
-        if {$k2 == $k && $n2 ne $name && $a2 < $xb + 0.56 && $b2 > $xa - 0.56} {
-            clash "net $name on track $k against net $n2"
+        if {$k2 == $k && $n2 ne $name && $a2 < $xb + 0.71 && $b2 > $xa - 0.71} {
+            clash $r "net $name on track $k against net $n2"
         }
     }
-    lappend B(tracks) [list $name $k $xa $xb]
-    # one terminal alone still gets 0.6 um of track (Metal3 minimum area)
-    if {$xb - $xa < 0.3} {
-        wire metal3 0.3 [expr {$xa - 0.15}] $yt [expr {$xb + 0.15}] $yt
+    # a lone via still gets 0.6 um of track (Metal3 minimum area)
+    if {$xb - $xa < 0.2} {
+        set xa [expr {$xa - 0.1}]
+        set xb [expr {$xb + 0.1}]
     }
-    wire metal3 0.3 $xa $yt $xb $yt
-    # label point: between the first two vias
-    set xs [lsort -real -unique $xs]
-    if {[llength $xs] == 1} {lappend xs [lindex $xs 0]}
-    set P($B(name),$name,tag) [list [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}] $yt]
-    set P($B(name),$name,track) [list $xa $xb $yt]
+    lappend R($r,tracks) [list $name $k $xa $xb]
+    rect metal3 [expr {$xa - 0.2}] [expr {$yt - 0.13}] [expr {$xb + 0.2}] [expr {$yt + 0.13}]
+    set P($r,$name) [list $xa $xb $yt]
 }
 
-# PMOS gate tied to vss: gate via, stack to Metal4, Metal4 down to the vss rail
+# run a track on to x (an edge or a riser)
+proc extend {r name x} {
+    global P
+    lassign $P($r,$name) xa xb y
+    rect metal3 [expr {min($x, $xa) - 0.2}] [expr {$y - 0.13}] [expr {max($x, $xb) + 0.2}] [expr {$y + 0.13}]
+    set P($r,$name) [list [expr {min($x, $xa)}] [expr {max($x, $xb)}] $y]
+}
+
+# Metal4 riser between two Metal3 points at one x
+proc riser {x y1 y2} {
+    pvia 3 $x $y1
+    pvia 3 $x $y2
+    wire metal4 0.3 $x $y1 $x $y2
+}
+
+# a Metal2 drop of a supply or other net, kept in the clash list: x from y1 to y2
+proc drop {r name x y1 y2} {
+    global R
+    foreach d $R($r,drops) {
+        lassign $d n2 x2 a2 b2
+        if {$n2 ne $name && abs($x2 - $x) < 0.505 && $a2 < max($y1,$y2) + 0.71 && $b2 > min($y1,$y2) - 0.71} {
+            clash $r "drop $name (x $x) against net $n2 (x $x2)"
+        }
+    }
+    lappend R($r,drops) [list $name $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]]
+    wire metal2 0.2 $x $y1 $x $y2
+}
+
+# PMOS gate held at vss (weak pull-ups): gate via, Metal2 down the gap and the NMOS side to the
+# vss rail, where nothing else runs
 proc gate_vss {dev} {
-    global B D
+    global D R
+    set r $D($dev,row)
     lassign [lindex [tpoints $dev.g] 0] x y
-    pvia 2 $x $y
-    pvia 3 $x $y
-    set yr [expr {$B(y0) + 0.7}]
-    wire metal4 0.3 $x $y $x $yr
-    pvia 3 $x $yr
-    pvia 2 $x $yr
+    nvia $x $y
+    drop $r vss $x $y [expr {$R($r,y0) + 0.7}]
+}
+
+proc endrow {r} {
+    global R
+    if {$R($r,clashes)} {puts stderr "$R($r,clashes) clashes in row $r"; exit 1}
+}
+
+# inverter column: NMOS and PMOS with their first (source) columns at x; returns the last column x
+proc inv {r nn pn x wn nfn wp nfp} {
+    set a [fet $r n $nn $x $wn 0.13 $nfn]
+    set b [fet $r p $pn $x $wp 0.13 $nfp]
+    sources $nn $pn
+    return [expr {max($a, $b)}]
+}
+
+# two single-finger devices in series, channels 0.51 apart so that their gate contacts stay clear:
+# the lower one from its rail to the stack node k, the upper one from k to its drain d. The stack
+# node joins on Metal1 across the far ends of the two k columns.
+proc series2 {r type lower upper x w} {
+    global D
+    fet $r $type $lower $x $w 0.13 1 {s k}
+    set xe [fet $r $type $upper [expr {$x + 1.02}] $w 0.13 1 {k d}]
+    set side [expr {$type eq "n" ? "b" : "t"}]
+    set y [colend $lower $side]
+    set dy [expr {$type eq "n" ? 0.16 : -0.16}]
+    rect metal1 [expr {$x + 0.51 - 0.13}] $y [expr {$x + 1.02 + 0.13}] [expr {$y + $dy}]
+    sources $lower
+    return $xe
+}
+
+# stack node of multi-finger devices (columns of kind k) joined on Metal2 across their far ends
+proc strap {name args} {
+    global D
+    set xs {}
+    foreach dev $args {
+        set n [expr {$D($dev,type) eq "n"}]
+        set y [expr {[colend $dev [expr {$n ? "b" : "t"}]] + ($n ? 0.18 : -0.18)}]
+        foreach x [cols $dev k] {
+            nvia $x $y
+            lappend xs $x
+        }
+    }
+    wire metal2 0.3 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
 }
 
 # ---------------------------------------------------------------------------------------------
-# BLOCK tx_drv: main leg (rppd + NMOS), auxiliary leg, flyback PMOS
+# BOTTOM ROW: tx_pgc, then tx_xorbuf's start and stop chains, pulse gate, GA and GM stages
 # ---------------------------------------------------------------------------------------------
-# Peak currents: main leg 12 mA, auxiliary 8 mA, flyback 12 mA from coil to vdd.
+# Data runs left to right: trig enters at c_a1, pc leaves c_o into MNSET and PCIN, both chains
+# end at the pulse gate, whose output pulse_b sits between the GA and GM stages and rises to GF in
+# the top row; gm and ga leave at the right edge into the driver's gates.
+
+proc row_bottom {x0 y0} {
+    global R D P
+    row b $x0 0 $y0 3.5 4.5
+    # tx_pgc: trim capacitors and the wait inverter, stop and input inverters, start, NAND, output
+    set x [expr {$x0 + 1.0}]
+    fet b p c_mp_k1 $x 1.5 0.27 1 {t t}
+    set x [expr {[fet b p c_mp_k0 [expr {$x + 1.25}] 0.45 0.27 1 {t t}] + 0.75}]
+    # both plates of each trim capacitor on its pin: columns joined on Metal1 beyond the channel
+    foreach dev {c_mp_k1 c_mp_k0} {
+        set y [colend $dev t]
+        rect metal1 [expr {[lindex $D($dev,cols) 0] - 0.13}] [expr {$y - 0.16}] \
+            [expr {[lindex $D($dev,cols) 1] + 0.13}] [expr {$y + 0.1}]
+    }
+    set x [expr {[inv b c_mn_w c_mp_w $x 0.6 1 0.92 1] + 0.75}]
+    set x [expr {[inv b c_mn_s c_mp_s $x 0.9 1 1.8 1] + 0.75}]
+    set D(b,xa1) $x
+    set x [expr {[inv b c_mn_a1 c_mp_a1 $x 0.8 1 1.6 1] + 0.75}]
+    set x [expr {[inv b c_mn_a2 c_mp_a2 $x 0.9 1 1.8 1] + 0.75}]
+    series2 b n c_mn_nb c_mn_na $x 2.6
+    fet b p c_mp_nb $x 2.6 0.13 1
+    set x [expr {[fet b p c_mp_na [expr {$x + 1.02}] 1.3 0.13 1] + 0.75}]
+    sources c_mp_nb c_mp_na
+    set x [expr {[inv b c_mn_o c_mp_o $x 2.0 1 4.5 1] + 0.75}]
+    set D(pgc,x1) $x
+
+    # pr latch clear (pc and pr_b in series), next to pc; the rest of the pr latch is above it
+    set x [expr {[series2 b n MNPRCLEARB MNPRCLEAR $x 1.0] + 0.75}]
+
+    # tx_xorbuf: pc inverter, start latch (set by pc, cleared by stop_b, weak pull-up), start
+    # inverter, stop latch (pc_b and start in series, cleared by start), stop inverter, then the
+    # chain ends interleaved so that each hop skips one column
+    set x [expr {[inv b MNPCIN MPPCIN $x 1.0 1 0.9 1] + 0.75}]
+    fet b n MNSET $x 1.5 0.13 1
+    fet b p MPCLEAR $x 1.0 0.13 1
+    fet b p MPHOLD [expr {$x + 1.02}] 0.15 2.0 1 {d s}
+    sources MNSET MPCLEAR MPHOLD
+    set x [expr {[lindex $D(MPHOLD,cols) end] + 0.75}]
+    set x [expr {[inv b MNSTART MPSTART $x 1.2 1 2.4 1] + 0.75}]
+    series2 b n MNSTOPB MNSTOPA $x 2.6
+    fet b p MPSTOPCLEAR $x 1.0 0.13 1
+    fet b p MPHOLDSTOP [expr {$x + 1.02}] 0.15 2.0 1 {d s}
+    sources MPSTOPCLEAR MPHOLDSTOP
+    set x [expr {max([lindex $D(MPHOLDSTOP,cols) end], [lindex $D(MNSTOPA,cols) end]) + 0.75}]
+    set x [expr {[inv b MNSTOP MPSTOP $x 1.5 1 3.0 1] + 0.75}]
+    set x [expr {[inv b MNSTART1 MPSTART1 $x 1.5 1 3.0 1] + 0.75}]
+    set x [expr {[inv b MNSTOP1 MPSTOP1 $x 2.0 2 4.0 2] + 0.75}]
+    set x [expr {[inv b MNSTART2 MPSTART2 $x 2.0 2 4.0 2] + 0.75}]
+
+    # pulse gate: stop_1 on the NMOS next to vss and on MPPULSEA, start_2 on the NMOS next to
+    # pulse_b and on MPPULSEB, each pair with its gate contacts one above the other
+    fet b n MNPULSEB $x 2.835 0.13 6 {s k}
+    fet b p MPPULSEA $x 4.25 0.13 4
+    set xa [expr {$x + 3.57}]
+    fet b n MNPULSEA $xa 2.835 0.13 6 {k d}
+    fet b p MPPULSEB $xa 4.25 0.13 4
+    sources MNPULSEB MPPULSEA MPPULSEB
+    strap pulse_stack MNPULSEB MNPULSEA
+    set x [expr {[lindex $D(MNPULSEA,cols) end] + 0.75}]
+
+    # ga = NOR(pulse_b, aux_block): MPGA next to ga, the static header MPGABLOCK next to vdd
+    fet b n MNGA $x 3.2 0.13 1
+    fet b n MNGABLOCK [expr {$x + 1.02}] 3.2 0.13 1 {d s}
+    fet b p MPGA $x 4.5 0.13 2 {k d}
+    fet b p MPGABLOCK [expr {$x + 1.53}] 4.5 0.13 4 {k s}
+    sources MNGA MNGABLOCK MPGABLOCK
+    strap ga_stack MPGA MPGABLOCK
+    set x [expr {[lindex $D(MPGABLOCK,cols) end] + 0.75}]
+    set x [inv b MNGM MPGM $x 3.5 2 2.5 4]
+    set R(b,x1) [expr {$x + 0.6}]
+    rowrails b
+
+    # NETS: chains on tracks 0-3 of the gap
+    gate_vss MPHOLD
+    gate_vss MPHOLDSTOP
+    net b wait 0 c_mp_k1.g1 c_mp_k0.g1 c_mn_w.d c_mp_w.d c_mn_s.g c_mp_s.g
+    net b a1 1 c_mn_a1.d c_mp_a1.d c_mn_w.g c_mp_w.g c_mn_a2.g c_mp_a2.g
+    net b c_stop_b 2 c_mn_s.d c_mp_s.d c_mn_nb.g c_mp_nb.g
+    net b trig 3 <$x0 c_mn_a1.g c_mp_a1.g
+    net b c_start 0 c_mn_a2.d c_mp_a2.d c_mn_na.g c_mp_na.g
+    net b c_pc_b 1 c_mn_na.d c_mp_nb.d c_mp_na.d c_mn_o.g c_mp_o.g
+    net b pc 0 c_mn_o.d c_mp_o.d MNPRCLEAR.g MNPCIN.g MPPCIN.g MNSET.g
+    net b t1 5 <$x0 c_mp_k1.c0
+    net b t0 6 <$x0 c_mp_k0.c0
+    net b pc_b 1 MNPCIN.d MPPCIN.d MNSTOPA.g
+    net b start_b 2 MNSET.d MPCLEAR.d MPHOLD.d MNSTART.g MPSTART.g
+    net b start 0 MNSTART.d MPSTART.d MNSTOPB.g MPSTOPCLEAR.g MNSTART1.g MPSTART1.g
+    net b stop_b 3 MNSTOPA.d MPSTOPCLEAR.d MPHOLDSTOP.d MNSTOP.g MPSTOP.g MPCLEAR.g
+    net b stop 1 MNSTOP.d MPSTOP.d MNSTOP1.g MPSTOP1.g
+    net b start_1 2 MNSTART1.d MPSTART1.d MNSTART2.g MPSTART2.g
+    net b stop_1 3 MNSTOP1.d MPSTOP1.d MNPULSEB.g MPPULSEA.g
+    net b start_2 1 MNSTART2.d MPSTART2.d MNPULSEA.g MPPULSEB.g
+    net b pulse_b 2 MNPULSEA.d MPPULSEA.d MPPULSEB.d MNGA.g MPGA.g0 MNGM.g MPGM.g
+    net b aux_block 0 MNGABLOCK.g MPGABLOCK.g1
+    net b ga 3 MNGA.d MNGABLOCK.d MPGA.d >$R(b,x1)
+    net b gm 1 MNGM.d MPGM.d >$R(b,x1)
+    net b pr_b 3 MNPRCLEARB.g
+    net b pr_seen 2 MNPRCLEAR.d
+    endrow b
+}
+
+# ---------------------------------------------------------------------------------------------
+# TOP ROW: tx_pgr's logic, the pr latch and the aux_block NAND, then the GF stage
+# ---------------------------------------------------------------------------------------------
+# tx_pgr's gain stages end in the pr NAND right above c_a1, so trig rises straight to it; pr runs
+# on into the pr latch, whose clear sits below it in the bottom row. GF is at the right edge, over
+# GA and GM, next to the flyback's gate.
+
+proc row_top {x0 y0 xgf} {
+    global R D P
+    row t $x0 0 $y0 3.5 4.5
+    # hysteresis PMOS (gate s) in series with its switch (gate en_b) into x
+    set x [expr {$x0 + 1.0}]
+    fet t p r_mp_hyst $x 0.15 2.8 1
+    set x [expr {[lindex $D(r_mp_hyst,cols) 1] + 0.51}]
+    fet t p r_mp_hyst_sw $x 0.3 0.13 1 {h d}
+    set y [colend r_mp_hyst t]
+    rect metal1 [expr {$x - 0.51 - 0.15}] $y [expr {$x + 0.13}] [expr {$y - 0.16}]
+    set y [colend r_mp_hyst_sw t]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.32}] [expr {$x + 0.13}] [expr {$y + 0.0}]
+    sources r_mp_hyst
+    set x [expr {$x + 1.26}]
+    # gain stages x -> en_b -> en
+    fet t n r_mn_s1 $x 0.15 0.5 1
+    fet t p r_mp_s1 $x 0.15 0.5 1
+    sources r_mn_s1 r_mp_s1
+    set x [expr {[lindex $D(r_mp_s1,cols) 1] + 0.75}]
+    fet t n r_mn_s2 $x 0.15 0.13 1
+    fet t p r_mp_s2 $x 0.3 0.13 1
+    sources r_mn_s2 r_mp_s2
+    set x [expr {$x + 1.26}]
+    # NAND(trig, en) and output stage
+    series2 t n r_mn_nb r_mn_na $x 0.8
+    fet t p r_mp_nb $x 0.3 0.13 1
+    fet t p r_mp_na [expr {$x + 1.02}] 0.3 0.13 1
+    sources r_mp_nb r_mp_na
+    set D(t,xtrig) [expr {$x + 1.02}]
+    set x [expr {$x + 2.28}]
+    set x [expr {[inv t r_mn_o r_mp_o $x 0.4 1 1.6 1] + 0.75}]
+
+    # pr latch: pr inverter, set device and keeper, pr_seen inverter, then the aux_block NAND
+    set x [expr {[inv t MNPRB MPPRB $x 0.5 1 1.0 1] + 0.75}]
+    fet t n MNPRSET $x 1.5 0.13 1
+    fet t n MNKEEPPR [expr {$x + 1.02}] 0.3 0.13 1 {d s}
+    fet t p MPHOLDPR [expr {$x + 1.02}] 0.8 0.13 1 {d s}
+    sources MNPRSET MNKEEPPR MPHOLDPR
+    set x [expr {$x + 2.28}]
+    fet t n MNPRSEEN $x 0.15 0.13 1
+    fet t p MPPRSEEN $x 0.3 0.13 1
+    sources MNPRSEEN MPPRSEEN
+    set x [expr {$x + 1.26}]
+    series2 t n MNBLOCKB MNBLOCKA $x 1.0
+    fet t p MPBLOCKB $x 1.0 0.13 1
+    fet t p MPBLOCKA [expr {$x + 1.02}] 1.0 0.13 1
+    sources MPBLOCKB MPBLOCKA
+    set D(t,xblock) [expr {$x + 1.53}]
+
+    # gf stage against the right edge, over GA and GM
+    set x [inv t MNGF MPGF $xgf 3.335 6 3.335 6]
+    set R(t,x1) [expr {$x + 0.6}]
+    rowrails t
+
+    # NETS
+    net t x 0 r_mp_hyst_sw.d r_mn_s1.g r_mp_s1.g
+    net t en_b 1 r_mp_hyst_sw.g r_mn_s1.d r_mp_s1.d r_mn_s2.g r_mp_s2.g
+    net t en 2 r_mn_s2.d r_mp_s2.d r_mn_nb.g r_mp_nb.g
+    net t trig 3 r_mn_na.g r_mp_na.g
+    net t r_pr_b 0 r_mn_na.d r_mp_nb.d r_mp_na.d r_mn_o.g r_mp_o.g
+    net t pr 1 r_mn_o.d r_mp_o.d MNPRB.g MPPRB.g MNPRSET.g
+    net t pr_b 2 MNPRB.d MPPRB.d
+    net t pr_seen_b 3 MNPRSET.d MNKEEPPR.d MPHOLDPR.d MNPRSEEN.g MPPRSEEN.g MNBLOCKA.g MPBLOCKA.g
+    net t pr_seen 0 MNPRSEEN.d MPPRSEEN.d MNKEEPPR.g MPHOLDPR.g
+    net t aux_en 6 <$x0 MNBLOCKB.g MPBLOCKB.g
+    net t aux_block 2 MNBLOCKA.d MPBLOCKB.d MPBLOCKA.d
+    net t gf 1 MNGF.d MPGF.d >$R(t,x1)
+    net t pulse_b 3 MNGF.g MPGF.g
+    net t s 2 <$x0 r_mp_hyst.g
+    endrow t
+}
+
+# ---------------------------------------------------------------------------------------------
+# DRIVER: main leg (rppd + NMOS), auxiliary leg, flyback PMOS
+# ---------------------------------------------------------------------------------------------
+# Peak currents: main leg 12 mA, auxiliary 12 mA, flyback the coil current from coil to vdd.
 # Limits (process specification, maximum current densities): Metal1 1 mA/um, Metal2-5 2 mA/um,
 # TopMetal1 15 mA/um, via1-4 0.4 mA a cut, TopVia1 1.4 mA a cut, rppd 1.2 mA/um.
 # Rails, plates and straps carry the peak at those limits, and the stacks have the cuts for it. A
-# finger column carries up to 4.8 mA at the peak, about a tenth of that on average at 1 Gb/s.
-# Inputs gm, ga, gf on the left edge; coil, vdd, vss on TopMetal1 across the block to its right edge.
+# finger column carries up to 6 mA at the peak, about a tenth of that on average at 1 Gb/s.
+# The NMOS gates are contacted above the channels, at the height of the bottom row's tracks; the
+# flyback's gate below its channels, at the height of the top row's tracks. gm, ga and gf come in
+# on Metal3 from the left.
 
-proc drv {x0 y0} {
+proc gate_in {dev ytrack} {
     global D
-    # sizes from tx_drv in the mos and rppd lines below (finger width = w / fingers)
-    set W 22.0                   ;# block width
-    set ynb [expr {$y0 + 3.1}]   ;# NMOS diffusion bottom
-    set yh 10.2              ;# resistor bottom heads (sink, aux_d)
-    set ypb [expr {$y0 + 17.6}]  ;# PMOS diffusion bottom
+    set x [expr {[lindex $D($dev,cols) 0] - 0.6}]
+    set y $D($dev,gy)
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.08}] [lindex $D($dev,cols) 0] [expr {$y + 0.08}]
+    set yv [expr {$y + ($D($dev,side) eq "t" ? -0.05 : 0.05)}]
+    nvia $x $yv
+    wire metal2 [expr {abs($yv - $ytrack) < 0.75 ? 0.3 : 0.2}] $x $yv $x $ytrack
+    nvia2 $x $ytrack
+    return $x
+}
 
-    # NMOS ROW
-    mos mnmain n [expr {$x0 + 5.5}] [expr {$ynb + 5.2 / 2}] 5.2 0.13 5
-    mos mnaux n [expr {$x0 + 16.5}] [expr {$ynb + 4.0 / 2}] 4.0 0.13 4
+proc drv {x0 y0 ygm yga ygf ytop} {
+    global D
+    set W 22.0
+    # NMOS ROW: channels 3.1 to 8.1 over the vss rail, gate contacts above
+    mos mnmain n [expr {$x0 + 5.5 - 1.02}] [expr {$y0 + 5.6}] 5.0 0.13 4 t s 100
+    mos mnaux n [expr {$x0 + 16.5 - 1.02}] [expr {$y0 + 5.6}] 5.0 0.13 4 t s 100
     # RESISTORS, bottom heads level
-    rppd rmain [expr {$x0 + 5.5}] [expr {$y0 + $yh + 5.2 / 2 + 0.24}] 10 5.2
-    rppd raux [expr {$x0 + 16.5}] [expr {$y0 + $yh + 3.0 / 2 + 0.24}] 10 3.0
-    # FLYBACK PMOS
-    mos mpfly p [expr {$x0 + 5.5}] [expr {$ypb + 5.0 / 2}] 5.0 0.13 14
+    set yh [expr {$y0 + 10.6}]
+    res rmain [expr {$x0 + 5.5}] [expr {$yh + 3.7 + 0.24}] 10 7.4
+    res raux [expr {$x0 + 16.5}] [expr {$yh + 1.2 + 0.24}] 10 2.4
+    foreach r {rmain raux} {
+        extblock $r [expr {$D($r,x1) - 0.25}] [expr {$D($r,hb) - 0.37}] [expr {$D($r,x2) + 0.25}] [expr {$D($r,ht) + 0.37}]
+    }
+    # FLYBACK PMOS, channels 21.5 to 27.0, gate contacts below
+    mos mpfly p [expr {$x0 + 5.5 - 3.06}] [expr {$y0 + 21.5 + 2.75}] 5.5 0.13 12 b s 100
 
     # vss rail, 2.4 um of Metal1 and Metal2 (7 mA sideways), ties under it
     rail ptap $x0 $y0 [expr {$x0 + $W}] [expr {$y0 + 2.4}]
-    drop mnmain s [expr {$y0 + 1.2}] 0.26
-    drop mnaux s [expr {$y0 + 1.2}] 0.26
-    # source plates under the NMOS, Metal2 + Metal3 as wide as the device (2.85 um: 11 mA)
+    foreach dev {mnmain mnaux} {
+        foreach x [cols $dev s] {
+            wire metal2 0.26 $x $D($dev,yc) $x [expr {$y0 + 1.2}]
+        }
+    }
+    # source plates under the NMOS, Metal2 + Metal3 as wide as the device (2.3 um: 9 mA)
     foreach dev {mnmain mnaux} {
         set px1 [expr {[lindex $D($dev,cols) 0] - 0.15}]
         set px2 [expr {[lindex $D($dev,cols) end] + 0.15}]
@@ -497,38 +776,29 @@ proc drv {x0 y0} {
         via 2 [expr {$px1 + 0.05}] [expr {$y0 + 0.4}] [expr {$px2 - 0.05}] [expr {$py2 - 0.05}]
     }
 
-    # sink and aux_d straps: Metal2 + Metal3, 1.6 um (6.4 mA sideways each way)
+    # sink and aux_d straps: Metal2 + Metal3, 1.8 um (7 mA sideways each way)
     foreach {dev res} {mnmain rmain mnaux raux} {
-        set sy1 [expr {$D($dev,yt) + 0.25}]
+        set sy1 [expr {$D($dev,yt) + 0.65}]
         set sy2 [expr {$D($res,hb) + 0.2}]
         rect metal2 [expr {$D($res,x1)}] $sy1 $D($res,x2) $sy2
         via 2 [expr {$D($res,x1) + 0.1}] [expr {$sy1 + 0.1}] [expr {$D($res,x2) - 0.1}] [expr {$sy2 - 0.1}]
-        drop $dev d $sy2 0.26
+        foreach x [cols $dev d] {
+            wire metal2 0.26 $x $D($dev,yc) $x $sy2
+        }
     }
 
-    # gates: gm at the main bottom bar (Metal3 to the left edge), ga on Metal4 at the same height
-    set g [gvia mnmain b l]
-    pvia 2 {*}$g
-    wire metal3 0.3 $x0 [lindex $g 1] [lindex $g 0] [lindex $g 1]
-    set D(drv,gm) [list $x0 [lindex $g 1]]
-    set g [gvia mnaux b l]
-    pvia 2 {*}$g
-    pvia 3 {*}$g
-    set yga [expr {[lindex $g 1] + 0.0}]
-    wire metal4 0.3 $x0 $yga [lindex $g 0] $yga
-    set D(drv,ga) [list $x0 $yga]
-    # gf at the flyback's top bar, Metal3 to the left edge
-    set g [gvia mpfly t l]
-    pvia 2 {*}$g
-    wire metal3 0.3 $x0 [lindex $g 1] [lindex $g 0] [lindex $g 1]
-    set D(drv,gf) [list $x0 [lindex $g 1]]
+    # gates: Metal3 tracks from the left, onto each gate bar's left end
+    set D(drv,gm) [gate_in mnmain $ygm]
+    set D(drv,ga) [gate_in mnaux $yga]
+    set D(drv,gf) [gate_in mpfly $ygf]
 
     # coil: resistor top heads and flyback drains on Metal2 plates, stacked to a TopMetal1 plate
-    # rmain top head: Metal2 extended up into a 1.2 um plate that also takes the flyback drains
     set cy1 [expr {$D(rmain,ht) - 0.2}]
-    set cy2 [expr {$D(mpfly,yb) - 0.2}]
+    set cy2 [expr {$D(mpfly,yb) - 0.9}]
     rect metal2 $D(rmain,x1) $cy1 $D(rmain,x2) $cy2
-    drop mpfly d [expr {$cy2 - 0.2}] 0.26
+    foreach x [cols mpfly d] {
+        wire metal2 0.26 $x $D(mpfly,yc) $x $cy2
+    }
     stack 2 6 [expr {$D(rmain,x1) + 0.1}] [expr {$cy1 + 0.4}] [expr {$D(rmain,x2) - 0.1}] [expr {$cy2 - 0.1}]
     set ay1 [expr {$D(raux,ht) - 0.2}]
     set ay2 [expr {$ay1 + 1.5}]
@@ -537,451 +807,371 @@ proc drv {x0 y0} {
     rect metal6 $x0 [expr {$ay1 - 0.1}] [expr {$x0 + $W}] [expr {$cy2 + 0.2}]
     set D(drv,coil) [list [expr {$x0 + $W - 1.0}] [expr {$ay1 - 0.1}] [expr {$x0 + $W}] [expr {$cy2 + 0.2}]]
 
-    # vdd rail above the flyback, ties in the n-well, TopMetal1 plate over a stack on the sources
+    # vdd rail over the flyback up to the core's top line, ties in the n-well, sources up into it
     set vy1 [expr {$D(mpfly,yt) + 0.8}]
-    set vy2 [expr {$vy1 + 2.4}]
+    set vy2 $ytop
     rail ntap $x0 $vy1 [expr {$x0 + $W}] $vy2
-    drop mpfly s [expr {$vy1 + 1.2}] 0.26
-    # source plate over the flyback, Metal2 as wide as the device (7.4 um: 15 mA)
+    foreach x [cols mpfly s] {
+        wire metal2 0.26 $x $D(mpfly,yc) $x [expr {$vy1 + 1.2}]
+    }
+    # source plate over the flyback, Metal2 as wide as the device (6.4 um: 13 mA)
     rect metal2 [expr {[lindex $D(mpfly,cols) 0] - 0.15}] [expr {$D(mpfly,yt) + 0.25}] \
         [expr {[lindex $D(mpfly,cols) end] + 0.15}] [expr {$vy1 + 0.5}]
-    rect nwell [expr {$x0}] [expr {$D(mpfly,yb) - 0.5}] [expr {$x0 + $W}] [expr {$vy2 + 0.1}]
-    stack 2 6 [expr {$x0 + 0.5}] [expr {$vy1 + 0.3}] [expr {$x0 + $W - 0.5}] [expr {$vy2 - 0.3}]
-    rect metal6 $x0 $vy1 [expr {$x0 + $W}] $vy2
-    set D(drv,vdd) [list [expr {$x0 + $W - 1.0}] [expr {$vy1}] [expr {$x0 + $W}] [expr {$vy2}]]
-    # vss: stack on the rail under both NMOS
-    stack 2 6 [expr {$x0 + 0.5}] [expr {$y0 + 0.3}] [expr {$x0 + $W - 0.5}] [expr {$y0 + 2.1}]
-    rect metal6 $x0 $y0 [expr {$x0 + $W}] [expr {$y0 + 2.4}]
-    set D(drv,vss) [list [expr {$x0 + $W - 1.0}] $y0 [expr {$x0 + $W}] [expr {$y0 + 2.4}]]
+    rect nwell $x0 [expr {$D(mpfly,yb) - 0.7}] [expr {$x0 + $W}] $vy2
     set D(drv,w) $W
-    set D(drv,h) [expr {$vy2 - $y0}]
+    set D(drv,vy1) $vy1
 }
 
 # ---------------------------------------------------------------------------------------------
-# BLOCK tx_pgc: edge delay, trimmed wait node, NAND pulse former
+# tx_pgr ANALOG: MATCHED UNIT ARRAYS AND THE RESISTOR FIELD
 # ---------------------------------------------------------------------------------------------
-# Inputs t1, t0 at the left edge; trig at its track's left end; pc at the right edge.
-
-proc pgc {x0 y0 {xright ""}} {
-    global B D
-    # device groups, left to right: {PMOS} {NMOS}, each name finger-width l fingers [gap].
-    # Ordered so that a1, start, pc_b and pc, which set the pulse, stay short: the wait branch
-    # (stop inverter, trim capacitors, wait inverter) sits left of the input inverter.
-    set groups {
-        {{{c_mp_s 1.8 0.13 1}} {{c_mn_s 0.9 0.13 1}}}
-        {{{c_mp_k0 1.15 0.27 1} {c_mp_k1 2.3 0.27 1}} {}}
-        {{{c_mp_w 1.1 0.13 1}} {{c_mn_w 0.6 0.13 1}}}
-        {{{c_mp_a1 1.6 0.13 1}} {{c_mn_a1 0.8 0.13 1}}}
-        {{{c_mp_a2 1.8 0.13 1}} {{c_mn_a2 0.9 0.13 1}}}
-        {{{c_mp_na 0.9 0.13 1} {c_mp_nb 1.8 0.13 1}} {{c_mn_na 1.8 0.13 1} {c_mn_nb 1.8 0.13 1}}}
-        {{{c_mp_o 2.7 0.13 1}} {{c_mn_o 1.2 0.13 1}}}
-    }
-    # right-aligned at xright when given, so that pc leaves next to the gate logic
-    if {$xright ne ""} {set x0 [expr {$xright - 1.0 - [groups 0 $groups 0] - 1.5}]}
-    frame $x0 0 $y0 1.8 5 2.7 pgc "" 0.8
-    set B(x1) [expr {[groups [expr {$x0 + 1.5}] $groups] + 1.0}]
-    rails
-    sources c_mn_a1 c_mn_a2 c_mn_w c_mn_s c_mn_nb c_mn_o
-    sources c_mp_a1 c_mp_a2 c_mp_w c_mp_s c_mp_na c_mp_nb c_mp_o
-
-    set xl $x0
-    set xr $B(x1)
-    net trig 0 c_mp_a1.g c_mn_a1.g
-    net start 0 c_mp_a2.d c_mn_a2.d c_mp_na.g c_mn_na.g
-    net pc 0 c_mp_o.d c_mn_o.d >$xr
-    net t0 1 <$xl c_mp_k0.d c_mp_k0.s
-    net a1 1 c_mp_a1.d c_mn_a1.d c_mp_a2.g c_mn_a2.g c_mp_w.g c_mn_w.g
-    net t1 2 <$xl c_mp_k1.d c_mp_k1.s
-    net na 2 c_mn_na.s c_mn_nb.d
-    net wait 3 c_mp_w.d c_mn_w.d c_mp_k0.g c_mp_k1.g c_mp_s.g c_mn_s.g
-    net pc_b 3 c_mp_na.d c_mp_nb.d c_mn_na.d c_mp_o.g c_mn_o.g
-    net stop_b 4 c_mp_s.d c_mn_s.d c_mp_nb.g c_mn_nb.g
-    endblock
-}
-
-# ---------------------------------------------------------------------------------------------
-# BLOCK tx_xorbuf: start and stop latches and chains, pulse gate, gm gf ga drivers
-# ---------------------------------------------------------------------------------------------
-# Inputs pc and aux_en at the left edge, pr at its track's right end; gm, gf, ga at the right
-# edge, all on Metal3 tracks.
-
-proc xorbuf {x0 y0 {ytop ""}} {
-    global B D
-    # device groups, left to right: {PMOS} {NMOS}, each name finger-width l fingers [gap].
-    # The latches set the cycle time at slow corners, so their nodes stay short: the stop
-    # inverter, stop latch, start latch, start inverter and its loads sit side by side.
-    set groups {
-        {{{MPPCIN 0.9 0.13 1}} {{MNPCIN 1.0 0.13 1}}}
-        {{{MPSTOP 7.0 0.13 1}} {{MNSTOP 3.5 0.13 1}}}
-        {{{MPSTOPCLEAR 1.0 0.13 1} {MPHOLDSTOP 0.15 2 1}} {{MNSTOPA 2.6 0.13 1} {MNSTOPB 2.6 0.13 1}}}
-        {{{MPCLEAR 1.0 0.13 1} {MPHOLD 0.15 2 1}} {{MNSET 1.5 0.13 1}}}
-        {{{MPSTART 2.4 0.13 1}} {{MNSTART 1.2 0.13 1}}}
-        {{{MPSTART1 7.0 0.13 1}} {{MNSTART1 3.5 0.13 1}}}
-        {{{MPPRCLEAR 1.0 0.13 1} {MPHOLDPR 0.15 2 1}} {{MNPRSET 1.5 0.13 1}}}
-        {{{MPBLOCKA 0.6 0.13 1} {MPBLOCKB 0.6 0.13 1}} {{MNBLOCKA 0.6 0.13 1} {MNBLOCKB 0.6 0.13 1}}}
-        {{{MPSTART2 4.0 0.13 4}} {{MNSTART2 4.0 0.13 2}}}
-        {{{MPSTOP1 4.0 0.13 4}} {{MNSTOP1 4.0 0.13 2}}}
-        {{{MPPULSEA 6.5 0.13 4} {MPPULSEB 6.5 0.13 4}} {{MNPULSEA 6.5 0.13 4} {MNPULSEB 6.5 0.13 4}}}
-        {{{MPGM 4.0 0.13 4} {MPGF 4.0 0.13 8}} {{MNGM 4.0 0.13 2} {MNGF 4.0 0.13 4 2.22}}}
-        {{{MPGABLOCK 4.67 0.13 3} {MPGA 4.67 0.13 3}} {{MNGA 5.0 0.13 1} {MNGABLOCK 5.0 0.13 1}}}
-    }
-    set k 8
-    frame $x0 0 $y0 6.5 $k 7.0 xorbuf $ytop 0.8
-    set B(x1) [expr {[groups [expr {$x0 + 1.5}] $groups] + 1.0}]
-    rails
-    sources MNPCIN MNSET MNSTART MNSTART1 MNSTART2 MNSTOPB MNSTOP MNSTOP1 MNPRSET MNBLOCKB \
-        MNPULSEB MNGM MNGF MNGA MNGABLOCK
-    sources MPPCIN MPCLEAR MPHOLD MPSTART MPSTART1 MPSTART2 MPSTOPCLEAR MPHOLDSTOP MPSTOP \
-        MPSTOP1 MPPRCLEAR MPHOLDPR MPBLOCKA MPBLOCKB MPPULSEA MPPULSEB MPGM MPGF MPGABLOCK
-    foreach dev {MPHOLD MPHOLDSTOP MPHOLDPR} {gate_vss $dev}
-
-    set xl $x0
-    set xr $B(x1)
-    # static aux_en on track 4 shields start (5) from stop_b (3)
-    net stop_stack 0 MNSTOPA.s MNSTOPB.d
-    net start_1 0 MPSTART1.d MNSTART1.d MPSTART2.g MNSTART2.g
-    net pulse_stack 0 MNPULSEA.s MNPULSEB.d
-    net gm 0 MPGM.d MNGM.d >$xr
-    net pc 1 <$xl MNPCIN.g MPPCIN.g MNSET.g
-    net aux_block_stack 1 MNBLOCKA.s MNBLOCKB.d
-    net gf 1 MPGF.d MNGF.d >$xr
-    net pc_b 2 MPPCIN.d MNPCIN.d MNSTOPA.g
-    net start_b 2 MPCLEAR.d MPHOLD.d MNSET.d MPSTART.g MNSTART.g
-    net pr_seen_b 2 MPPRCLEAR.d MPHOLDPR.d MNPRSET.d MPBLOCKA.g MNBLOCKA.g
-    net stop_1 2 MPSTOP1.d MNSTOP1.d MPPULSEA.g MNPULSEA.g
-    net stop_b 3 MPCLEAR.g MPSTOPCLEAR.d MPHOLDSTOP.d MNSTOPA.d MPSTOP.g MNSTOP.g
-    net start_2 3 MPSTART2.d MNSTART2.d MPPULSEB.g MNPULSEB.g
-    net aux_en 4 <$xl MPBLOCKB.g MNBLOCKB.g
-    net pulse_b 4 MPPULSEA.d MPPULSEB.d MNPULSEA.d MPGM.g MNGM.g MPGF.g MNGF.g MPGA.gr MNGA.g
-    net start 5 MPSTART.d MNSTART.d MPSTART1.g MNSTART1.g MPSTOPCLEAR.g MNSTOPB.g MPPRCLEAR.g
-    net aux_block 5 MPBLOCKA.d MPBLOCKB.d MNBLOCKA.d MPGABLOCK.g MNGABLOCK.gr
-    net stop 6 MPSTOP.d MNSTOP.d MPSTOP1.g MNSTOP1.g
-    net ga 6 MPGA.d MNGA.d MNGABLOCK.d >$xr
-    net pr 7 MNPRSET.gr
-    net ga_stack 7 MPGABLOCK.d MPGA.s
-    endblock
-}
-
-# ---------------------------------------------------------------------------------------------
-# BLOCK tx_pgr: ratioed detector, hysteresis, enable inverters, NAND pulse former
-# ---------------------------------------------------------------------------------------------
-# Matching: mn_hold is split in two halves either side of mn_hyst, with mp_flip over their
-# centre, so the fight sees one centroid. mp_follow sits in its own n-well, tied to bias.
-# Input bias at the left edge, trig at its track's left end; pr at the right edge.
-
-proc pgr {x0 y0 ytop} {
-    global B D
-    # device groups, left to right: {PMOS} {NMOS}, each name finger-width l fingers [gap]
-    set groups {
-        {{{r_mp_follow 2.0 1.0 1}} {}}
-        {{{r_mp_flip 0.3 0.4 1 6.61}} {{r_mn_hold_a 0.71 1.0 1} {r_mn_hyst 0.15 6.0 1} {r_mn_hold_b 0.71 1.0 1}}}
-        {{} {{r_mn_hyst_sw 0.15 0.13 1}}}
-        {{{r_mp_s1 0.15 0.5 1}} {{r_mn_s1 0.15 0.5 1}}}
-        {{{r_mp_s2 0.3 0.13 1}} {{r_mn_s2 0.15 0.13 1}}}
-        {{{r_mp_na 0.3 0.13 1} {r_mp_nb 0.3 0.13 1}} {{r_mn_na 0.8 0.13 1} {r_mn_nb 0.8 0.13 1}}}
-        {{{r_mp_o 1.6 0.13 1}} {{r_mn_o 0.4 0.13 1}}}
-    }
-    frame $x0 0 $y0 0.8 5 2.0 pgr $ytop
-    set B(x1) [expr {[groups [expr {$x0 + 1.5}] $groups] + 1.0}]
-    # mp_follow's own n-well, its tie strip right of the source column and joined to it on
-    # Metal1; the block's n-well starts 1 um further right
-    set xs [lindex [cols r_mp_follow s] 0]
-    set xf1 [expr {[lindex $D(r_mp_follow,cols) 0] - 0.8}]
-    set xf2 [expr {$xs + 1.85}]
-    set B(nwx) [expr {$xf2 + 1.0}]
-    if {[lindex $D(r_mp_flip,cols) 0] - 0.8 < $B(nwx)} {error "pgr: mp_flip inside mp_follow's well"}
-    rect nwell $xf1 [expr {$D(r_mp_follow,yb) - 0.5}] $xf2 [expr {$D(r_mp_follow,yt) + 0.5}]
-    ntap [expr {$xs + 0.55}] $D(r_mp_follow,yb) [expr {$xs + 1.55}] $D(r_mp_follow,yt)
-    wire metal1 0.3 $xs $D(r_mp_follow,y) [expr {$xs + 0.7}] $D(r_mp_follow,y)
-    rails
-    sources r_mn_hold_a r_mn_hold_b r_mn_hyst_sw r_mn_s1 r_mn_s2 r_mn_nb r_mn_o
-    sources r_mp_flip r_mp_s1 r_mp_s2 r_mp_na r_mp_nb r_mp_o
-    foreach dev {r_mp_follow r_mp_flip} {gate_vss $dev}
-    col_vss r_mp_follow d
-    set yr [expr {$B(y0) + 0.7}]
-    foreach layer {metal3 metal4} {
-        rect $layer [expr {$D(r_mp_follow,gl) - 0.2}] [expr {$yr - 0.2}] \
-            [expr {[lindex [cols r_mp_follow d] 0] + 0.2}] [expr {$yr + 0.2}]
-    }
-
-    set xl $x0
-    set xr $B(x1)
-    net trig 0 r_mp_na.g r_mn_na.g
-    net pr 0 r_mp_o.d r_mn_o.d >$xr
-    net bias 1 <$xl r_mp_follow.s r_mn_hold_a.g r_mn_hyst.g r_mn_hold_b.g
-    net en 1 r_mp_s2.d r_mn_s2.d r_mp_nb.g r_mn_nb.g
-    net x 2 r_mp_flip.d r_mn_hold_a.d r_mn_hyst.d r_mn_hold_b.d r_mp_s1.g r_mn_s1.g
-    net hyst 3 r_mn_hyst.s r_mn_hyst_sw.d
-    net pr_b 4 r_mp_na.d r_mp_nb.d r_mn_na.d r_mp_o.g r_mn_o.g
-    net en_b 4 r_mp_s1.d r_mn_s1.d r_mn_hyst_sw.g r_mp_s2.g r_mn_s2.g
-    net na 3 r_mn_na.s r_mn_nb.d
-    endblock
-}
-
-# BIAS DIVIDER of tx_pgr: rh_bias (rhigh 0.5 x 30) from vdd to bias_mid, rp_bias (rppd 0.5 x 150)
-# from bias_mid to bias, as equal 15 um bars in series: rppd | rh rh | rppd, common-centroid about
-# the rhigh pair, with a shorted rppd dummy at each end. Bars are vertical; ports vdd (rh1 top)
-# and bias (rp10 top). The extra heads add 9 x 140 ohm to rp_bias and 320 ohm to rh_bias.
-proc pgr_div {x0 y0} {
+# strips PRE TYPE X0 YB NS NU W L: NS strips stacked upward from channel bottom YB, each NU units of
+# W x L in series sharing their end columns. The poly runs on across the 0.21 um gaps between
+# strips, so every unit shares one gate, contacted above the top strip. Every unit of a group has
+# the same orientation. Records D(PRE,*): p x0 nu ys (channel centres) gy (contact row).
+proc strips {pre type x0 yb ns nu w l} {
     global D
-    set l 15.0
-    set w 0.5
-    # bar, pitch from the bar before
-    set bars {
-        {r_dum_l 1.0} {r_rp1 1.1} {r_rp2 1.1} {r_rp3 1.1} {r_rp4 1.1} {r_rp5 1.1}
-        {r_rh1 1.5} {r_rh2 1.1}
-        {r_rp6 1.5} {r_rp7 1.1} {r_rp8 1.1} {r_rp9 1.1} {r_rp10 1.1} {r_dum_r 1.1}
-    }
-    set yc [expr {$y0 + 2.6 + $l / 2.0 + 0.43}]
-    set x $x0
-    foreach b $bars {
-        lassign $b name pitch
-        set x [expr {$x + $pitch}]
-        res $name [expr {[string match r_rh* $name] ? "rhigh" : "rppd"}] $x $yc $w $l
-    }
-    # EXTBlock over each group (the kit's deck types a resistor by its EXTBlock region), and on
-    # rhigh an nSD identical to the pSD that Magic writes over the pair (Rhi.b)
-    set hh [expr {$l / 2.0 + 0.43 + 0.18}]
-    foreach {g a b layers} {l r_dum_l r_rp5 111  h r_rh1 r_rh2 {111 7}  r r_rp6 r_dum_r 111} {
-        set xa [expr {$D($a,x) - 0.43}]
-        set xb [expr {$D($b,x) + 0.43}]
-        extblock r_div$g [expr {($xa + $xb) / 2}] $yc [expr {($xb - $xa) / 2}] $hh $layers
-    }
-    set yt $D(r_rp1,ht)
-    set yb $D(r_rp1,hb)
-    # series chain on Metal2 at the heads
-    foreach {a b side} {r_rh1 r_rh2 hb  r_rp5 r_rp4 hb  r_rp4 r_rp3 ht  r_rp3 r_rp2 hb  r_rp2 r_rp1 ht
-                        r_rp6 r_rp7 ht  r_rp7 r_rp8 hb  r_rp8 r_rp9 ht  r_rp9 r_rp10 hb} {
-        wire metal2 0.37 $D($a,x) $D($a,$side) $D($b,x) $D($b,$side)
-    }
-    # bias_mid over rh1's head, and rp1 to rp6 under the array, on Metal3
-    foreach {a b side dy} {r_rh2 r_rp5 ht 0.6  r_rp1 r_rp6 hb -0.6} {
-        set y [expr {$D($a,$side) + $dy}]
-        foreach n [list $a $b] {
-            wire metal2 0.3 $D($n,x) $D($n,$side) $D($n,x) $y
-            pvia 2 $D($n,x) $y
+    set p [expr {$l + 0.38}]
+    set cb [gencell sg13_lv_${type}mos w $w l $l nf 1 m 1 topc 0 botc 0 conn_gates 1 viagate 0 \
+                viasrc 0 viadrn 0 guard 0 doports 0]
+    set ct [gencell sg13_lv_${type}mos w $w l $l nf 1 m 1 topc 1 botc 0 conn_gates 1 viagate 0 \
+                viasrc 0 viadrn 0 guard 0 doports 0]
+    set ys {}
+    for {set i 0} {$i < $ns} {incr i} {
+        set yc [expr {$yb + $w / 2.0 + $i * ($w + 0.21)}]
+        set c [expr {$i == $ns - 1 ? $ct : $cb}]
+        set cy [layer_cy $c ${type}mos]
+        for {set u 0} {$u < $nu} {incr u} {
+            place $c ${pre}_${i}_$u [expr {$x0 + ($u + 0.5) * $p}] [expr {$yc - $cy}]
         }
-        wire metal3 0.3 $D($a,x) $y $D($b,x) $y
+        lappend ys $yc
     }
-    # dummies: both heads to the vss rail
-    foreach n {r_dum_l r_dum_r} dx {-0.6 0.6} {
-        set xs [expr {$D($n,x) + $dx}]
-        wire metal2 0.3 $D($n,x) $D($n,ht) $xs $D($n,ht)
-        wire metal2 0.3 $xs $D($n,ht) $xs [expr {$y0 + 0.7}]
-        wire metal2 0.3 $D($n,x) $D($n,hb) $D($n,x) [expr {$y0 + 0.7}]
-    }
-    rail ptap $x0 $y0 [expr {$D(r_dum_r,x) + 1.5}] [expr {$y0 + 1.4}]
-    set D(div,x1) [expr {$D(r_dum_r,x) + 1.5}]
-    set D(div,vdd) [list $D(r_rh1,x) $D(r_rh1,ht)]
-    set D(div,bias) [list $D(r_rp10,x) $D(r_rp10,ht)]
+    set D($pre,p) $p
+    set D($pre,x0) $x0
+    set D($pre,nu) $nu
+    set D($pre,w) $w
+    set D($pre,ys) $ys
+    set D($pre,gy) [expr {[lindex $ys end] - $cy + [layer_cy $ct polycont]}]
+    rect metal1 [expr {$x0 - 0.05}] [expr {$D($pre,gy) - 0.08}] [expr {$x0 + $nu * $p + 0.05}] [expr {$D($pre,gy) + 0.08}]
 }
 
-# a source or drain column tied to vss: stack to Metal4 at the device centre, Metal4 to the rail
-proc col_vss {dev kind} {
-    global B D
-    foreach x [cols $dev $kind] {
-        set y $D($dev,y)
-        pvia 2 $x $y
-        pvia 3 $x $y
-        set yr [expr {$B(y0) + 0.7}]
-        wire metal4 0.3 $x $y $x $yr
-        pvia 3 $x $yr
-        pvia 2 $x $yr
+# column j of a strip group, joined on Metal1 over the strips listed (all by default)
+proc scol {pre j {list ""}} {
+    global D
+    set x [expr {$D($pre,x0) + $j * $D($pre,p)}]
+    if {$list eq ""} {
+        set list [lsearch -all $D($pre,ys) *]
     }
+    set h [expr {$D($pre,w) / 2.0 - 0.07}]
+    set y1 [expr {[lindex $D($pre,ys) [lindex $list 0]] - $h}]
+    set y2 [expr {[lindex $D($pre,ys) [lindex $list end]] + $h}]
+    rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    return $x
+}
+
+# rppd bars in series: NAME_k at pitch 0.75 from x, bottom head contacts on yhb; each bar's length
+# from the list. Joins given as {k1 end k2 end}, end t or b, on Metal2 at the heads.
+proc bars {pre x yhb lens} {
+    global D
+    set k 0
+    foreach l $lens {
+        res ${pre}$k [expr {$x + 0.75 * $k}] [expr {$yhb + 0.24 + $l / 2.0}] 0.5 $l
+        incr k
+    }
+    set D($pre,n) $k
+    set x1 [expr {$x - 0.43}]
+    set x2 [expr {$x + 0.75 * ($k - 1) + 0.43}]
+    set ytop [tcl::mathfunc::max {*}[lmap i [lsearch -all $lens *] {set D(${pre}$i,ht)}]]
+    extblock $pre $x1 [expr {$yhb - 0.37}] $x2 [expr {$ytop + 0.37}]
+}
+proc head {pre k end} {
+    global D
+    return [list $D(${pre}$k,x) $D(${pre}$k,h$end)]
+}
+proc hjoin {pre a b end} {
+    lassign [head $pre $a $end] xa y
+    lassign [head $pre $b $end] xb y
+    wire metal2 0.37 $xa $y $xb $y
+}
+# a run of bars a..b in series, alternating ends, entering bar a at end e
+proc chain {pre a b e} {
+    set dir [expr {$b >= $a ? 1 : -1}]
+    set end [expr {$e eq "t" ? "b" : "t"}]
+    for {set k $a} {$k != $b} {incr k $dir} {
+        hjoin $pre $k [expr {$k + $dir}] $end
+        set end [expr {$end eq "t" ? "b" : "t"}]
+    }
+    return $end
+}
+# Metal3 jumper between two heads over the bars between them, dy from the heads
+proc hjump {pa ka pb kb end dy} {
+    lassign [head $pa $ka $end] xa ya
+    lassign [head $pb $kb $end] xb yb
+    set y [expr {$ya + $dy}]
+    foreach {x yh} [list $xa $ya $xb $yb] {
+        wire metal2 0.3 $x $yh $x $y
+        pvia 2 $x $y
+    }
+    wire metal3 0.3 $xa $y $xb $y
+}
+
+proc pgr_analog {x0 y0 xr} {
+    global D
+    # FLIP: one strip of four W 6.62 units, vdd | pc0 | x | pc1 | vdd, in an n-well over the vdd
+    # rail; gate s contacted above
+    set xf [expr {$x0 + 2.0}]
+    strips r_fl p $xf [expr {$y0 + 0.9}] 1 4 6.62 1.93
+    rect nwell [expr {$xf - 0.8}] $y0 [expr {$xf + 4 * 2.31 + 0.8}] [expr {$D(r_fl,gy) + 0.45}]
+    foreach j {0 4} {
+        set x [scol r_fl $j]
+        rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [lindex $D(r_fl,ys) 0]
+    }
+    set D(pa,xx) [scol r_fl 2]
+    # FOLLOWER: six strips of six W 1.03 L 1.56 units, vdd on the left column, s on the right
+    set xo [expr {$x0 + 1.2}]
+    set yo [expr {$D(r_fl,gy) + 1.2}]
+    strips r_fo n $xo $yo 6 6 1.03 1.56
+    # MIRROR: eight strips of four W 0.62 L 3.02 units, ref and hold interleaved R H H R R H H R,
+    # ref columns on d, hold columns on x, right column on vss; gate d contacted above
+    set xm [expr {$x0 + 1.2}]
+    set ym [expr {$D(r_fo,gy) + 0.9}]
+    strips r_mi n $xm $ym 8 4 0.62 3.02
+
+    # follower drains: left column down to the vdd rail on Metal2
+    set xv [scol r_fo 0]
+    set yb [lindex $D(r_fo,ys) 0]
+    nvia $xv $yb
+    wire metal2 0.3 $xv $yb $xv [expr {$y0 - 0.7}]
+    # s: follower sources (right column) onto the flip's gate bar, extended to them
+    set xs [scol r_fo 6]
+    rect metal1 [expr {$xf - 0.05}] [expr {$D(r_fl,gy) - 0.08}] [expr {$xs + 0.13}] [expr {$D(r_fl,gy) + 0.08}]
+    rect metal1 [expr {$xs - 0.13}] $D(r_fl,gy) [expr {$xs + 0.13}] $yb
+    set D(pa,s) [list $xs [expr {$yb + 0.4}]]
+    # mirror: ref columns out to the d line on the left, hold columns on the x line
+    set xd [expr {$xm - 0.6}]
+    set j 0
+    foreach yc $D(r_mi,ys) kind {r h h r r h h r} {
+        if {$kind eq "r"} {
+            rect metal1 [expr {$xd - 0.15}] [expr {$yc - 0.16}] $xm [expr {$yc + 0.16}]
+            nvia $xd $yc
+        } else {
+            nvia $xm $yc
+        }
+        incr j
+    }
+    set ylo [lindex $D(r_mi,ys) 0]
+    set yhi [lindex $D(r_mi,ys) end]
+    wire metal2 0.3 $xd $ylo $xd [expr {$D(r_mi,gy) + 0.1}]
+    rect metal1 [expr {$xd - 0.15}] [expr {$D(r_mi,gy) - 0.08}] $xm [expr {$D(r_mi,gy) + 0.08}]
+    nvia $xd [expr {$D(r_mi,gy) + 0.1}]
+    wire metal2 0.3 $xm $ylo $xm $yhi
+    # x: hold line down on Metal3 over the follower to the flip's middle column
+    set yx [expr {$ylo - 0.55}]
+    wire metal2 0.3 $xm $ylo $xm $yx
+    pvia 2 $xm $yx
+    wire metal3 0.3 $xm $yx $D(pa,xx) $yx
+    set yfx [expr {[lindex $D(r_fl,ys) 0] + 3.31 - 0.3}]
+    wire metal3 0.3 $D(pa,xx) $yx $D(pa,xx) $yfx
+    nvia $D(pa,xx) $yfx
+    pvia 2 $D(pa,xx) $yfx
+    set D(pa,x) [list $D(pa,xx) $yfx]
+    # mirror sources: right column, vss
+    set D(pa,vss) [list [scol r_mi 4] $yhi]
+    set D(pa,d) [list $xd $ylo]
+    set D(pa,t) [list [expr {$xo + 6 * 1.94 + 0.96}] $D(r_fo,gy)]
+    rect metal1 [expr {$xo + 6 * 1.94}] [expr {$D(r_fo,gy) - 0.08}] [expr {[lindex $D(pa,t) 0] + 0.2}] [expr {$D(r_fo,gy) + 0.08}]
+    # substrate ties beside the NMOS arrays (latch-up), on the mirror's vss column
+    set xt [expr {$xm + 4 * 3.4 + 0.7}]
+    ptap [expr {$xt - 0.1}] [expr {$yo - 0.2}] [expr {$xt + 0.7}] $yhi
+    rect metal1 [lindex $D(pa,vss) 0] [expr {$yhi - 0.3}] [expr {$xt + 0.5}] $yhi
+    set D(pa,x1) [expr {$xt + 1.2}]
+    set D(pa,top) [expr {$D(r_mi,gy) + 0.4}]
+
+    # RESISTOR FIELD: divider (dummy, 21 units, dummy), hold reference, follower load, all bars
+    # 0.5 um wide at 0.75 um pitch with their bottom heads level; each group its own EXTBlock
+    set yhb [expr {$y0 + 3.6}]
+    set xg [expr {$D(pa,x1) + 1.0}]
+    bars r_dv $xg $yhb [lrepeat 23 28.6]
+    set xg [expr {$xg + 22 * 0.75 + 1.2}]
+    bars r_rh $xg $yhb [lrepeat 14 28.7]
+    set xg [expr {$xg + 13 * 0.75 + 1.2}]
+    set ns [expr {int(($xr - 0.6 - $xg) / 0.75) + 1}]
+    if {$ns % 2 == 0} {incr ns -1}
+    bars r_sf $xg $yhb [lrepeat $ns 28.4]
+    # the rest of the follower load in a second row, right to left above the field
+    set rest [expr {2328.8 - $ns * 28.4}]
+    set xl $D(r_sf[expr {$ns - 1}],x)
+    set nt [expr {int(($xl - $x0 - 1.0) / 0.75) + 1}]
+    set lt [q [expr {$rest / $nt}]]
+    set yhb2 [expr {$D(r_rh0,ht) + 2.8}]
+    set lens {}
+    for {set k 0} {$k < $nt} {incr k} {lappend lens $lt}
+    set xt [expr {$xl - 0.75 * ($nt - 1)}]
+    bars r_st $xt $yhb2 $lens
+    set D(pa,ytop) [expr {$D(r_st0,ht) + 0.6}]
+    puts "FOLLOWER LOAD: $ns x 28.4 + $nt x $lt = [expr {$ns * 28.4 + $nt * $lt}] um"
+
+    # divider: rt0 at unit 9, rt1 at 11, rb0 at 10, rb1-rb9 at 12-20, rb10-rb18 at 8-0 (bar k is
+    # unit k - 1), so both parts share one centroid; vdd enters rt0 at its bottom
+    hjump r_dv 10 r_dv 12 t 0.6
+    hjoin r_dv 12 11 b
+    hjump r_dv 11 r_dv 13 t 1.2
+    set e [chain r_dv 13 21 t]
+    hjump r_dv 21 r_dv 9 $e -0.6
+    set e [chain r_dv 9 1 $e]
+    set D(pa,dv_vss) [head r_dv 1 $e]
+    set D(pa,dv_vdd) [head r_dv 10 b]
+    set D(pa,dv_t) [list [expr {($D(r_dv11,x) + $D(r_dv12,x)) / 2.0}] $D(r_dv11,hb)]
+    # dummies: both heads joined beside the bar, to vss at the top
+    foreach k {0 22} dx {-0.45 0.45} {
+        set x [expr {$D(r_dv$k,x) + $dx}]
+        foreach end {t b} {wire metal2 0.37 $D(r_dv$k,x) $D(r_dv$k,h$end) $x $D(r_dv$k,h$end)}
+        wire metal2 0.3 $x $D(r_dv$k,hb) $x $D(r_dv$k,ht)
+    }
+    set D(pa,dum) [list [head r_dv 0 t] [head r_dv 22 t]]
+    # hold reference: vdd at bar 0's bottom, d at bar 13's bottom
+    set e [chain r_rh 0 13 b]
+    set D(pa,rh_vdd) [head r_rh 0 b]
+    set D(pa,rh_d) [head r_rh 13 $e]
+    # follower load: s at bar 0's bottom, up the field, across into the second row, to vss
+    set e [chain r_sf 0 [expr {$ns - 1}] b]
+    set D(pa,sf_s) [head r_sf 0 b]
+    lassign [head r_sf [expr {$ns - 1}] $e] x y1
+    lassign [head r_st [expr {$nt - 1}] b] x y2
+    wire metal2 0.37 $x $y1 $x $y2
+    set e [chain r_st [expr {$nt - 1}] 0 b]
+    set D(pa,st_vss) [head r_st 0 $e]
 }
 
 # ---------------------------------------------------------------------------------------------
 # TOP
 # ---------------------------------------------------------------------------------------------
-
-# divider to its block: vdd riser on Metal4 to the vdd rail, bias on Metal3/Metal2 to the port
-proc div_connect {yvdd} {
-    global D P
-    lassign $D(div,vdd) x y
-    pvia 2 $x $y
-    pvia 3 $x $y
-    wire metal4 0.3 $x $y $x $yvdd
-    pvia 3 $x $yvdd
-    pvia 2 $x $yvdd
-    lassign $D(div,bias) x y
-    lassign $P(pgr,bias) xp yp
-    wire metal2 0.3 $x $y $x $yp
-    pvia 2 $x $yp
-    wire metal3 0.3 $x $yp $xp $yp
+# BAND: the two logic rows and the driver
+row_bottom 0 0
+row_top 0 [expr {$R(b,ytop) + 0.3}] [lindex $D(MNGA,cols) 0]
+set xd [expr {$R(b,x1) + 0.6}]
+drv $xd 0 [lindex $P(b,gm) 2] [lindex $P(b,ga) 2] [lindex $P(t,gf) 2] $R(t,ytop)
+set xe [expr {$xd + $D(drv,w)}]
+foreach {r n} {b gm b ga t gf} {
+    lassign $P($r,$n) xa xb y
+    rect metal3 $xb [expr {$y - 0.13}] [expr {$D(drv,$n) + 0.2}] [expr {$y + 0.13}]
 }
 
-# a block port on its Metal3 track, carried to x on Metal3, then on Metal4 to y, where it goes
-# back to Metal3 unless end is m4
-proc jog {block port x y {end m3}} {
-    global P
-    lassign $P($block,$port) xp yp
-    wire metal3 0.3 $xp $yp $x $yp
-    pvia 3 $x $yp
-    wire metal4 0.3 $x $yp $x $y
-    if {$end eq "m3"} {pvia 3 $x $y}
+# RISERS BETWEEN THE ROWS: trig to the pr NAND, pr_b and pr_seen to the pr latch's clear,
+# aux_block down to GA, pulse_b up to GF
+foreach {n x} [list trig $D(t,xtrig) pr_b [lindex $D(MNPRCLEARB,cols) 0] \
+                   pr_seen [lindex $D(MNPRCLEAR,cols) 1] pulse_b [lindex $D(MNGA,cols) 0] \
+                   aux_block [lindex $D(MNGABLOCK,cols) 1]] {
+    extend b $n $x
+    extend t $n $x
+    riser $x [lindex $P(b,$n) 2] [lindex $P(t,$n) 2]
 }
 
-proc block_pins {block names} {
-    global P
-    foreach n $names {
-        lassign $P($block,$n) x y
-        pin $n metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+# tx_pgr ANALOG above the top row
+pgr_analog 0 $R(t,ytop) $xe
+# x and s down into the top row's tracks
+lassign $D(pa,x) x y
+extend t x $x
+riser $x $y [lindex $P(t,x) 2]
+set x 2.5
+set y [expr {$D(r_fl,gy) + 0.1}]
+nvia $x $y
+pvia 2 $x $y
+extend t s $x
+riser $x $y [lindex $P(t,s) 2]
+# field to arrays: t and s on Metal4 under the field, d on Metal3 below them
+set yr [expr {$D(r_dv0,hb) - 1.0}]
+foreach {n ya} [list t [expr {$yr - 0.7}] s [expr {$yr - 1.3}]] {
+    lassign $D(pa,$n) xa yb
+    switch $n {
+        t {lassign $D(pa,dv_t) xf yf}
+        s {lassign $D(pa,sf_s) xf yf}
     }
+    wire metal2 0.3 $xf $yf $xf $ya
+    pvia 2 $xf $ya
+    pvia 3 $xf $ya
+    wire metal4 0.3 $xf $ya $xa $ya
+    wire metal4 0.3 $xa $ya $xa $yb
+    pvia 3 $xa $yb
+    pvia 2 $xa $yb
+    pvia 1 $xa $yb
+}
+lassign $D(pa,rh_d) xf yf
+lassign $D(pa,d) xa yb
+set ya [expr {$yr - 1.9}]
+wire metal2 0.3 $xf $yf $xf $ya
+pvia 2 $xf $ya
+wire metal3 0.3 $xf $ya $xa $ya
+riser $xa $ya $yb
+pvia 2 $xa $yb
+# vdd into the divider and the hold reference at their bottom heads
+foreach n {dv_vdd rh_vdd} {
+    lassign $D(pa,$n) x y
+    wire metal2 0.37 $x $y $x [expr {$R(t,ytop) - 0.7}]
+}
+# vss: mirror sources, divider end, dummies and the follower load's end on a Metal3 line over
+# the field, then down the core's left edge on Metal5
+set yvss [expr {$D(r_st0,hb) - 1.0}]
+lassign $D(pa,vss) x y
+nvia $x $y
+wire metal2 0.3 $x $y $x $yvss
+pvia 2 $x $yvss
+foreach pt [concat [list $D(pa,dv_vss)] $D(pa,dum)] {
+    lassign $pt x y
+    wire metal2 0.3 $x $y $x $yvss
+    pvia 2 $x $yvss
+}
+lassign $D(pa,st_vss) x y
+set xs [expr {$x - 0.6}]
+wire metal2 0.37 $x $y $xs $y
+wire metal2 0.3 $xs $y $xs $yvss
+pvia 2 $xs $yvss
+set xv 0.45
+wire metal3 0.3 $xv $yvss [lindex $D(pa,dum) 1 0] $yvss
+stack 3 5 [expr {$xv - 0.35}] [expr {$yvss - 0.35}] [expr {$xv + 0.35}] [expr {$yvss + 0.35}]
+wire metal5 0.9 $xv 0.7 $xv $yvss
+
+# SUPPLIES: TopMetal1 plates over the bottom (vss) and top (vdd) rails of the band, stacks from the
+# rails into them; the middle rails reach them on Metal5 straps through the empty middle of the
+# top row and down the left edge
+set ytop $R(t,ytop)
+rect metal6 0 0 $xe 2.4
+rect metal6 0 [expr {$ytop - 1.8}] $xe $ytop
+foreach {x1 x2} [list 1.5 9.0 11.0 20.0 22.0 $R(b,x1) [expr {$xd + 0.5}] [expr {$xe - 0.5}]] {
+    stack 2 6 $x1 0.3 $x2 [expr {$x1 == $xd + 0.5 ? 2.05 : 1.3}]
+}
+foreach {x1 x2} [list 7.4 12.0 13.0 20.0 22.0 $R(t,x1) [expr {$xd + 0.5}] [expr {$xe - 0.5}]] {
+    stack 2 6 $x1 [expr {$ytop - 1.3}] $x2 [expr {$ytop - 0.35}]
+}
+stack 2 5 0.1 [expr {$R(t,y0) + 0.3}] 0.8 [expr {$R(t,y0) + 1.1}]
+stack 2 5 0.1 0.3 0.8 1.1
+foreach x {24.0 34.0} {
+    stack 2 5 [expr {$x - 0.4}] [expr {$R(b,yv) + 0.3}] [expr {$x + 0.4}] [expr {$R(b,yv) + 1.1}]
+    wire metal5 0.8 $x [expr {$R(b,yv) + 0.7}] $x [expr {$ytop - 0.7}]
+}
+foreach x {28.0} {
+    stack 2 5 [expr {$x - 0.4}] [expr {$R(t,y0) + 0.3}] [expr {$x + 0.4}] [expr {$R(t,y0) + 1.1}]
+    stack 2 5 [expr {$x - 0.4}] 0.3 [expr {$x + 0.4}] 1.1
+    wire metal5 0.8 $x 0.7 $x [expr {$R(t,y0) + 0.7}]
 }
 
-if {$top eq "tx_core"} {
-    set yvdd 25.8     ;# top of the vdd rail, all blocks
-    # DIVIDER, INPUT GAP, PULSE GENERATORS, GATE LOGIC, DRIVER
-    pgr_div 0 0
-    set xg1 $D(div,x1)
-    set xt1 [expr {$xg1 + 1.3}]
-    set xt0 [expr {$xg1 + 2.0}]
-    set xtr [expr {$xg1 + 2.7}]
-    set xa [expr {$xg1 + 3.4}]
-    pgr $xa 14.2 $yvdd
-    pgc $xa 0 $D(pgr,x1)
-    set xtrig [expr {min([lindex $P(pgc,trig,track) 0], [lindex $P(pgr,trig,track) 0]) - 0.7}]
-    set xg2 [expr {max($D(pgc,x1), $D(pgr,x1))}]
-    set xpc [expr {$xg2 + 0.6}]
-    set xpr [expr {$xg2 + 1.3}]
-    set xae [expr {$xg2 + 2.0}]
-    xorbuf [expr {$xg2 + 2.6}] 0 $yvdd
-    set xg3 $D(xorbuf,x1)
-    set xgm [expr {$xg3 + 0.6}]
-    set xga [expr {$xg3 + 1.3}]
-    set xgf [expr {$xg3 + 2.0}]
-    set xd [expr {$xg3 + 2.6}]
-    drv $xd 0
-    set xe [expr {$xd + $D(drv,w)}]
-
-    # SUPPLIES: rails along the bottom and top, Metal4 straps to the pulse generators' inner
-    # rails, TopMetal1 plates over both rails
-    rail ptap 0 0 $xd 1.4
-    rect metal1 0 [expr {$yvdd - 1.4}] $xd $yvdd
-    rect metal2 0 [expr {$yvdd - 1.4}] $xd $yvdd
-    set xs [expr {$xa + 3.0}]
-    stack 2 4 [expr {$xs - 0.5}] 0.3 [expr {$xs + 0.5}] 1.1
-    stack 2 4 [expr {$xs - 0.5}] [expr {$D(pgr,y0) + 0.3}] [expr {$xs + 0.5}] [expr {$D(pgr,y0) + 1.1}]
-    wire metal4 1.1 $xs 0.7 $xs [expr {$D(pgr,y0) + 0.7}]
-    set xs [expr {$D(pgc,x1) - 1.5}]
-    stack 2 4 [expr {$xs - 0.5}] [expr {$D(pgc,yv) + 0.3}] [expr {$xs + 0.5}] [expr {$D(pgc,yv) + 1.1}]
-    stack 2 4 [expr {$xs - 0.5}] [expr {$yvdd - 1.1}] [expr {$xs + 0.5}] [expr {$yvdd - 0.3}]
-    wire metal4 1.1 $xs [expr {$D(pgc,yv) + 0.7}] $xs [expr {$yvdd - 0.7}]
-    foreach {x1 x2} [list 0.5 [expr {$xg1 - 0.5}] [expr {$xa + 0.5}] [expr {$xg2 - 2.5}] \
-                         [expr {$D(xorbuf,x0) + 0.5}] [expr {$xg3 - 0.5}]] {
-        stack 2 6 $x1 0.25 $x2 1.2
-    }
-    foreach {x1 x2} [list 0.5 [expr {$xg1 - 0.5}] [expr {$xa + 0.5}] [expr {$xtrig - 1.0}] \
-                         [expr {$xtrig + 1.0}] [expr {$xg2 - 2.5}] \
-                         [expr {$D(xorbuf,x0) + 0.5}] [expr {$xg3 - 0.5}]] {
-        stack 2 6 $x1 [expr {$yvdd - 1.2}] $x2 [expr {$yvdd - 0.25}]
-    }
-    rect metal6 0 0 $xe 2.4
-    rect metal6 0 [expr {$yvdd - 2.4}] $xe $yvdd
-
-    # INPUTS: trig at the top edge, on Metal4 straight down to both pulse generators' tracks;
-    # t0, t1 on Metal3 at the left edge above the divider; aux_en on Metal5
-    div_connect [expr {$yvdd - 0.7}]
-    foreach {n x y} [list t0 $xt0 20.8 t1 $xt1 21.6] {
-        pin $n metal3 0.15 [expr {$y - 0.15}] 0.45 [expr {$y + 0.15}]
-        wire metal3 0.3 0.15 $y $x $y
-        pvia 3 $x $y
-    }
-    jog pgc t0 $xt0 20.8
-    jog pgc t1 $xt1 21.6
-    foreach b {pgc pgr} {
-        lassign $P($b,trig,track) x1 x2 y
-        wire metal3 0.3 $xtrig $y $x1 $y
-        pvia 3 $xtrig $y
-    }
-    wire metal4 0.3 $xtrig [lindex $P(pgc,trig,track) 2] $xtrig [expr {$yvdd - 0.15}]
-    pin trig metal4 [expr {$xtrig - 0.15}] [expr {$yvdd - 0.3}] [expr {$xtrig + 0.15}] $yvdd
-    set y 22.8
-    pin aux_en metal5 0.15 [expr {$y - 0.15}] 0.45 [expr {$y + 0.15}]
-    wire metal5 0.3 0.15 $y $xae $y
-    pvia 4 $xae $y
-    jog xorbuf aux_en $xae $y
-    # PULSES TO THE GATE LOGIC
-    jog pgc pc $xpc [lindex $P(xorbuf,pc) 1]
-    wire metal3 0.3 $xpc [lindex $P(xorbuf,pc) 1] {*}$P(xorbuf,pc)
-    # pr on Metal5 over the gate logic, down on Metal4 beside its gate
-    lassign $P(pgr,pr) x y
-    lassign $P(xorbuf,pr,track) x1 x2 ypr
-    set xp [expr {$x2 + 0.7}]
-    wire metal3 0.3 $x2 $ypr $xp $ypr
-    pvia 3 $x $y
-    pvia 4 $x $y
-    wire metal5 0.3 $x $y $xp $y
-    pvia 4 $xp $y
-    wire metal4 0.3 $xp $y $xp $ypr
-    pvia 3 $xp $ypr
-    # GATES TO THE DRIVER
-    jog xorbuf gm $xgm [lindex $D(drv,gm) 1]
-    jog xorbuf ga $xga [lindex $D(drv,ga) 1] m4
-    jog xorbuf gf $xgf [lindex $D(drv,gf) 1]
-    wire metal3 0.3 $xgm [lindex $D(drv,gm) 1] {*}$D(drv,gm)
-    wire metal4 0.3 $xga [lindex $D(drv,ga) 1] {*}$D(drv,ga)
-    wire metal3 0.3 $xgf [lindex $D(drv,gf) 1] {*}$D(drv,gf)
-
-    # OUTPUT AND SUPPLY PINS on TopMetal1 at the right edge
-    pin coil metal6 {*}$D(drv,coil)
-    pin vdd metal6 [expr {$xe - 2.0}] [expr {$yvdd - 2.4}] $xe $yvdd
-    pin vss metal6 [expr {$xe - 2.0}] 0 $xe 2.4
-    # INNER NETS for probes, by their flattened schematic names
-    foreach {b n} {xorbuf pc xorbuf pr xorbuf gm xorbuf ga xorbuf gf} {
-        tag $n metal3 {*}$P($b,$n,tag)
-    }
-    foreach n {start stop pulse_b} {
-        tag xgate_$n metal3 {*}$P(xorbuf,$n,tag)
-    }
+# PINS: inputs on their Metal3 tracks at the left edge; coil, vdd and vss on TopMetal1 at the
+# right edge
+foreach {r n} {b trig b t1 b t0 t aux_en} {
+    lassign $P($r,$n) xa xb y
+    pin $n metal3 0 [expr {$y - 0.13}] 0.3 [expr {$y + 0.13}]
 }
-
-if {$top eq "tx_drv"} {
-    drv 0 0
-    foreach n {gm ga gf} layer {metal3 metal4 metal3} {
-        lassign $D(drv,$n) x y
-        pin $n $layer $x [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
-    }
-    foreach n {coil vdd vss} {
-        pin $n metal6 {*}$D(drv,$n)
-    }
+pin coil metal6 {*}$D(drv,coil)
+pin vdd metal6 [expr {$xe - 2.0}] [expr {$ytop - 1.8}] $xe $ytop
+pin vss metal6 [expr {$xe - 2.0}] 0 $xe 2.4
+# INNER NETS for probes, by their flattened schematic names
+foreach {r n} {b pc t pr b gm b ga t gf} {
+    lassign $P($r,$n) xa xb y
+    tag $n metal3 [expr {$xa + 0.3}] $y
 }
-
-if {$top eq "tx_pgr"} {
-    pgr_div 0 0
-    pgr [expr {$D(div,x1) + 3.0}] 14.2 25.8
-    rect metal1 0 24.4 $D(pgr,x0) 25.8
-    rect metal2 0 24.4 $D(pgr,x0) 25.8
-    div_connect 25.1
-    wire metal4 1.1 [expr {$D(pgr,x0) + 3.0}] 0.7 [expr {$D(pgr,x0) + 3.0}] 14.9
-    set xs [expr {$D(pgr,x0) + 3.0}]
-    stack 2 4 [expr {$xs - 0.5}] 0.3 [expr {$xs + 0.5}] 1.1
-    stack 2 4 [expr {$xs - 0.5}] 14.5 [expr {$xs + 0.5}] 15.3
-    rect metal1 $D(div,x1) 0 [expr {$xs + 1.0}] 1.4
-    rect metal2 $D(div,x1) 0 [expr {$xs + 1.0}] 1.4
-    block_pins pgr {pr}
-    lassign $P(pgr,trig,track) x1 x2 y
-    pin trig metal3 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x1 + 0.15}] [expr {$y + 0.15}]
-    pin vdd metal2 $B(x0) $B(yv) [expr {$B(x0) + 1.0}] $B(ytop)
-    pin vss metal2 0 0 1.0 1.4
-}
-
-if {$top eq "tx_pgc"} {
-    pgc 0 0
-    block_pins pgc {t1 t0 pc}
-    lassign $P(pgc,trig,track) x1 x2 y
-    pin trig metal3 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x1 + 0.15}] [expr {$y + 0.15}]
-    pin vdd metal2 $B(x0) $B(yv) [expr {$B(x0) + 1.0}] $B(ytop)
-    pin vss metal2 $B(x0) $B(y0) [expr {$B(x0) + 1.0}] [expr {$B(y0) + 1.4}]
-}
-
-if {$top eq "tx_xorbuf"} {
-    xorbuf 0 0
-    block_pins xorbuf {pc aux_en gm gf ga}
-    lassign $P(xorbuf,pr,track) x1 x2 y
-    pin pr metal3 [expr {$x2 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
-    pin vdd metal2 $B(x0) $B(yv) [expr {$B(x0) + 1.0}] $B(ytop)
-    pin vss metal2 $B(x0) $B(y0) [expr {$B(x0) + 1.0}] [expr {$B(y0) + 1.4}]
+foreach n {start stop pulse_b} {
+    lassign $P(b,$n) xa xb y
+    tag xgate_$n metal3 [expr {$xa + 0.3}] $y
 }
 
 select top cell
