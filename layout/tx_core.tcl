@@ -653,9 +653,9 @@ proc row_top {x0 y0 xgf} {
     row t $x0 0 $y0 3.5 4.5
     # hysteresis PMOS (gate s) in series with its switch (gate en_b) into x
     set x [expr {$x0 + 1.0}]
-    fet t p r_mp_hyst $x 0.15 2.8 1
+    fet t p r_mp_hyst $x 0.3 2.8 1
     set x [expr {[lindex $D(r_mp_hyst,cols) 1] + 0.51}]
-    fet t p r_mp_hyst_sw $x 0.3 0.13 1 {h d}
+    fet t p r_mp_hyst_sw $x 0.6 0.13 1 {h d}
     set y [colend r_mp_hyst t]
     rect metal1 [expr {$x - 0.51 - 0.15}] $y [expr {$x + 0.13}] [expr {$y - 0.16}]
     set y [colend r_mp_hyst_sw t]
@@ -915,101 +915,131 @@ proc hjump {pa ka pb kb end dy} {
     wire metal3 0.3 $xa $y $xb $y
 }
 
+# Joins a column of interleaved strips: strips of kind "on" get a via on the column and a Metal2
+# line along it; strips of the other kind a Metal1 stub out to a Metal2 line dx to the right.
+proc icol {pre j kinds on dx} {
+    global D
+    set x [expr {$D($pre,x0) + $j * $D($pre,p)}]
+    set ya {}
+    set yb {}
+    foreach yc $D($pre,ys) k $kinds {
+        if {$k eq $on} {
+            nvia $x $yc
+            lappend ya $yc
+        } else {
+            rect metal1 $x [expr {$yc - 0.16}] [expr {$x + $dx + 0.15}] [expr {$yc + 0.16}]
+            nvia [expr {$x + $dx}] $yc
+            lappend yb $yc
+        }
+    }
+    wire metal2 0.3 $x [lindex $ya 0] $x [lindex $ya end]
+    wire metal2 0.3 [expr {$x + $dx}] [lindex $yb 0] [expr {$x + $dx}] [lindex $yb end]
+}
+
 proc pgr_analog {x0 y0 xr} {
     global D
-    # FLIP: one strip of four W 6.62 units, vdd | pc0 | x | pc1 | vdd, in an n-well over the vdd
-    # rail; gate s contacted above
-    set xf [expr {$x0 + 2.0}]
-    strips r_fl p $xf [expr {$y0 + 0.9}] 1 4 6.62 1.93
-    rect nwell [expr {$xf - 0.8}] $y0 [expr {$xf + 4 * 2.31 + 0.8}] [expr {$D(r_fl,gy) + 0.45}]
+    # FLIP: two strips of four W 6.63 L 1.93 units, vdd | pc_0 | x | pc_0 | vdd, each column joined
+    # across both strips (four fingers a series level, symmetric about x), in an n-well over the
+    # vdd rail; gate s contacted above
+    set xf [expr {$x0 + 1.4}]
+    strips r_fl p $xf [expr {$y0 + 0.9}] 2 4 6.63 1.93
+    set xfe [expr {$xf + 4 * $D(r_fl,p)}]
+    rect nwell [expr {$xf - 0.8}] $y0 [expr {$xfe + 0.8}] [expr {$D(r_fl,gy) + 0.45}]
     foreach j {0 4} {
         set x [scol r_fl $j]
         rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [lindex $D(r_fl,ys) 0]
     }
+    foreach j {1 3} {
+        set x [scol r_fl $j]
+        nvia $x [lindex $D(r_fl,ys) 0]
+    }
+    wire metal2 0.3 [expr {$xf + $D(r_fl,p)}] [lindex $D(r_fl,ys) 0] [expr {$xf + 3 * $D(r_fl,p)}] [lindex $D(r_fl,ys) 0]
     set D(pa,xx) [scol r_fl 2]
-    # FOLLOWER: six strips of six W 1.03 L 1.56 units, vdd on the left column, s on the right
-    set xo [expr {$x0 + 1.2}]
-    set yo [expr {$D(r_fl,gy) + 1.2}]
-    strips r_fo n $xo $yo 6 6 1.03 1.56
-    # MIRROR: eight strips of four W 0.62 L 3.02 units, ref and hold interleaved R H H R R H H R,
-    # ref columns on d, hold columns on x, right column on vss; gate d contacted above
-    set xm [expr {$x0 + 1.2}]
-    set ym [expr {$D(r_fo,gy) + 0.9}]
-    strips r_mi n $xm $ym 8 4 0.62 3.02
 
-    # follower drains: left column down to the vdd rail on Metal2
-    set xv [scol r_fo 0]
-    set yb [lindex $D(r_fo,ys) 0]
-    nvia $xv $yb
-    wire metal2 0.3 $xv $yb $xv [expr {$y0 - 0.7}]
-    # s: follower sources (right column) onto the flip's gate bar, extended to them
-    set xs [scol r_fo 6]
-    rect metal1 [expr {$xf - 0.05}] [expr {$D(r_fl,gy) - 0.08}] [expr {$xs + 0.13}] [expr {$D(r_fl,gy) + 0.08}]
-    rect metal1 [expr {$xs - 0.13}] $D(r_fl,gy) [expr {$xs + 0.13}] $yb
-    set D(pa,s) [list $xs [expr {$yb + 0.4}]]
-    # mirror: ref columns out to the d line on the left, hold columns on the x line
+    # FOLLOWER: twelve strips of six W 1.03 L 1.56 units right of the flip, s on the left column,
+    # vdd on the right; every column joined across the strips (one twelve-finger device a level)
+    set xo [expr {$xfe + 1.36}]
+    strips r_fo n $xo [expr {$y0 + 0.7}] 12 6 1.03 1.56
+    for {set j 0} {$j <= 6} {incr j} {scol r_fo $j}
+    set xov [expr {$xo + 6 * $D(r_fo,p)}]
+    # s: the flip's gate bar runs on to the follower's s column
+    rect metal1 [expr {$xfe + 0.05}] [expr {$D(r_fl,gy) - 0.08}] [expr {$xo + 0.13}] [expr {$D(r_fl,gy) + 0.08}]
+    set D(pa,s) [list $xo [lindex $D(r_fo,ys) 0]]
+    # vdd column down to the rail on Metal2
+    nvia $xov [lindex $D(r_fo,ys) 0]
+    # t: gate bar between columns 4 and 5
+    set D(pa,t) [list [expr {$xo + 4.5 * $D(r_fo,p)}] $D(r_fo,gy)]
+
+    # MIRROR above the flip: sixteen strips of four W 0.62 L 3.02 units, ref and hold interleaved
+    # R H H R R H H R twice (one centroid), ref on d at the left column, hold on x; columns 1-3
+    # joined by kind on Metal2 (hold on the column, ref 0.9 to its right); right column vss; gate d
+    # contacted above
+    set xm [expr {$x0 + 1.0}]
+    set ym [expr {max($D(r_fo,gy), $D(r_fl,gy) + 0.45) + 0.9}]
+    set kinds {r h h r r h h r r h h r r h h r}
+    strips r_mi n $xm $ym 16 4 0.62 3.02
+    for {set j 1} {$j <= 3} {incr j} {icol r_mi $j $kinds h 0.9}
     set xd [expr {$xm - 0.6}]
-    set j 0
-    foreach yc $D(r_mi,ys) kind {r h h r r h h r} {
+    foreach yc $D(r_mi,ys) kind $kinds {
         if {$kind eq "r"} {
             rect metal1 [expr {$xd - 0.15}] [expr {$yc - 0.16}] $xm [expr {$yc + 0.16}]
             nvia $xd $yc
         } else {
             nvia $xm $yc
         }
-        incr j
     }
     set ylo [lindex $D(r_mi,ys) 0]
     set yhi [lindex $D(r_mi,ys) end]
-    wire metal2 0.3 $xd $ylo $xd [expr {$D(r_mi,gy) + 0.1}]
+    set xvs [scol r_mi 4]
+    # d line: ref columns and the gate bar, down to the hold reference's link below the mirror
+    set yx [expr {$ylo - 0.55}]
+    set yd [expr {$yx - 0.6}]
+    wire metal2 0.3 $xd $yd $xd [expr {$D(r_mi,gy) + 0.1}]
     rect metal1 [expr {$xd - 0.15}] [expr {$D(r_mi,gy) - 0.08}] $xm [expr {$D(r_mi,gy) + 0.08}]
     nvia $xd [expr {$D(r_mi,gy) + 0.1}]
-    wire metal2 0.3 $xm $ylo $xm $yhi
-    # x: hold line down on Metal3 over the follower to the flip's middle column
-    set yx [expr {$ylo - 0.55}]
-    wire metal2 0.3 $xm $ylo $xm $yx
+    pvia 2 $xd $yd
+    pvia 3 $xd $yd
+    set D(pa,d) [list $xd $yd]
+    # x: hold line down to Metal3, over to the flip's middle column
+    wire metal2 0.3 $xm [lindex $D(r_mi,ys) 14] $xm $yx
     pvia 2 $xm $yx
     wire metal3 0.3 $xm $yx $D(pa,xx) $yx
-    set yfx [expr {[lindex $D(r_fl,ys) 0] + 3.31 - 0.3}]
+    set yfx [expr {[lindex $D(r_fl,ys) end] + 3.31 - 0.4}]
     wire metal3 0.3 $D(pa,xx) $yx $D(pa,xx) $yfx
     nvia $D(pa,xx) $yfx
     pvia 2 $D(pa,xx) $yfx
     set D(pa,x) [list $D(pa,xx) $yfx]
-    # mirror sources: right column, vss
-    set D(pa,vss) [list [scol r_mi 4] $yhi]
-    set D(pa,d) [list $xd $ylo]
-    set D(pa,t) [list [expr {$xo + 6 * 1.94 + 0.96}] $D(r_fo,gy)]
-    rect metal1 [expr {$xo + 6 * 1.94}] [expr {$D(r_fo,gy) - 0.08}] [expr {[lindex $D(pa,t) 0] + 0.2}] [expr {$D(r_fo,gy) + 0.08}]
-    # substrate ties beside the NMOS arrays (latch-up), on the mirror's vss column
-    set xt [expr {$xm + 4 * 3.4 + 0.7}]
-    ptap [expr {$xt - 0.1}] [expr {$yo - 0.2}] [expr {$xt + 0.7}] $yhi
-    rect metal1 [lindex $D(pa,vss) 0] [expr {$yhi - 0.3}] [expr {$xt + 0.5}] $yhi
-    set D(pa,x1) [expr {$xt + 1.2}]
-    set D(pa,top) [expr {$D(r_mi,gy) + 0.4}]
+    # vss: right column, a substrate tie beside it (latch-up, both NMOS arrays)
+    set xt [expr {$xvs + 0.55}]
+    ptap $xt [expr {$ym - 0.2}] [expr {$xt + 0.6}] [expr {$yhi + 0.2}]
+    rect metal1 $xvs [expr {$yhi - 0.16}] [expr {$xt + 0.5}] [expr {$yhi + 0.16}]
+    set D(pa,vss) [list $xvs $yhi]
 
-    # RESISTOR FIELD: divider (dummy, 21 units, dummy), hold reference, follower load, all bars
+    # HOLD REFERENCE right of the mirror, over the follower: ten bars of 20.1 um, d at bar 0's
+    # bottom, vdd at bar 9's bottom
+    set yhr [expr {$D(r_fo,gy) + 1.0}]
+    set xh [expr {$xt + 0.6 + 0.85}]
+    bars r_rh $xh $yhr [lrepeat 10 20.1]
+    set e [chain r_rh 0 9 b]
+    set D(pa,rh_d) [head r_rh 0 b]
+    # vdd: bar 9 over to the follower's vdd column, which runs down to the rail
+    lassign [head r_rh 9 $e] x y
+    set yj [expr {$y - 0.5}]
+    wire metal2 0.37 $x $y $x $yj
+    wire metal2 0.37 $x $yj $xov $yj
+    wire metal2 0.37 $xov $yj $xov [expr {$y0 - 0.7}]
+
+    # RESISTOR FIELD right of the arrays: divider (dummy, 21 units, dummy) and follower load, bars
     # 0.5 um wide at 0.75 um pitch with their bottom heads level; each group its own EXTBlock
-    set yhb [expr {$y0 + 3.6}]
-    set xg [expr {$D(pa,x1) + 1.0}]
+    set yhb [expr {$y0 + 3.0}]
+    set xg [expr {$D(r_rh9,x) + 1.95}]
     bars r_dv $xg $yhb [lrepeat 23 28.6]
-    set xg [expr {$xg + 22 * 0.75 + 1.2}]
-    bars r_rh $xg $yhb [lrepeat 14 28.7]
-    set xg [expr {$xg + 13 * 0.75 + 1.2}]
+    set xg [expr {$xg + 22 * 0.75 + 1.95}]
     set ns [expr {int(($xr - 0.6 - $xg) / 0.75) + 1}]
     if {$ns % 2 == 0} {incr ns -1}
-    bars r_sf $xg $yhb [lrepeat $ns 28.4]
-    # the rest of the follower load in a second row, right to left above the field
-    set rest [expr {2328.8 - $ns * 28.4}]
-    set xl $D(r_sf[expr {$ns - 1}],x)
-    set nt [expr {int(($xl - $x0 - 1.0) / 0.75) + 1}]
-    set lt [q [expr {$rest / $nt}]]
-    set yhb2 [expr {$D(r_rh0,ht) + 2.8}]
-    set lens {}
-    for {set k 0} {$k < $nt} {incr k} {lappend lens $lt}
-    set xt [expr {$xl - 0.75 * ($nt - 1)}]
-    bars r_st $xt $yhb2 $lens
-    set D(pa,ytop) [expr {$D(r_st0,ht) + 0.6}]
-    puts "FOLLOWER LOAD: $ns x 28.4 + $nt x $lt = [expr {$ns * 28.4 + $nt * $lt}] um"
+    set ls [format %.2f [expr {1164.4 / $ns}]]
+    bars r_sf $xg $yhb [lrepeat $ns $ls]
+    puts "FOLLOWER LOAD: $ns x $ls = [expr {$ns * $ls}] um"
 
     # divider: rt0 at unit 9, rt1 at 11, rb0 at 10, rb1-rb9 at 12-20, rb10-rb18 at 8-0 (bar k is
     # unit k - 1), so both parts share one centroid; vdd enters rt0 at its bottom
@@ -1029,18 +1059,11 @@ proc pgr_analog {x0 y0 xr} {
         wire metal2 0.3 $x $D(r_dv$k,hb) $x $D(r_dv$k,ht)
     }
     set D(pa,dum) [list [head r_dv 0 t] [head r_dv 22 t]]
-    # hold reference: vdd at bar 0's bottom, d at bar 13's bottom
-    set e [chain r_rh 0 13 b]
-    set D(pa,rh_vdd) [head r_rh 0 b]
-    set D(pa,rh_d) [head r_rh 13 $e]
-    # follower load: s at bar 0's bottom, up the field, across into the second row, to vss
+    # follower load: s at bar 0's bottom, vss at the last bar's top
     set e [chain r_sf 0 [expr {$ns - 1}] b]
     set D(pa,sf_s) [head r_sf 0 b]
-    lassign [head r_sf [expr {$ns - 1}] $e] x y1
-    lassign [head r_st [expr {$nt - 1}] b] x y2
-    wire metal2 0.37 $x $y1 $x $y2
-    set e [chain r_st [expr {$nt - 1}] 0 b]
-    set D(pa,st_vss) [head r_st 0 $e]
+    set D(pa,sf_vss) [head r_sf [expr {$ns - 1}] $e]
+    set D(pa,ytop) [expr {$D(r_sf0,ht) + 0.6}]
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -1079,9 +1102,8 @@ nvia $x $y
 pvia 2 $x $y
 extend t s $x
 riser $x $y [lindex $P(t,s) 2]
-# field to arrays: t and s on Metal4 under the field, d on Metal3 below them
-set yr [expr {$D(r_dv0,hb) - 1.0}]
-foreach {n ya} [list t [expr {$yr - 0.7}] s [expr {$yr - 1.3}]] {
+# arrays to the field on Metal4 under it: s from the follower's s column, t from its gate bar
+foreach {n ya} [list s [expr {$R(t,ytop) + 1.15}] t [expr {$R(t,ytop) + 1.8}]] {
     lassign $D(pa,$n) xa yb
     switch $n {
         t {lassign $D(pa,dv_t) xf yf}
@@ -1096,38 +1118,30 @@ foreach {n ya} [list t [expr {$yr - 0.7}] s [expr {$yr - 1.3}]] {
     pvia 2 $xa $yb
     pvia 1 $xa $yb
 }
+# d: hold reference to the mirror's d line on Metal4 under the mirror
 lassign $D(pa,rh_d) xf yf
-lassign $D(pa,d) xa yb
-set ya [expr {$yr - 1.9}]
+lassign $D(pa,d) xa ya
 wire metal2 0.3 $xf $yf $xf $ya
 pvia 2 $xf $ya
-wire metal3 0.3 $xf $ya $xa $ya
-riser $xa $ya $yb
-pvia 2 $xa $yb
-# vdd into the divider and the hold reference at their bottom heads
-foreach n {dv_vdd rh_vdd} {
-    lassign $D(pa,$n) x y
-    wire metal2 0.37 $x $y $x [expr {$R(t,ytop) - 0.7}]
-}
+pvia 3 $xf $ya
+wire metal4 0.3 $xf $ya $xa $ya
+# vdd into the divider at its bottom head
+lassign $D(pa,dv_vdd) x y
+wire metal2 0.37 $x $y $x [expr {$R(t,ytop) - 0.7}]
 # vss: mirror sources, divider end, dummies and the follower load's end on a Metal3 line over
 # the field, then down the core's left edge on Metal5
-set yvss [expr {$D(r_st0,hb) - 1.0}]
+set yvss $D(pa,ytop)
 lassign $D(pa,vss) x y
 nvia $x $y
 wire metal2 0.3 $x $y $x $yvss
 pvia 2 $x $yvss
-foreach pt [concat [list $D(pa,dv_vss)] $D(pa,dum)] {
+foreach pt [concat [list $D(pa,dv_vss) $D(pa,sf_vss)] $D(pa,dum)] {
     lassign $pt x y
     wire metal2 0.3 $x $y $x $yvss
     pvia 2 $x $yvss
 }
-lassign $D(pa,st_vss) x y
-set xs [expr {$x - 0.6}]
-wire metal2 0.37 $x $y $xs $y
-wire metal2 0.3 $xs $y $xs $yvss
-pvia 2 $xs $yvss
 set xv 0.45
-wire metal3 0.3 $xv $yvss [lindex $D(pa,dum) 1 0] $yvss
+wire metal3 0.3 $xv $yvss [lindex $D(pa,sf_vss) 0] $yvss
 stack 3 5 [expr {$xv - 0.35}] [expr {$yvss - 0.35}] [expr {$xv + 0.35}] [expr {$yvss + 0.35}]
 wire metal5 0.9 $xv 0.7 $xv $yvss
 
