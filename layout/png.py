@@ -11,5 +11,5 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 box = view.cellview(index).layout().top_cell().dbbox().enlarged(1.0, 1.0)
 view.zoom_box(box)
-width = 1600
+width = 720
 view.save_image(png, width, int(width * box.height() / box.width()))

@@ -384,6 +384,10 @@ The transmitter core is drawn by layout/tx_core.tcl (Magic, the kit's device gen
 signoff/tx_core.toml. Figures below are from `signoff run` and `signoff sim` on that configuration, or
 from the same decks with capacitors of the extracted netlist scaled, as named.
 
+The core is 4827 um2 (tx_core.area_um2; 68.7 x 70.3 um): the two logic rows and the driver in a band
+31 um high, tx_pgr's flip, follower and mirror in a 23 um wide column above its left end, the hold
+reference beside the mirror, and one row of resistor bars (divider, follower load) over the rest.
+
 ### Resistors that are no devices
 - Symptom: LVS said the rppd "has no EXTBlock (111/0), so it is no device", and the coil port lacked both
   resistor ends.
@@ -446,8 +450,10 @@ from the same decks with capacitors of the extracted netlist scaled, as named.
   core's left edge to both pulse generators, 17 fF; with the extracted trig unloaded, it reaches 1.03 V.
 - Fix, partly: trig enters at the top edge on Metal4 straight down to both generators' input gates, 6.8
   fF. The rest is open: tx_edge's trig buffer needs the drive for it.
+- Now: trig carries 5.7 fF extracted, against 3 fF in the wire-load estimate of spice/tx_core.spice; the
+  coil bench drives it through 50 ohm, so tx_edge's buffer into it is still to be checked.
 
-### Pulses missed at 1 Gb/s at the slow corners (open)
+### Pulses missed at 1 Gb/s at the slow corners
 - Symptom: coil bench, extracted, slow and slow_cold (and the crossings ss with bcs at 0 and 100 C): some
   pulses 1 ns apart give no current (0.3 uA); 2 ns apart every pulse gives 7.8 and 8.3 mA.
 - Cause: tx_xorbuf's start and stop latches do not recover within a bit. Halving the extracted capacitance
@@ -455,16 +461,61 @@ from the same decks with capacitors of the extracted netlist scaled, as named.
 - Fix so far: the latches and their loads side by side, channel tracks 0.8 um apart, the static aux_en
   track between start and stop_b. That took about 10% off each. The rest needs the latch sizing redone
   with these wire loads.
+- Now: in the present drawing start and stop_b carry 4.9 fF each, and every one of the six pulses 1 ns
+  apart gives 7.42 mA at slow and 7.89 mA at slow_cold (crossings ss with bcs: 8.28 mA at 0 C, 7.76 mA
+  at 100 C).
 
 ### Low margin at ff with wcs resistors
 - Symptom: the crossings ff with wcs at 0 and 100 C give 5.7 and 5.5 mA extracted (schematic 5.4 and 5.2
   mA), against a 5 mA minimum.
 - Cause: the main leg is resistor-limited, I = V / (R + R_s + R_on), and wcs rppd is at its highest.
+- Now: with the 200 ohm main and 69 ohm auxiliary legs the extracted core gives 9.37 and 8.76 mA there
+  at 1.0 V (0 and 100 C).
+
+### tx_pgr drawn for its older schematic
+- Symptom: DRC and LVS passed, but the drawing was tx_pgr with 107 single-finger units, six separate
+  follower strings and 0.15 / 0.3 um hysteresis devices; the schematic had become 51 devices (each
+  series level one multi-finger device, matched devices twice as wide). Drawn at the new sizes, LVS then
+  found mp_hyst and mp_hyst_sw at half their widths.
+- Cause: the layout was redrawn for the logic leaves at the same time as tx_pgr changed.
+- Fix: follower as twelve strips of six units, mirror as sixteen strips of four (ref and hold
+  interleaved R H H R, one centroid), flip as two strips of four (vdd, pc_0, x, pc_0, vdd); every series
+  node joined across the strips of its level, since LVS merges parallel devices but not series MOS. The
+  ref and hold nodes in one column are joined on two Metal2 lines, hold on the column and ref 0.9 um
+  beside it. rh_ref is ten 20.1 um bars beside the mirror, rs_fol 33 bars of 35.28 um in the field; the
+  second resistor row is gone (area 5743 to 4827 um2). Hysteresis devices drawn at 0.3 and 0.6 um.
+
+### Strips and bars off the 5 nm grid
+- Symptom: Act.b (0.205 um) between the two flip strips; Rppd.d (EXTBlock enclosure of poly) at 66
+  places and EXTBlock off grid along the follower load.
+- Cause: a 6.625 um finger puts the strip centres on 3.3125 um, and a 35.285 um bar its heads on 17.6425
+  um from the centre; placement rounds them to 5 nm apart from their neighbours.
+- Fix: fingers and bars on a 10 nm grid: flip fingers 6.63 um (26.52 um a level, +0.06%), follower load
+  33 x 35.28 um (1164.24 um, -0.014%).
+
+### Substrate tie against the mirror
+- Symptom: pSD.d (pSD to N+ active 0.18 um) at 16 places along the mirror's vss column.
+- Fix: the tie 0.55 um from the column instead of 0.3.
+
+### Planted fault that no longer applied
+- Symptom: signoff reported the fault an error: its patch did not apply.
+- Cause: it removed a line (a source drop helper) that the redrawn driver no longer has.
+- Fix: regenerated against the script: the main NMOS is left out of the loop that runs the source
+  columns to the vss rail. LVS catches it (vss lacks a source, the sink net splits).
 
 ### Wire loads of the drawn core
-Total extracted capacitance of each inner net's wiring (fF, devices' own junctions and gates excluded),
-for sizing against the layout. tx_core: coil 38.5, gf 31.1, ga 19.4, gm 18.8, aux_en 12.0, t1 9.2, t0
-8.4, pc 7.7, trig 6.8, pr 5.9. tx_drv: sink 13.7, aux_d 10.7. tx_xorbuf: pulse_b 51.0, pulse_stack 21.0,
-start_2 19.2, stop_1 17.1, stop 14.4, ga_stack 12.4, start 11.7, start_1 11.3, aux_block 10.7, stop_b 9.1,
-pr_seen_b 6.0, start_b 5.6, pc_b 4.1. tx_pgc: wait 7.1, a1 6.4, pc_b 6.2, stop_b 6.2, start 4.1, na 3.0.
-tx_pgr: bias 9.6, x 7.1, pr_b 4.7, en_b 4.5, en 4.0, hyst 2.3.
+Extracted capacitance of each net's wiring (fF; devices' own junctions and gates excluded), for sizing
+against the layout. tx_core.wiring_fF is 573.9 fF, of which 261.6 fF are on the 68 floating bodies of
+the rppd bars (mostly to the substrate, 1.5 fF between neighbouring bars, 1.7 fF from coil to rmain's),
+which carry no signal.
+- tx_core: coil 36.9, gf 12.8, ga 7.9, gm 6.0, trig 5.7, pc 5.0, pr 3.4, aux_en 2.9, t1 0.8, t0 0.8.
+- tx_drv: sink 11.8, aux_d 11.5.
+- tx_xorbuf: pulse_b 20.1, aux_block 7.7, pulse_stack 7.0, start_2 6.7, stop_1 6.3, ga_stack 5.5,
+  pr_seen_b 5.0, pr_seen 5.0, stop_b 4.9, start 4.9, stop 4.4, start_1 4.4, start_b 3.9, pr_b 3.6, pc_b 3.5,
+  stop_stack 1.0, pr_clear_stack 0.4, aux_block_stack 0.4.
+- tx_pgc: pc_b 4.7, a1 4.6, stop_b 4.0, wait 3.9, start 3.5, na 1.0.
+- tx_pgr: d 29.8, t 27.0, s 26.2 (each spans the arrays and the resistor field), x 9.1, pc_0 3.5, pr_b 3.5,
+  rc_0-2 3.1-3.2, en_b 2.8, hc_0-2 2.2, en 2.1, fc_0-4 1.7-1.8, na 0.4, hy 0.3; the divider's and the
+  loads' inner nodes 4.9 to 6.1 each.
+- Against the wire-load estimates of spice/tx_core.spice: pulse_b 20.1 (10), gf 12.8 (8), ga 7.9 (4), pc
+  5.0 (2), trig 5.7 (3), pr 3.4 (2); start_2 6.7 and stop_1 6.3 (6), gm 6.0 (6).
