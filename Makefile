@@ -25,27 +25,20 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 	@sleep 0.5
 
-# tx_core's netlist: its leaves, then the level above them
+# tx_core's netlist: its leaves, then the level above them; the drawn core's LVS schematic
 build/netlist/tx_core.spice: $(CORE_LEAVES:%=build/netlist/%.spice) spice/tx_core.spice
 	{ echo "* tx_core with its leaves, written by make from the xschem netlists and spice/tx_core.spice"; \
 	  cat $^; } > $@
 
-# DRAWN TRANSMITTER CORE: GDS from the Magic script, and its LVS schematic: tx_core's instance
-# lines (no wire-load capacitors) with the children's netlists
+# DRAWN TRANSMITTER CORE: GDS from the Magic script; build/netlist/tx_core.spice is its LVS schematic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-TX_CORE_CHILDREN := $(CORE_LEAVES:%=build/netlist/%.spice)
 
-layout: build/layout/tx_core.gds build/lvs/tx_core.spice
+layout: build/layout/tx_core.gds build/netlist/tx_core.spice
 
 build/layout/tx_core.gds: layout/tx_core.tcl
 	@mkdir -p build/layout
 	LAYOUT_TOP=tx_core magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
-
-build/lvs/tx_core.spice: spice/tx_core.spice $(TX_CORE_CHILDREN)
-	@mkdir -p build/lvs
-	grep -iv '^cwire_' spice/tx_core.spice > $@
-	cat $(TX_CORE_CHILDREN) >> $@
 
 # picture for the docs (KLayout renders it)
 layout-png: build/layout/tx_core.gds
