@@ -465,8 +465,9 @@ reference beside the mirror, and one row of resistor bars (divider, follower loa
   core's left edge to both pulse generators, 17 fF; with the extracted trig unloaded, it reaches 1.03 V.
 - Fix, partly: trig enters at the top edge on Metal4 straight down to both generators' input gates, 6.8
   fF. The rest is open: tx_edge's trig buffer needs the drive for it.
-- Now: trig carries 5.7 fF extracted, against 3 fF in the wire-load estimate of spice/tx_core.spice; the
-  coil bench drives it through 50 ohm, so tx_edge's buffer into it is still to be checked.
+- Now: trig carries 5.7 fF extracted, against the 3 fF that the schematic's wire-load estimate had.
+  Driven by tx_edge, it reaches 1.02 to 1.03 V at 1.0 V, and every pulse gives the full coil current
+  (pulse deck with trig probed, extracted core, typical, slow and slow_cold, 1.0 V).
 
 ### Pulses missed at 1 Gb/s at the slow corners
 - Symptom: coil bench, extracted, slow and slow_cold (and the crossings ss with bcs at 0 and 100 C): some
@@ -532,5 +533,12 @@ which carry no signal.
 - tx_pgr: d 29.8, t 27.0, s 26.2 (each spans the arrays and the resistor field), x 9.1, pc_0 3.5, pr_b 3.5,
   rc_0-2 3.1-3.2, en_b 2.8, hc_0-2 2.2, en 2.1, fc_0-4 1.7-1.8, na 0.4, hy 0.3; the divider's and the
   loads' inner nodes 4.9 to 6.1 each.
-- Against the wire-load estimates of spice/tx_core.spice: pulse_b 20.1 (10), gf 12.8 (8), ga 7.9 (4), pc
-  5.0 (2), trig 5.7 (3), pr 3.4 (2); start_2 6.7 and stop_1 6.3 (6), gm 6.0 (6).
+- Against the wire-load estimates that the schematic carried until the core was drawn: pulse_b 20.1
+  (10), gf 12.8 (8), ga 7.9 (4), pc 5.0 (2), trig 5.7 (3), pr 3.4 (2); start_2 6.7 and stop_1 6.3 (6),
+  gm 6.0 (6).
+- The benches now simulate the extracted core (tx_core's layout key in signoff/coiltx.toml), so these
+  loads replace the estimates. Power bench, typical: 1.574 mW extracted against 1.578 mW on the
+  schematic with estimates; energy bench, fast_hot: ratio 1.332 against 1.358; vaux bench: V_aux 1.15,
+  1.15, 1.12, 1.11 and 1.1125 V at typical, slow, slow_cold, fast and fast_hot (schematic 1.155, 1.155,
+  1.125, 1.12, 1.12 V). At fast V_aux sits on the 1.11 V floor of the project's v_aux_corners row, which
+  keeps 70 mV of the specification's window for mismatch; the 20-sample run puts 3 sigma at about 16 mV.
