@@ -4,18 +4,23 @@
 set root [pwd]
 source [file join $root scripts runspice.tcl]
 
-# The link bench at another transmitter supply, in a folder of its own; returns its error count
-proc link_errors {supply name} {
+# The link bench at another transmitter supply, in a folder of its own, started in the background;
+# link_errors waits for it and returns its error count. Both steps' links run side by side.
+proc link_start {supply name} {
     global env root
     set folder [file join $env(SIGNOFF_DIR) $name]
     file mkdir $folder
     set saved [list $env(SIGNOFF_VDD) $env(SIGNOFF_DIR)]
     set env(SIGNOFF_VDD) $supply
     set env(SIGNOFF_DIR) $folder
-    set status [catch {exec tclsh [file join $root benches link.tcl] 1e9 2>@1} output]
+    set channel [open |[list tclsh [file join $root benches link.tcl] 1e9 2>@1] r]
     lassign $saved env(SIGNOFF_VDD) env(SIGNOFF_DIR)
-    if {$status != 0} {
-        puts stderr "$name: the link bench failed: $output"
+    return $channel
+}
+proc link_errors {channel name} {
+    set output [read $channel]
+    if {[catch {close $channel} message]} {
+        puts stderr "$name: the link bench failed: $output $message"
         exit 1
     }
     return [runspice::figure $output errors]
@@ -43,8 +48,10 @@ set peak_below [runspice::figure $log rx_peak_mv]
 set log [runspice::run [runspice::bench_deck pulse $above] pulse_above]
 set peak_above [runspice::figure $log rx_peak_mv]
 
-set errors_below [link_errors $below link_below]
-set errors_above [link_errors $above link_above]
+set run_below [link_start $below link_below]
+set run_above [link_start $above link_above]
+set errors_below [link_errors $run_below link_below]
+set errors_above [link_errors $run_above link_above]
 
 puts [format "v_aux = %.4f" $v_aux]
 puts [format "step_below = %.2f" $below]
