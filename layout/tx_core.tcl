@@ -753,7 +753,7 @@ proc drv {x0 y0 ygm yga ygf ytop} {
     # RESISTORS, bottom heads level
     set yh [expr {$y0 + 10.6}]
     res rmain [expr {$x0 + 5.5}] [expr {$yh + 3.7 + 0.24}] 10 7.4
-    res raux [expr {$x0 + 16.5}] [expr {$yh + 1.2 + 0.24}] 10 2.4
+    res raux [expr {$x0 + 16.5}] [expr {$yh + 1.8 + 0.24}] 10 3.6
     foreach r {rmain raux} {
         extblock $r [expr {$D($r,x1) - 0.25}] [expr {$D($r,hb) - 0.37}] [expr {$D($r,x2) + 0.25}] [expr {$D($r,ht) + 0.37}]
     }

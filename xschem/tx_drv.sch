@@ -22,10 +22,10 @@ C {lab_pin.sym} 820 30 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l6 lab=vss}
 T {about 10 ohm in triode at 7 mA, typical} 910 -10 0 0 0.2 0.2 {}
 T {AUXILIARY LEG} 0 340 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RAUX w=10e-6 l=2.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RAUX w=10e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 470 0 0 {name=l7 lab=coil}
 C {lab_pin.sym} 0 530 0 0 {name=l8 lab=aux_d}
-T {69 ohm: with the main leg, 7.2 mA at 1.0 V, slow} 60 490 0 0 0.2 0.2 {}
+T {100 ohm: adds 0.5-0.7 pJ a bit below V_aux, which keeps the energy ratio under 1.4} 60 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MNAUX w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 470 0 1 {name=l9 lab=aux_d}
 C {lab_pin.sym} 780 500 0 0 {name=l10 lab=ga}

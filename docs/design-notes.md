@@ -237,6 +237,17 @@ still open say so.
 - Fix: none in the driver. It closes with a V_aux that holds at the crossings; a main leg strong enough
   to carry 5 mA alone would cost the overshoot margin at ss / bcs and about 0.05 mW at typical.
 
+### Energy ratio over the stretch at slow_cold once the core was drawn
+- Symptom: energy bench on the extracted core, slow_cold: ratio 1.417 against the 1.4 stretch (1.6 the
+  limit); 1.305 to 1.381 at the other corners.
+- Cause: the ratio is the energy at the step just below V_aux, leg on, over the step just above it, leg
+  off. The leg added 0.70 to 0.73 pJ a bit there (2.157 pJ at 1.08 V against 1.522 pJ at 1.12 V), more
+  than the 0.45 pJ that would bring 1.0 V level with 1.32 V.
+- Fix: the auxiliary leg's rppd from 69 to 100 ohm (l 2.4u to 3.6u, drawn the same way). Energy deck on
+  the extracted netlist with that resistor: 1.388 at slow_cold, 1.303 at typical, 1.332 at fast_hot;
+  pulse deck at 1.0 V: 7.22 mA and 59.3 mV at slow (7.48 mA and 60.8 mV before). The leg's current
+  falls less than its resistor rises, since MNAUX runs near saturation on ga at 1.0 V.
+
 ### Auxiliary leg dead at the narrowest trim
 - Symptom: at trim 00 the energy ratio was 1.78 to 1.96 at every corner (energy bench at trim 0), and
   the auxiliary leg added 0.02 pJ at 1.0 V.
