@@ -45,7 +45,7 @@ layout-png: build/layout/tx_core.gds
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=doc/tx_core-layout.png
 
 # MAIN JOB: THE WHOLE LINK AT TYPICAL
-link: netlist
+link: netlist layout
 	signoff sim signoff/coiltx.toml link --corner typical
 	signoff sim signoff/coiltx.toml power --corner typical
 
@@ -54,7 +54,7 @@ gates: netlist
 	signoff sim signoff/coiltx.toml gates --corner typical --schematic
 
 # PLOT FOR THE README: energy bench at typical, then its curve
-plots: netlist
+plots: netlist layout
 	signoff sim signoff/coiltx.toml energy --corner typical
 	tclsh scripts/plot_energy.tcl build/signoff/coiltx.sim.energy/spec/energy/typical/run.log \
 	  docs/energy-typical.png "Energy per bit, energy bench, typical, schematic"
