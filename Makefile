@@ -57,7 +57,7 @@ gates: netlist
 plots: netlist layout
 	signoff sim signoff/coiltx.toml energy --corner typical
 	tclsh scripts/plot_energy.tcl build/signoff/coiltx.sim.energy/spec/energy/typical/run.log \
-	  docs/energy-typical.png "Energy per bit, energy bench, typical, schematic"
+	  docs/energy-typical.png "Energy per bit, energy bench, typical, extracted tx_core"
 
 # TESTS, THEN SIGN-OFF ON EVERY CONFIGURATION
 unit:
