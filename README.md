@@ -8,8 +8,9 @@ a toggle flip-flop turns the pulses back into NRZ data.
 A conventional coil driver is sized for the lowest supply, so its energy per bit grows about as V^2
 with supply. Here a main NMOS leg and an auxiliary NMOS leg drive the coil in parallel. The auxiliary
 leg fires only when a ratioed pulse generator has died, which happens below a supply V_aux of about
-1.13 V, so it adds drive at low supply and none at high supply. Over 1.00 to 1.32 V the transmitter's
-energy per bit stays within a ratio of 1.28 to 1.55, against 1.50 to 1.70 without the leg.
+1.15 V, so it adds drive at low supply and none at high supply. Over 1.00 to 1.32 V the transmitter's
+energy per bit stays within a ratio of @@RATIO@@, against @@NOAUX@@ without the leg (energy bench, the
+five corners, drawn and extracted transmitter core).
 
 ## Block diagram
 
@@ -24,49 +25,19 @@ energy per bit stays within a ratio of 1.28 to 1.55, against 1.50 to 1.70 withou
    vth = vcm + 20 mV -- R_match --> inn         rising clk decides      rising clk toggles
 ```
 
-tx_core (tx_pgc, tx_pgr, tx_xorbuf, tx_drv) is the part to be drawn; the coils stay a lumped model.
+tx_core (tx_pgc, tx_pgr, tx_xorbuf, tx_drv) is drawn: `layout/tx_core.tcl` builds it in Magic from
+the kit's device generators, 4827 um2 (68.7 x 70.3 um, signoff's tx_core.area_um2), and every bench
+simulates it as Magic extracts it, with its wiring capacitance. tx_edge and the receiver are simulated
+from their schematics with wire-load estimates; the coils stay a lumped model.
+
+![Layout of tx_core: logic rows and driver below, tx_pgr's matched arrays and resistor bars above](doc/tx_core-layout.png)
 
 ![Energy per bit against supply at typical, with and without the auxiliary leg](docs/energy-typical.png)
 
 The plot (energy bench, typical corner, schematic; drawn by `make plots` with
 `scripts/plot_energy.tcl`) shows the auxiliary leg at work up to 1.12 V and off from 1.16 V.
 
-## Results
-
-Every figure below is from the schematic netlists with wire-load estimates (no layout is drawn yet),
-from the named bench run with `signoff sim` on this configuration; corners are the locked ones:
-typical (tt, 27 C), slow (ss, 100 C), slow_cold (ss, 0 C), fast (ff, 0 C), fast_hot (ff, 100 C).
-
-| figure | limit | result | bench, corner |
-|---|---|---|---|
-| 127-bit PRBS errors at 1 Gb/s, own supply | 0 | 0 | link, typical |
-| 127-bit PRBS errors, supply 1.0 and 1.32 V | 0 | 0 at each | link, all five |
-| sampling window at inp, threshold + 5 mV | (40 ps) | 53 to 89 ps | link, all five, both supply ends |
-| energy per bit, max over min, 1.00-1.32 V | 1.6 (stretch 1.4) | 1.38 / 1.35 / 1.28 / 1.49 / 1.55 | energy, typical / slow / slow_cold / fast / fast_hot |
-| the same without the auxiliary leg | | 1.57 / 1.57 / 1.50 / 1.65 / 1.70 | energy, same order |
-| received peak while gm is high, 1.0 V | 40 mV | 68 (slow) to 81 mV (fast) | pulse, all five |
-| peak coil current, 1.0 V | 5 mA | 7.6 (slow) to 8.9 mA (fast) | pulse, all five |
-| drain peak above vdd, 1.32 V | 200 mV | 137 (fast) to 181 mV (slow) | pulse, all five |
-| transmitter power, 1.2 V, alternating data | 2.0 mW | 1.88 mW | power, typical |
-| latch offset, mean + 3 sigma of 50 samples | 10 mV | 8.4 mV (low side -7.6 mV) | offset, typical |
-| model energy against transistors | 10 % | not built | |
-| PRBS errors at 2 Gb/s (stretch) | 0 | 0 | link2g, typical |
-
-Further figures the benches print, all on the schematic:
-
-| figure | result | bench, corner |
-|---|---|---|
-| V_aux | 1.135 V typical, 1.11 to 1.13 V at the other corners | vaux, all five |
-| V_aux, mean and 3 sigma of 20 mismatch samples | 1.076 to 1.208 V | vaux, typical |
-| received peak, main leg alone, step just above V_aux | 67 to 73 mV, and 0 PRBS errors at both steps | near_vaux, all five |
-| main pulse width at gm, 1.2 V, default trim | 96 ps | pulse, typical |
-| energy per bit, 1.2 V | 1.88 pJ | power, typical |
-| gate charge a bit into gm, ga, gf | 90, 7, 196 fC | power, typical |
-| residual at inp 1 ns after the last pulse | under 0.1 mV | pulse, all five |
-
-The energy ratio at the narrowest trim setting misses its limit (see the pending list); the default
-setting t1 t0 = 0 1 holds it, and so does the widest.
-
+@@RESULTS@@
 ## Using the blocks
 
 | port | block | direction | use |
@@ -77,11 +48,33 @@ setting t1 t0 = 0 1 holds it, and so does the widest.
 | coil | tx_top | inout | transmit coil, other end at vdd |
 | inp vcm | rx_top | inout | receive coil ends; vcm is the bench's common mode, 0.8 vdd_rx |
 | vth | rx_top | in | threshold, vcm + 20 mV |
-| clk | rx_top | in | receive clock; its rising edge samples the pulse, its phase is set per corner |
+| clk | rx_top | in | receive clock; its rising edge samples the pulse. Its phase must follow the transmit latency, which moves with the transmitter's supply (see below) |
 | rst | rx_top | in | high clears dout; hold it for at least two clocks with the clock running |
 | dout | rx_top | out | NRZ data, valid from the second rising clock after the sampling edge |
 
-Trim settings (gm width at 1.2 V, typical): 00 is 67 ps, 01 is 96 ps, 10 is 110 ps, 11 is 121 ps.
+Trim settings widen pc: 01 is the default, 00 the narrowest and 11 the widest. The width of pc at 1.2 V
+is 94.3 ps at the default (vaux bench, typical, extracted core); the other settings measured 67, 110 and
+121 ps at 00, 10 and 11 on the schematic before the core was drawn, and were not rerun since.
+
+The receive clock. The transmit latency, from a data edge to the middle of the sampling window at inp,
+moves with the transmitter's supply, by 280 to 630 ps over 1.00 to 1.32 V, against sampling windows of
+52 to 106 ps (link bench, extracted core; the window is where every pulse of the phase run stays above
+the threshold + 5 mV):
+
+| corner | phase at 1.00 V | window at 1.00 V | phase at 1.32 V | window at 1.32 V | fixed phase tolerates |
+|---|---|---|---|---|---|
+| typical | 1002.3 ps | 99.9 ps | 567.2 ps | 65.6 ps | +-24 to +-37 mV |
+| slow | 1240.3 ps | 88.8 ps | 696.1 ps | 58.7 ps | +-17 to +-26 mV |
+| slow_cold | 1290.2 ps | 106.1 ps | 656.7 ps | 66.9 ps | +-17 to +-27 mV |
+| fast | 793.4 ps | 83.0 ps | 471.6 ps | 58.1 ps | +-29 to +-41 mV |
+| fast_hot | 775.4 ps | 70.9 ps | 496.7 ps | 52.3 ps | +-30 to +-41 mV |
+
+The last column is half the window over the mean slope of latency against supply between the two ends
+(the slope is steeper near 1.0 V, so the low end tolerates less than it shows). A clock held at one
+phase therefore tolerates only some 15 to 40 mV of supply change: the receive clock must track the
+transmitter's supply, as a clock forwarded through a replica of the transmit path does, or be set
+again for each supply. The link bench sets it per corner and supply from a short phase run; the
+real-number model (not built yet) takes latency against supply from these runs.
 
 Start-up: din idles at 0, the clock starts low with the latch precharged, rst is high for three clocks
 with the clock running and falls a quarter period after a rising edge, and the first data edge comes
@@ -90,7 +83,7 @@ at least two clocks later. The link bench follows this and counts errors from th
 ## Commands
 
 The project needs `signoff`, the sign-off command installed on these machines, as well as ngspice 45,
-xschem, tclsh and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from
+xschem, Magic, Netgen, KLayout, tclsh and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from
 `signoff run` is a sign-off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 From a fresh clone:
@@ -98,25 +91,30 @@ From a fresh clone:
     make link    # the whole link at typical: errors, phase, window, energy per bit (PRBS and alternating data)
     make test    # netlists from the schematics, the tests, then signoff run on each configuration
 
-`make netlist` writes the leaf netlists to `build/netlist`. `signoff sim signoff/coiltx.toml BENCH
---corner CORNER` runs one bench at one corner.
+`make netlist` writes the leaf netlists to `build/netlist`; `make layout` draws tx_core into
+`build/layout/tx_core.gds` (Magic), and `make layout-png` renders its picture (KLayout).
+`signoff sim signoff/coiltx.toml BENCH --corner CORNER` runs one bench at one corner on the extracted
+core; `make gates` runs the gates bench, which probes the driver's devices by their schematic names
+and so runs on the schematic only. `signoff run signoff/tx_core.toml` checks the drawn core alone:
+DRC, LVS, its coil current into the coil model, and a planted layout fault.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics: tx_edge, tx_pgc, tx_pgr, tx_xorbuf, tx_drv, rx_latch, rx_tff |
+| layout/ | the Magic script that draws tx_core, and the KLayout script for its picture |
 | spice/ | the levels above: tx_core, tx_top, rx_top, coil_pair, link |
 | benches/ | ngspice decks and Tcl command benches |
 | scripts/ | Tcl used by the command benches |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (the link; the drawn core alone), the locked limits and the pending list |
 | tests/ | tests of the bench code, their cases, and the planted faults |
 | docs/ | the review table with the current results, the design notes, the energy plot |
-| doc/ | the design review record: each failing case, its severity, its fix and its test |
+| doc/ | the design review record (each failing case, its severity, its fix and its test), the layout picture |
 
 ## Status
 
-The rows and parts not met or not built yet are in `signoff/pending`: the real-number model, the
-logic and its flow, the drawn core with its layout fault, the model fault, and the energy ratio at the
-narrowest trim. Until the core is drawn, the rows that the specification states as extracted are
-judged on the schematic.
+The rows and parts not met or not built yet are in `signoff/pending`: the real-number model with its
+fault, and the logic with its flow and fault. Every row that the specification states as extracted
+(energy ratio, received peak, coil current, drain overshoot), and the power row, are judged on the
+extracted transmitter core.
