@@ -404,6 +404,15 @@ still open say so.
   and the window 1 ps different, and the energy within 0.3 %. The energy deck keeps 5 ps, because 10 ps
   moved its energy per bit by 0.6 % and 20 ps by 3.6 % (energy bench, typical).
 
+### Sign-off run far over its time (open)
+- Symptom: `.ci/run` on a clean clone took 3281 s on this 8-core machine (the spec group 3234 s), against
+  the 22 minutes asked for; the run before the core was drawn took 1018 s on the project's CI.
+- Cause, as far as measured: the energy bench (15 runs of 18 transients at 5 ps steps) and the link
+  and near_vaux benches (127-bit PRBS at 10 ps steps) make up most of it; each bench run alone took 10
+  to 20 minutes of wall time on this machine, with the extracted core. The same configuration was not
+  timed here before the core was drawn, so the share that extraction adds is not known.
+- Fix: open. The near_vaux bench now runs its two links side by side (16 to 12 minutes a corner).
+
 ## Layout
 
 The transmitter core is drawn by layout/tx_core.tcl (Magic, the kit's device generators) and checked by
