@@ -33,12 +33,19 @@ build/netlist/tx_core.spice: $(CORE_LEAVES:%=build/netlist/%.spice) spice/tx_cor
 # DRAWN TRANSMITTER CORE: GDS from the Magic script; build/netlist/tx_core.spice is its LVS schematic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/tx_core.gds build/netlist/tx_core.spice
+layout: build/layout/tx_core.gds build/netlist/tx_core.spice build/extracted/tx_core_merged.spice
 
 build/layout/tx_core.gds: layout/tx_core.tcl
 	@mkdir -p build/layout
 	LAYOUT_TOP=tx_core magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
+
+# the benches' tx_core: Magic's extraction, as signoff makes it, with each device's parallel
+# fingers as one instance of m fingers (scripts/merge_fingers.tcl says why)
+build/extracted/tx_core_merged.spice: build/layout/tx_core.gds build/netlist/tx_core.spice \
+    signoff/tx_core.toml scripts/merge_fingers.tcl
+	signoff extract signoff/tx_core.toml tx_core
+	tclsh scripts/merge_fingers.tcl build/extracted/tx_core.spice $@
 
 # picture for the docs (KLayout renders it)
 layout-png: build/layout/tx_core.gds

@@ -19,7 +19,7 @@ proc runspice::preamble {title {link 1} {header ""}} {
         lappend lines ".include \"[file join $root benches common.spice]\""
         lappend lines ".include \"[file join $root benches start.spice]\""
     }
-    lappend lines ".options method=gear"
+    lappend lines ".options method=gear klu"
     return $lines
 }
 
