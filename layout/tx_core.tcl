@@ -567,7 +567,7 @@ proc row_bottom {x0 y0} {
     set D(pgc,x1) $x
 
     # pr latch clear (pc and pr_b in series), next to pc; the rest of the pr latch is above it
-    set x [expr {[series2 b n MNPRCLEARB MNPRCLEAR $x 1.0] + 0.75}]
+    set x [expr {[series2 b n MNPRCLEARB MNPRCLEAR $x 2.0] + 0.75}]
 
     # tx_xorbuf: pc inverter, start latch (set by pc, cleared by stop_b, weak pull-up), start
     # inverter, stop latch (pc_b and start in series, cleared by start), stop inverter, then the

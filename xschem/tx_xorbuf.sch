@@ -285,20 +285,20 @@ C {lab_pin.sym} 3020 2330 0 1 {name=l145 lab=pr_seen}
 C {lab_pin.sym} 2980 2300 0 0 {name=l146 lab=pr_seen_b}
 C {lab_pin.sym} 3020 2270 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 3020 2300 0 1 {name=l148 lab=vdd}
-T {latch forward inverter; the clear stack wins against it 5 to 1} 3110 2290 0 0 0.2 0.2 {}
+T {latch forward inverter; the clear stack wins against it 10 to 1} 3110 2290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 2500 0 0 {name=MNPRSEEN w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 2470 0 1 {name=l149 lab=pr_seen}
 C {lab_pin.sym} 2980 2500 0 0 {name=l150 lab=pr_seen_b}
 C {lab_pin.sym} 3020 2530 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 3020 2500 0 1 {name=l152 lab=vss}
 T {small: loads pr_seen_b lightly} 3110 2490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2300 0 0 {name=MNPRCLEAR w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2300 0 0 {name=MNPRCLEAR w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2270 0 1 {name=l153 lab=pr_seen}
 C {lab_pin.sym} -20 2300 0 0 {name=l154 lab=pc}
 C {lab_pin.sym} 20 2330 0 1 {name=l155 lab=pr_clear_stack}
 C {lab_pin.sym} 20 2300 0 1 {name=l156 lab=vss}
-T {clear only while pc is high: pr covers pc, so a live pr never meets it} 110 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2420 0 0 {name=MNPRCLEARB w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clear only while pc is high: pr covers pc, so a live pr never meets it. 2u stack: at 1u a 100 ps pc left pr_seen set after a droop (droop bench)} 110 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2420 0 0 {name=MNPRCLEARB w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2390 0 1 {name=l157 lab=pr_clear_stack}
 C {lab_pin.sym} -20 2420 0 0 {name=l158 lab=pr_b}
 C {lab_pin.sym} 20 2450 0 1 {name=l159 lab=vss}
