@@ -4,16 +4,12 @@
 * last pulses at 1.00 V where the auxiliary gate ga stays low, and the time it takes to come back.
 .include spice/tx_top.spice
 .include spice/coil_pair.spice
-.include spice/rx_top.spice
-.include spice/link.spice
 .include benches/common.spice
-.include benches/start.spice
 
 * SUPPLY: 1.32 V FOR FOUR EDGES, DOWN TO 1.00 V OVER 2 NS, THEN HELD
 .param v_high = 1.32
 .param v_low = 1.00
 vsup vdd 0 pwl(0 {v_high} 4.5n {v_high} 6.5n {v_low} 100n {v_low})
-vsuprx vdd_rx 0 {vdd_rx}
 
 * straps and data follow the transmitter's own rail
 bstrap1 t1 0 v = {trim_t1} * v(vdd)
@@ -23,23 +19,18 @@ vpattern pattern 0 pulse(0 1 0.985n 30p 30p 0.97n 2n)
 bdin din_source 0 v = v(pattern) * v(vdd)
 rdin din_source din 50
 
-* receiver idle in precharge, as in the other transmitter benches
-vclk clk_source 0 0
-rclk clk_source clk 50
-vrst rst_source 0 {vdd_rx}
-rrst rst_source rst 50
-vvcm vcm 0 {vcm}
-vvth vth 0 {vth}
-
-xlink din t1 t0 aux_en clk rst vcm vth dout vdd vdd_rx 0 link
+* the transmitter and its coil; the receive coil damped as on the receiving die
+xtx din t1 t0 aux_en coil vdd 0 tx_top
+xcoil vdd coil rx_a 0 coil_pair
+xrdamp rx_a 0 0 rppd w=2u l=0.6u b=0 m=1
 
 .control
-save v(vdd) v(xlink.xtx.xcore.ga) v(xlink.xtx.xcore.pr)
+save v(vdd) v(xtx.xcore.ga) v(xtx.xcore.pr)
 tran 1p 100n 0 5p
 
 * pr must have fired at 1.32 V, or the droop set nothing to clear
 let pr_high = 0
-meas tran pr_high max v(xlink.xtx.xcore.pr) from=0.9n to=4.5n
+meas tran pr_high max v(xtx.xcore.pr) from=0.9n to=4.5n
 if pr_high < 0.66
   echo "droop: pr never fired at 1.32 V, so pr_seen was never set"
   quit 1
@@ -47,7 +38,7 @@ end
 
 * RETURN OF THE AUXILIARY GATE AFTER THE DROOP ENDS AT 6.5 NS
 let ga_back = -1
-meas tran ga_back when v(xlink.xtx.xcore.ga)=0.5 rise=1 from=6.5n
+meas tran ga_back when v(xtx.xcore.ga)=0.5 rise=1 from=6.5n
 if ga_back < 0
   let aux_return_ns = 100
 else
@@ -60,7 +51,7 @@ foreach edge 95 96 97 98
   let from = $edge * 1n - 0.1n
   let to = $edge * 1n + 0.8n
   let ga_peak = -1
-  meas tran ga_peak max v(xlink.xtx.xcore.ga) from=$&from to=$&to
+  meas tran ga_peak max v(xtx.xcore.ga) from=$&from to=$&to
   if ga_peak < 0.5
     let missed = missed + 1
   end

@@ -5,7 +5,8 @@ The plan was reviewed twice before design work: once for ordinary operation, lim
 (R1 to R9), and once more by reading the plan against the specification (S1 to S3). A third review
 (T1 to T6) was held when the whole link first worked at five corners, before the core was drawn: the
 netlists, benches and sign-off records were read, and the crossings of MOS and passive corners were
-simulated once with the project's decks. Each row keeps
+simulated once with the project's decks. One more finding (U1) came from the project's own droop
+bench after the core was drawn. Each row keeps
 the failing case, how serious it is, the fix taken and the bench or test that covers it. What those
 benches show now is in the review table, docs/review.md.
 
@@ -135,3 +136,12 @@ benches show now is in the review table, docs/review.md.
      - moderate
      - a project row with min -10 mV over the same 50 samples; wire estimates on inp, inn, hp, hn.
      - offset bench; rows latch_offset and latch_offset_low
+   * - U1
+     - After a droop from 1.32 to 1.00 V the auxiliary leg never fires again: pr_seen, set above
+       V_aux, is not cleared by a 100 ps pc through its 1 um clear stack (every corner at the
+       narrowest trim, fast and fast_hot at the default trim). The energy bench's figure at
+       slow_cold, trim 00, followed the operating point's start state of that latch.
+     - serious
+     - clear stack at 2 um, schematic and layout.
+     - droop bench at every corner and at trims 00 and 11; rows aux_after_droop and
+       aux_after_droop_trim

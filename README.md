@@ -34,7 +34,7 @@ from their schematics with wire-load estimates; the coils stay a lumped model.
 
 ![Energy per bit against supply at typical, with and without the auxiliary leg](docs/energy-typical.png)
 
-The plot (energy bench, typical corner, schematic; drawn by `make plots` with
+The plot (energy bench, typical corner, extracted tx_core; drawn by `make plots` with
 `scripts/plot_energy.tcl`) shows the auxiliary leg at work up to 1.12 V and off from 1.16 V.
 
 ## Results
@@ -49,31 +49,33 @@ locked ones: typical (tt, 27 C), slow (ss, 100 C, wcs passives), slow_cold (ss, 
 |---|---|---|---|
 | 127-bit PRBS errors at 1 Gb/s, own supply | 0 | 0 | link, typical |
 | 127-bit PRBS errors, supply 1.0 and 1.32 V | 0 | 0 at each | link, all five |
-| energy per bit, max over min, 1.00-1.32 V | 1.6 (stretch 1.4) | 1.303 / 1.355 / 1.388 / 1.306 / 1.332 | energy, typical / slow / slow_cold / fast / fast_hot |
-| the same without the auxiliary leg | | 1.523 / 1.526 / 1.446 / 1.580 / 1.647 | energy, same order |
-| the same at trims 00 and 11 | 1.6 | 1.272 to 1.449 | energy, all five |
-| received peak while gm is high, 1.0 V | 40 mV | 59.3 (slow) to 75.2 mV | pulse, all five |
+| energy per bit, max over min, 1.00-1.32 V | 1.6 (stretch 1.4) | 1.298 / 1.351 / 1.383 / 1.307 / 1.333 | energy, typical / slow / slow_cold / fast / fast_hot |
+| the same without the auxiliary leg | | 1.528 / 1.531 / 1.451 / 1.587 / 1.653 | energy, same order |
+| the same at trims 00 and 11 | 1.6 | 1.266 to 1.446 | energy, all five |
+| received peak while gm is high, 1.0 V | 40 mV | 59.3 (slow) to 75.0 mV | pulse, all five |
 | peak coil current, 1.0 V | 5 mA | 7.22 (slow) to 9.28 mA | pulse, all five |
-| drain peak above vdd, 1.32 V | 200 mV | 125.3 to 140.9 mV (typical) | pulse, all five |
-| transmitter power, 1.2 V, alternating data | 2.0 mW | 1.574 mW | power, typical |
+| drain peak above vdd, 1.32 V | 200 mV | 125.5 to 140.9 mV (typical) | pulse, all five |
+| transmitter power, 1.2 V, alternating data | 2.0 mW | 1.578 mW | power, typical |
 | latch offset, mean + 3 sigma and mean - 3 sigma of 50 samples | 10 mV | 7.84 mV and -8.24 mV | offset, typical (schematic receiver) |
 | latch offset without mismatch | (2 mV, project row) | -0.4 to 0.8 mV | offset, all five |
 | model energy against transistors | 10 % | not built | |
 | PRBS errors at 2 Gb/s (stretch) | 0 | 0 | link2g, typical |
 | V_aux, crossings | 1.04 to 1.28 V | 1.0725 to 1.1825 V | crossings, four crossings |
-| drain peak above vdd at 1.32 V, crossings | 200 mV | 112.4 to 150.5 mV | crossings |
-| received peak and coil current at 1.0 V, crossings | 40 mV, 5 mA | 58.6 mV and 7.71 mA or more | crossings |
-| energy ratio, crossings | 1.6 | 1.343 to 1.445 | crossings |
+| drain peak above vdd at 1.32 V, crossings | 200 mV | 112.6 to 150.2 mV | crossings |
+| received peak and coil current at 1.0 V, crossings | 40 mV, 5 mA | 58.5 mV and 7.71 mA or more | crossings |
+| energy ratio, crossings | 1.6 | 1.338 to 1.392 | crossings |
+| auxiliary gate missing on the last four pulses, 90 ns after a droop from 1.32 to 1.00 V | 0 | 0, also at trim 00 | droop, all five |
 
 Further figures the benches print:
 
 | figure | result | bench, corner |
 |---|---|---|
-| V_aux | 1.15 V typical, 1.11 to 1.15 V at the other corners | vaux, all five |
-| V_aux, mean - 3 sigma to mean + 3 sigma of 20 mismatch samples | 1.139 to 1.163 V | vaux, typical |
-| received peak, main leg alone, step just above V_aux | 54.7 to 58.8 mV, 0 PRBS errors at both steps | near_vaux, all five |
-| transmitter power in the PRBS run, and the receiving die's (preamplifier included) | 0.74 to 0.99 mW, and 0.74 (slow_cold) to 2.01 mW (fast_hot) | link, all five, both supply ends |
+| V_aux | 1.15 V typical, 1.11 (fast) to 1.15 V at the other corners | vaux, all five |
+| V_aux, mean - 3 sigma to mean + 3 sigma of 20 mismatch samples | 1.135 to 1.161 V | vaux, typical |
+| received peak, main leg alone, step just above V_aux | 54.8 to 58.8 mV, 0 PRBS errors at both steps | near_vaux, all five |
+| transmitter power in the PRBS run, and the receiving die's (preamplifier included) | 0.74 to 0.98 mW, and 0.74 (slow_cold) to 2.01 mW (fast_hot) | link, all five, both supply ends |
 | main pulse width at gm | 185 ps at 1.0 V, 102 ps at 1.32 V | pulse, typical |
+| time for the auxiliary gate to return after the droop ends | 28 to 61 ns (fast_hot) | droop, all five |
 | area of the drawn core | 4827 um2 | signoff run signoff/tx_core.toml |
 | residual at inp 1 ns after the last pulse | under 0.05 mV | pulse, all five |
 
@@ -95,21 +97,21 @@ last change of the driver.
 | dout | rx_top | out | NRZ data, valid from the second rising clock after the sampling edge |
 
 Trim settings widen pc: 01 is the default, 00 the narrowest and 11 the widest. The width of pc at 1.2 V
-is 94.3 ps at the default (vaux bench, typical, extracted core); the other settings measured 67, 110 and
+is 94.4 ps at the default (vaux bench, typical, extracted core); the other settings measured 67, 110 and
 121 ps at 00, 10 and 11 on the schematic before the core was drawn, and were not rerun since.
 
 The receive clock. The transmit latency, from a data edge to the middle of the sampling window at inp,
-moves with the transmitter's supply, by 280 to 630 ps over 1.00 to 1.32 V, against sampling windows of
+moves with the transmitter's supply, by 280 to 635 ps over 1.00 to 1.32 V, against sampling windows of
 52 to 103 ps (link bench in the last sign-off run, extracted core; the window is where every pulse of the phase run stays above
 the threshold + 5 mV):
 
 | corner | phase at 1.00 V | window at 1.00 V | phase at 1.32 V | window at 1.32 V | fixed phase tolerates |
 |---|---|---|---|---|---|
-| typical | 1001.2 ps | 97.2 ps | 567.1 ps | 65.5 ps | +-24 to +-36 mV |
-| slow | 1239.2 ps | 86.0 ps | 696.3 ps | 58.9 ps | +-17 to +-25 mV |
-| slow_cold | 1289.0 ps | 103.2 ps | 656.9 ps | 67.2 ps | +-17 to +-26 mV |
-| fast | 792.7 ps | 81.1 ps | 471.6 ps | 58.0 ps | +-29 to +-40 mV |
-| fast_hot | 774.9 ps | 69.4 ps | 496.7 ps | 52.3 ps | +-30 to +-40 mV |
+| typical | 1003.8 ps | 96.8 ps | 568.2 ps | 65.2 ps | +-24 to +-36 mV |
+| slow | 1242.8 ps | 86.3 ps | 697.6 ps | 58.9 ps | +-17 to +-25 mV |
+| slow_cold | 1292.6 ps | 103.2 ps | 658.0 ps | 66.9 ps | +-17 to +-26 mV |
+| fast | 795.0 ps | 80.6 ps | 472.2 ps | 57.5 ps | +-29 to +-40 mV |
+| fast_hot | 777.0 ps | 69.2 ps | 497.7 ps | 52.3 ps | +-30 to +-40 mV |
 
 The last column is half the window over the mean slope of latency against supply between the two ends
 (the slope is steeper near 1.0 V, so the low end tolerates less than it shows). A clock held at one

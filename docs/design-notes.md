@@ -277,6 +277,22 @@ still open say so.
 - Fix: the keeper closed through a minimum inverter, and the clear moved to an NMOS stack on pc and
   pr_b, which pulls the inverted node down.
 
+### Auxiliary leg lost after a supply droop
+- Symptom: the new droop bench (1.32 V for four edges, down to 1.00 V over 2 ns, data running) found
+  the auxiliary gate ga low on every pulse 90 ns later at all five corners at the narrowest trim, and
+  at fast and fast_hot at the default trim. The energy bench at slow_cold, trim 00, read 1.334 pJ
+  at 1.04 V with the leg on, the leg-off figure, in one run and 1.948 pJ in another with the same
+  circuit (ratio 1.510 against 1.362).
+- Cause: pr_seen, set by each pr above V_aux, blocks ga; below V_aux each pc must clear it through two
+  1 um NMOS in series. During a 100 ps pc that stack pulled pr_seen only to 0.2 V while pr_seen_b rose
+  to 0.25 V, and the latch fell back. A latch that is never cleared keeps the leg off for good. In the
+  energy bench the operating point sometimes started the latch set, so the figure followed the
+  solver's path.
+- Fix: the clear stack at 2 um (schematic and layout). The droop bench then sees ga back on the first
+  pc after pr stops, at every corner and trim, 28 to 61 ns after the droop ends; those 28 to 61 ns are
+  tx_pgr's detector turning round (its figure aux_return_ns). Rows aux_after_droop and
+  aux_after_droop_trim hold it.
+
 ## Receiver
 
 ### Kickback through the receive coil became a 48 mV offset
@@ -404,14 +420,30 @@ still open say so.
   and the window 1 ps different, and the energy within 0.3 %. The energy deck keeps 5 ps, because 10 ps
   moved its energy per bit by 0.6 % and 20 ps by 3.6 % (energy bench, typical).
 
-### Sign-off run far over its time (open)
-- Symptom: `.ci/run` on a clean clone took 3281 s on this 8-core machine (the spec group 3234 s), against
-  the 22 minutes asked for; the run before the core was drawn took 1018 s on the project's CI.
-- Cause, as far as measured: the energy bench (15 runs of 18 transients at 5 ps steps) and the link
-  and near_vaux benches (127-bit PRBS at 10 ps steps) make up most of it; each bench run alone took 10
-  to 20 minutes of wall time on this machine, with the extracted core. The same configuration was not
-  timed here before the core was drawn, so the share that extraction adds is not known.
-- Fix: open. The near_vaux bench now runs its two links side by side (16 to 12 minutes a corner).
+### Sign-off run far over its time
+- Symptom: `.ci/run` on a clean clone took 2036 s on this 8-core machine at 0f0106b (3281 s in an
+  earlier run here, 3894 s on the project's CI), against the 22 minutes asked for.
+- Cause: signoff keeps eight runs going at once, so the run's length is its CPU time over eight: 14,300
+  CPU seconds, of which energy took 4,340, near_vaux 3,230, vaux 2,910, link 2,120 and crossings
+  1,500 (one sample of the running ngspice processes every 10 s). Magic extracts each finger of a
+  multi-finger device as a MOS of its own, so the core came out as 274 PSP instances where the
+  schematic has 91, and 75 % of a link run was spent evaluating them. The sparse solver took most of
+  the rest.
+- Fix: `make layout` writes the extracted core with each device's parallel fingers as one instance of
+  m fingers (scripts/merge_fingers.tcl), and signoff takes it through the cell's `extracted` key,
+  after matching it to the schematic. The decks run KLU (`method=gear klu`). CPU time of one run at
+  typical: vaux 92.6 to 30.0 s, energy 207 to 96 s, link 159 to 66 s; pulse, energy and vaux figures
+  at typical unchanged to the printed digits. The clean-clone `.ci/run` then took 711 s here, and 894 s
+  once the droop bench was added with the whole link in it (114 CPU minutes). The droop bench now
+  drives the transmitter and its coil alone, as vaux does, and its trim row runs at 00 only, the
+  narrowest pc: 10 runs of 40 CPU seconds instead of 15 of about 100.
+- The fingers are merged with m, not ng. With as and ad given, the kit's sg13_lv subcircuits pass them
+  to PSP unchanged, and PSP reads them per finger when nf is over 1: ng=12 on the driver moved the
+  link's transmit energy by 6 %, where m=12 with each junction the fingers' mean gave the same charge
+  as the twelve fingers (a 12-finger driver alone, 1.2 ns transient, equal to six digits). m copies
+  share one mismatch draw; the kit scales delvto and factuo by 1/sqrt(m w l), as for the fingers'
+  mean, and only its 3 nm width and length terms stay unscaled, as in the schematic's own
+  multi-finger devices.
 
 ## Layout
 
