@@ -436,7 +436,8 @@ still open say so.
   at typical unchanged to the printed digits. The clean-clone `.ci/run` then took 711 s here, and 894 s
   once the droop bench was added with the whole link in it (114 CPU minutes). The droop bench now
   drives the transmitter and its coil alone, as vaux does, and its trim row runs at 00 only, the
-  narrowest pc: 10 runs of 40 CPU seconds instead of 15 of about 100.
+  narrowest pc: 10 runs of 40 CPU seconds instead of 15 of about 100. The last clean-clone `.ci/run` took 795 s
+  (100 CPU minutes), green.
 - The fingers are merged with m, not ng. With as and ad given, the kit's sg13_lv subcircuits pass them
   to PSP unchanged, and PSP reads them per finger when nf is over 1: ng=12 on the driver moved the
   link's transmit energy by 6 %, where m=12 with each junction the fingers' mean gave the same charge
