@@ -145,5 +145,31 @@ check "bench_deck makes the fixture's include absolute" \
 check "bench_deck sets the supply just before the end" \
     {[lindex $deck end] eq ".end" && [lindex $deck end-1] eq ".param vdd=1.32"}
 
+# PARALLEL FINGERS OF THE EXTRACTED CORE
+# Three 1 um fingers between a and b, one of them turned round, beside a 2 um device on the same nets
+file mkdir [file join $root build]
+set merged [file join $root build merged_fingers.spice]
+exec tclsh [file join $root scripts merge_fingers.tcl] [file join $cases fingers.spice] $merged
+set channel [open $merged r]
+set lines [split [string trim [read $channel]] \n]
+close $channel
+file delete $merged
+set x0 [lsearch -inline -glob $lines "X0 *"]
+check "merge_fingers writes three parallel fingers as one instance of m=3" \
+    {[string match "X0 a g b vss sg13_lv_nmos w=1u l=0.13u m=3 *" $x0]}
+check "merge_fingers takes the drain side of a turned finger from its source" \
+    {[string match "* ad=0.333333p as=0.366667p pd=3.33333u ps=3.66667u *" $x0]}
+check "merge_fingers keeps a device of another width apart" \
+    {[lsearch -glob $lines "X3 a g b vss sg13_lv_nmos w=2u l=0.13u m=1 *"] >= 0}
+check "merge_fingers keeps a device of the other type apart" \
+    {[lsearch -glob $lines "X4 vdd g a vdd sg13_lv_pmos w=1u l=0.13u m=1 *"] >= 0}
+check "merge_fingers leaves three instances of the five" \
+    {[llength [lsearch -all -glob $lines "X*"]] == 3}
+check "merge_fingers passes capacitors unchanged" {[lsearch -exact $lines "C0 a vss 1.5f"] >= 0}
+fails "merge_fingers refuses a finger without its drain area" \
+    {exec tclsh [file join $root scripts merge_fingers.tcl] [file join $cases fingers_no_ad.spice] $merged} \
+    "*X0 has no ad*"
+file delete $merged
+
 puts "$count tests, $failures failed"
 exit [expr {$failures > 0}]
