@@ -279,7 +279,7 @@ still open say so.
 
 ### Auxiliary leg lost after a supply droop
 - Symptom: the new droop bench (1.32 V for four edges, down to 1.00 V over 2 ns, data running) found
-  the auxiliary gate ga low on every pulse 90 ns later at all five corners at the narrowest trim, and
+  the auxiliary gate ga low on every pulse about 90 ns later at all five corners at the narrowest trim, and
   at fast and fast_hot at the default trim. The energy bench at slow_cold, trim 00, read 1.334 pJ
   at 1.04 V with the leg on, the leg-off figure, in one run and 1.948 pJ in another with the same
   circuit (ratio 1.510 against 1.362).
@@ -427,17 +427,17 @@ still open say so.
   CPU seconds, of which energy took 4,340, near_vaux 3,230, vaux 2,910, link 2,120 and crossings
   1,500 (one sample of the running ngspice processes every 10 s). Magic extracts each finger of a
   multi-finger device as a MOS of its own, so the core came out as 274 PSP instances where the
-  schematic has 91, and 75 % of a link run was spent evaluating them. The sparse solver took most of
-  the rest.
+  schematic has 91, and 75 % of a link run was spent evaluating devices. The sparse solver took most
+  of the rest.
 - Fix: `make layout` writes the extracted core with each device's parallel fingers as one instance of
   m fingers (scripts/merge_fingers.tcl), and signoff takes it through the cell's `extracted` key,
   after matching it to the schematic. The decks run KLU (`method=gear klu`). CPU time of one run at
-  typical: vaux 92.6 to 30.0 s, energy 207 to 96 s, link 159 to 66 s; pulse, energy and vaux figures
-  at typical unchanged to the printed digits. The clean-clone `.ci/run` then took 711 s here, and 894 s
+  typical: vaux 92.6 to 30.0 s, energy 207 to 96 s, link 159 to 66 s; pulse and vaux figures at typical
+  unchanged to the printed digits, the energy ratio within 1e-5. The clean-clone `.ci/run` then took 711 s here, and 894 s
   once the droop bench was added with the whole link in it (114 CPU minutes). The droop bench now
   drives the transmitter and its coil alone, as vaux does, and its trim row runs at 00 only, the
-  narrowest pc: 10 runs of 40 CPU seconds instead of 15 of about 100. The last clean-clone `.ci/run` took 795 s
-  (100 CPU minutes), green.
+  narrowest pc: 10 runs of 40 CPU seconds instead of 15 of about 100. The last clean-clone `.ci/run`
+  took 795 s (100 CPU minutes), green.
 - The fingers are merged with m, not ng. With as and ad given, the kit's sg13_lv subcircuits pass them
   to PSP unchanged, and PSP reads them per finger when nf is over 1: ng=12 on the driver moved the
   link's transmit energy by 6 %, where m=12 with each junction the fingers' mean gave the same charge
