@@ -27,7 +27,9 @@ five corners, drawn and extracted transmitter core).
 
 tx_core (tx_pgc, tx_pgr, tx_xorbuf, tx_drv) is drawn: `layout/tx_core.tcl` builds it in Magic from
 the kit's device generators, 4827 um2 (68.7 x 70.3 um, signoff's tx_core.area_um2), and every bench
-simulates it as Magic extracts it, with its wiring capacitance. tx_edge and the receiver are simulated
+simulates it as Magic extracts it, with its wiring capacitance and with each device's parallel
+fingers written as one instance of m fingers (`make layout`, scripts/merge_fingers.tcl; signoff
+matches that netlist to the schematic before it simulates it). tx_edge and the receiver are simulated
 from their schematics with wire-load estimates; the coils stay a lumped model.
 
 ![Layout of tx_core: logic rows and driver below, tx_pgr's matched arrays and resistor bars above](doc/tx_core-layout.png)
@@ -41,7 +43,7 @@ The plot (energy bench, typical corner, extracted tx_core; drawn by `make plots`
 
 Figures from the last `signoff run` of signoff/coiltx.toml (build/signoff/coiltx/spec: table.md,
 values.csv and each bench's logs). tx_core is simulated as extracted from its layout (Magic,
-capacitance); tx_edge and the receiver from their schematics with wire-load estimates. Corners are the
+capacitance, parallel fingers merged); tx_edge and the receiver from their schematics with wire-load estimates. Corners are the
 locked ones: typical (tt, 27 C), slow (ss, 100 C, wcs passives), slow_cold (ss, 0 C, wcs), fast (ff,
 0 C, bcs), fast_hot (ff, 100 C, bcs); the crossings bench swaps the passives (ss with bcs, ff with wcs).
 
