@@ -1,10 +1,10 @@
 # Parallel fingers of the extracted tx_core as one instance each, for the benches.
 # Magic extracts every finger of a multi-finger device as a MOS of its own: the drivers, the
 # follower and reference stacks of tx_pgr come out as 274 instances where the schematic has 91, and
-# each costs one PSP evaluation at every Newton step. Fingers with the same gate, bulk, model, width
-# and length whose drain and source join the same two nets are written here as one instance with
-# m = the finger count, and each junction area and perimeter as the fingers' mean on that side, so
-# that m times it is their sum. Capacitors and all other lines pass unchanged.
+# each costs one PSP evaluation at every Newton step. Fingers of one subcircuit with the same gate,
+# bulk, model, width and length whose drain and source join the same two nets are written here as
+# one instance with m = the finger count, and each junction area and perimeter as the fingers' mean
+# on that side, so that m times it is their sum. Capacitors and all other lines pass unchanged.
 #
 # m and not ng: with as given, the kit's sg13_lv subcircuits pass as, ad, ps and pd to PSP as they
 # are, and PSP reads them per finger when nf > 1, so ng would change the junction charge (6 % of
@@ -33,10 +33,14 @@ close $channel
 
 set order {}
 set fingers 0
+set cell ""
 foreach line $lines {
     set fields [regexp -all -inline {\S+} $line]
     if {[string match +* $line]} {
         error "merge_fingers: continuation lines are not read: $line"
+    }
+    if {[string match -nocase .subckt [lindex $fields 0]]} {
+        set cell [lindex $fields 1]
     }
     set is_mos [expr {[llength $fields] >= 6 && [string match -nocase x* [lindex $fields 0]]
         && [regexp {^sg13_(lv|hv)_(n|p)mos$} [lindex $fields 5]]}]
@@ -59,7 +63,7 @@ foreach line $lines {
         error "merge_fingers: $name is already multiplied (m or ng)"
     }
     incr fingers
-    set key [list [lsort [list $d $s]] $g $b $model [dict get $p w] [dict get $p l]]
+    set key [list $cell [lsort [list $d $s]] $g $b $model [dict get $p w] [dict get $p l]]
     if {![info exists device($key)]} {
         lappend order [list device $key]
         set device($key) [dict create name $name d $d s $s g $g b $b model $model \

@@ -163,8 +163,10 @@ check "merge_fingers keeps a device of another width apart" \
     {[lsearch -glob $lines "X3 a g b vss sg13_lv_nmos w=2u l=0.13u m=1 *"] >= 0}
 check "merge_fingers keeps a device of the other type apart" \
     {[lsearch -glob $lines "X4 vdd g a vdd sg13_lv_pmos w=1u l=0.13u m=1 *"] >= 0}
-check "merge_fingers leaves three instances of the five" \
-    {[llength [lsearch -all -glob $lines "X*"]] == 3}
+check "merge_fingers keeps a like device of another subcircuit apart" \
+    {[lsearch -glob $lines "X5 a g b vss sg13_lv_nmos w=1u l=0.13u m=1 *"] >= 0}
+check "merge_fingers leaves four instances of the six" \
+    {[llength [lsearch -all -glob $lines "X*"]] == 4}
 check "merge_fingers passes capacitors unchanged" {[lsearch -exact $lines "C0 a vss 1.5f"] >= 0}
 fails "merge_fingers refuses a finger without its drain area" \
     {exec tclsh [file join $root scripts merge_fingers.tcl] [file join $cases fingers_no_ad.spice] $merged} \
