@@ -143,5 +143,5 @@ benches show now is in the review table, docs/review.md.
        slow_cold, trim 00, followed the operating point's start state of that latch.
      - serious
      - clear stack at 2 um, schematic and layout.
-     - droop bench at every corner and at trims 00 and 11; rows aux_after_droop and
+     - droop bench at every corner, at the default trim and at 00; rows aux_after_droop and
        aux_after_droop_trim

@@ -291,7 +291,10 @@ still open say so.
 - Fix: the clear stack at 2 um (schematic and layout). The droop bench then sees ga back on the first
   pc after pr stops, at every corner and trim, 28 to 61 ns after the droop ends; those 28 to 61 ns are
   tx_pgr's detector turning round (its figure aux_return_ns). Rows aux_after_droop and
-  aux_after_droop_trim hold it.
+  aux_after_droop_trim hold it. At fast, trim 00, the pc that clears the latch takes pr_seen to 0 V
+  and pr_seen_b to 1.0 V within the pulse. It leaves a 0.15 V runt on ga, well under the auxiliary
+  NMOS's threshold, and the next pc fires ga to 0.95 V (droop deck, extracted core, waveforms read
+  by hand).
 
 ## Receiver
 

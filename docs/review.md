@@ -24,6 +24,6 @@ says otherwise.
 | T2 | a fixed receive phase tolerates only 15 to 40 mV of supply change | link bench phase_ps and window_ps at every corner at 1.0 and 1.32 V; stated in the README's clk row and receive-clock table | latency moves 280 to 635 ps over 1.00 to 1.32 V against windows of 52 to 103 ps; a fixed phase tolerates about +-17 to +-40 mV. The model's droop runs with both clocks are not built yet (pending) |
 | T3 | drawing tx_core stops four benches | every bench on the extracted core, probing only nets labelled in the layout; gates bench on the schematic only | every bench of the sign-off run simulates the extracted core; spice/tx_core.spice is the LVS schematic alone |
 | T4 | V_aux mismatch reaches the 1.2 V power point | row v_aux_mismatch, mean + 3 sigma at most 1.18 V | mean + 3 sigma 1.161 V (top 1.18 V), after tx_pgr's matched devices were doubled in area |
-| T5 | the power margin is smaller than what extraction adds | power bench on the extracted core (row tx_power) | 1.578 mW extracted; extraction put 573.9 fF of wiring on the core, 261.6 fF of it on floating resistor bodies |
+| T5 | the power margin is smaller than what extraction adds | power bench on the extracted core (row tx_power) | 1.578 mW extracted; extraction puts 575.2 fF of wiring on the core (signoff run of signoff/tx_core.toml); 261.6 fF sat on floating resistor bodies when last counted, before the pr latch clear stack was widened |
 | T6 | the offset row judged one side | offset bench, rows latch_offset, latch_offset_low and latch_offset_corners | mean + 3 sigma 7.8 mV, mean - 3 sigma -8.2 mV over 50 samples at typical; -0.4 to 0.8 mV without mismatch at the five corners, after the latch's q driver stopped loading on and op (design notes) |
-| U1 | the auxiliary leg never returns after a supply droop | droop bench: 1.32 V for four edges, 1.00 V from 6.5 ns, ga checked on the last four pulses 90 ns later, at every corner and at trims 00 and 11; rows aux_after_droop and aux_after_droop_trim | ga fires on every one of the last four pulses at every corner and trim, 28 to 61 ns after the droop ends (tx_pgr's detector turning round; aux_return_ns). With the 1 um clear stack it stayed low at all corners at trim 00 and at fast and fast_hot at the default trim |
+| U1 | the auxiliary leg never returns after a supply droop | droop bench: 1.32 V for four edges, 1.00 V from 6.5 ns, ga checked on the last four pulses 90 ns later, at every corner, at the default trim and at 00; rows aux_after_droop and aux_after_droop_trim | ga fires on every one of the last four pulses at every corner, at the default trim and at 00, 28 to 61 ns after the droop ends (tx_pgr's detector turning round; aux_return_ns). With the 1 um clear stack it stayed low at all corners at trim 00 and at fast and fast_hot at the default trim |
