@@ -10,7 +10,7 @@ CORE_LEAVES := tx_pgc tx_pgr tx_xorbuf tx_drv
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/tx_core.spice
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout layout-png link gates plots test unit clean
+.PHONY: all netlist layout layout-png link gates plots model-params long rtl flow test unit clean
 
 all: netlist
 
@@ -60,11 +60,48 @@ link: netlist layout
 gates: netlist
 	signoff sim signoff/coiltx.toml gates --corner typical --schematic
 
-# PLOT FOR THE README: energy bench at typical, then its curve
+# MODEL PARAMETERS AT TYPICAL, for the logic's bench (model/typical.par is this target's output)
+MODEL_RUNS := build/model-runs
+model-params: netlist layout
+	signoff sim signoff/coiltx.toml model --corner typical --at vdd=1.0 --samples 0 --out $(MODEL_RUNS)/typical
+	{ echo "# model/typical.par, generated: make model-params copies it from that run"; \
+	  cat $(MODEL_RUNS)/typical/spec/model/typical_vdd_1.0/coiltx.par; } > model/typical.par
+
+# LONG RUNS OF THE MODEL: PRBS15 under the droop waveform at every corner; the table records
+# every run, failed ones too
+long: netlist layout
+	signoff sim signoff/coiltx.toml model --at vdd=1.0 --samples 0 --out $(MODEL_RUNS)/all
+	tclsh scripts/long_run.tcl $(MODEL_RUNS)/all/spec/model tests/cases/droop_waveform.txt doc/long-runs.md
+
+# DATASHEET PLOTS (scripts/plot.tcl): energy at the five corners (extracted core); the conventional
+# driver beside the energy bench at typical (schematic); the received pulse at slow, 1.0 V
+# (extracted); latency and window against supply from the model bench (extracted)
+PLOTS := build/signoff/plots
 plots: netlist layout
-	signoff sim signoff/coiltx.toml energy --corner typical
-	tclsh scripts/plot_energy.tcl build/signoff/coiltx.sim.energy/spec/energy/typical/run.log \
-	  docs/energy-typical.png "Energy per bit, energy bench, typical, extracted tx_core"
+	signoff sim signoff/coiltx.toml energy --samples 0 --out $(PLOTS)/energy
+	tclsh scripts/plot.tcl energy-corners doc/energy-corners.png $(PLOTS)/energy/spec/energy \
+	  "Energy per bit, energy bench, five corners, extracted tx_core"
+	signoff sim signoff/coiltx.toml energy_both --corner typical --schematic --out $(PLOTS)/both
+	# the schematic misses trim rows that the drawn core meets, so this exit status is not the
+	# plot's; plot.tcl refuses a missing or short log
+	-signoff sim signoff/coiltx.toml energy --corner typical --schematic --samples 0 --out $(PLOTS)/schematic
+	tclsh scripts/plot.tcl energy-conventional doc/energy-conventional.png \
+	  $(PLOTS)/both/spec/energy_both/typical/run.log $(PLOTS)/schematic/spec/energy/typical/run.log \
+	  "Energy per bit, energy_both and energy benches, typical, schematic tx_core"
+	signoff sim signoff/coiltx.toml pulse --corner slow --at vdd=1.0 --samples 0 --out $(PLOTS)/pulse
+	tclsh scripts/plot.tcl pulse doc/pulse-slow.png $(PLOTS)/pulse/spec/pulse/slow_vdd_1.0/pulse_waves.txt \
+	  "Received pulse and coil current, pulse bench, slow, 1.0 V, extracted tx_core" 3.5 7.5
+	signoff sim signoff/coiltx.toml model --at vdd=1.0 --samples 0 --out $(PLOTS)/model
+	cat $(PLOTS)/model/spec/model/*_vdd_1.0/latency.txt > $(PLOTS)/latency.txt
+	tclsh scripts/plot.tcl latency doc/latency.png $(PLOTS)/latency.txt \
+	  "Latency and window at inp, model bench block runs, extracted tx_core"
+
+# LOGIC: BENCH AROUND THE MODEL, RESET TEST, STOCK OPENROAD FLOW
+rtl:
+	signoff sim signoff/coiltx.toml rtl
+
+flow:
+	tclsh flow/run.tcl build/flow
 
 # TESTS, THEN SIGN-OFF ON EVERY CONFIGURATION
 unit:

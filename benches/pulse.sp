@@ -12,6 +12,7 @@ tran 1p 15n 0 5p
 let received = v(xlink.inp) - v(vcm)
 let over = v(xlink.coil) - v(vdd)
 let coil_current = i(l.xlink.xcoil.ltx)
+wrdata pulse_waves.txt received coil_current
 let half = 0.5 * v(vdd)[1]
 
 * PER PULSE: PEAKS WHILE GM IS HIGH

@@ -7,24 +7,29 @@ The plan was reviewed twice before design work: once for ordinary operation, lim
 netlists, benches and sign-off records were read, and the crossings of MOS and passive corners were
 simulated once with the project's decks. One more finding (U1) came from the project's own droop
 bench after the core was drawn. Each row keeps
-the failing case, how serious it is, the fix taken and the bench or test that covers it. What those
-benches show now is in the review table, docs/review.md.
+the failing case, how serious it is, the fix taken, the bench or test that covers it, and what that
+shows now. Results are from the last `signoff run` of signoff/coiltx.toml, with the transmitter core
+drawn and extracted (tx_edge and the receiver from their schematics with wire-load estimates), unless
+a row says otherwise.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 40 10 25 20
+   :widths: 4 30 8 20 18 20
 
    * - id
      - failing case
      - severity
      - fix
      - covered by
+     - what it shows now
    * - R1
      - A 0-1-0 data run holds q high for two cycles; a flip-flop clocked by q toggles once and
        inverts every later bit.
      - serious
      - rx_tff is clocked by the receive clock and toggles in each cycle whose decision is 1.
      - link bench, PRBS with its single-bit runs
+     - 0 errors at all five corners at 1.0 and 1.32 V. The flip-flop first lost toggles in back-to-back runs at the slow corners; it now toggles on the rising clock after each decision (design
+       notes)
    * - R2
      - The receive coil with the latch input rings at 9 to 16 GHz and leaves tens of mV at the next
        clock; kickback on inp alone becomes offset.
@@ -32,45 +37,61 @@ benches show now is in the review table, docs/review.md.
      - R_damp across the coil; a preamplifier keeps the StrongARM's kick off the coil, since R_match
        alone did not match the coil's impedance.
      - pulse bench residual; offset bench through R_match and R_damp
+     - residual under 0.05 mV 1 ns after a pulse at every corner; offset mean + 3 sigma 7.8 mV, mean
+       - 3 sigma -8.2 mV at typical (schematic receiver). A preamplifier shields the coil from the
+       StrongARM
    * - R3
      - With the natural pin order the received pulse is negative during the ramp, and only the
        freewheel tail is positive.
      - serious
      - coil dots at tx_a and rx_a, wired to vdd and inp; the peak is taken while gm is high.
      - pulse bench; fault swapped_receive_coil
+     - peaks of 59.3 to 75.0 mV at 1.0 V at every corner; the fault with the coil's dot swapped is
+       caught by the rx_peak row (sign-off run)
    * - R4
      - A stiff main switch makes the current set by the coil, so the auxiliary leg adds nothing and
        the gate drive breaks the power budget.
      - serious
      - resistor-limited main and auxiliary legs.
      - energy bench per step; power bench
+     - resistor-limited legs (200 and 100 ohm of rppd); 1.578 mW at typical, inside 2.0 mW and the
+       1.7 mW margin the third review asked for
    * - R5
      - The drain rises 50 to 60 mV/ps once the main switch opens, and overlap of the flyback with an
        NMOS shorts vdd.
      - serious
      - gm and gf from one node, the overlap of a few ps limited by the main leg's resistor.
      - pulse bench drain overshoot at 1.32 V
+     - 125.5 to 140.9 mV above vdd at 1.32 V; gm and gf are driven from one node and overlap by a few
+       ps on purpose, with the crossover current held by the main leg's resistor
    * - R6
      - XOR slivers between pc and pr fire the auxiliary leg outside the main pulse.
      - serious
      - ga from the same node as gm, blocked for the whole pulse by a live pr.
      - energy bench extra pulses, at three trims
+     - 0 extra and 0 missing pulses at every step and corner, at the default trim and at 00 and 11,
+       leg on and off
    * - R7
      - V_aux near the nominal supply, or set by delay, leaves its window at the corners.
      - serious
      - a static threshold detector with a resistor bias whose temperature drift is trimmed by the
        split of rhigh and rppd.
      - vaux bench at five corners
+     - V_aux 1.15 V at typical, 1.11 to 1.15 V elsewhere; ratio 1.298 to 1.383 with the leg, 1.451 to
+       1.653 without it
    * - R8
      - An undefined start-up state inverts all 127 bits or adds a toggle.
      - serious
      - the start-up contract: din idle at 0, latch precharged, rst with the clock running.
      - link bench
+     - latch precharged by .ic, rst for three clocks with the clock running, released a quarter
+       period after a rising edge, first edge at least two clocks later; 0 errors
    * - R9
      - The logic misses 1 GHz at the slow Liberty corner.
      - serious
      - one gate level between flip-flops, half rate as the fallback.
      - flow bench (logic not built yet)
+     - not built: the logic and its flow are on the pending list
    * - S1
      - Just above V_aux the main leg drives alone; if it was sized with the auxiliary leg's help the
        received pulse there can fall below threshold, and no row looks there.
@@ -78,6 +99,8 @@ benches show now is in the review table, docs/review.md.
      - the main leg is sized to meet the received peak alone; pulse and link runs at the 40 mV steps
        on each side of the measured V_aux.
      - near_vaux bench
+     - main leg alone at the step above V_aux gives 54.8 to 58.8 mV at every corner, 76.3 to 86.4 mV
+       with the leg below it, and the PRBS has 0 errors at both steps
    * - S2
      - The trim widens pc but not pr; at the widest setting pc can outlast pr and fire the
        auxiliary leg at high supply.
@@ -85,11 +108,15 @@ benches show now is in the review table, docs/review.md.
      - pr spans the whole of trig and covers the widest pc; energy runs at the narrowest and widest
        trims; one default trim for every other row.
      - vaux bench cover; energy bench at trims 00 and 11
+     - pr covers pc by 41.6 to 67.7 ps; 0 extra pulses at either trim; ratio 1.266 to 1.446 at 00 and
+       11 (limit 1.6), met at every corner
    * - S3
      - Threshold mismatch shifts V_aux about one for one, which can push a corner out of its window.
      - serious
      - V_aux budgeted as corner plus 3 sigma of mismatch inside 1.04 to 1.28 V.
      - vaux bench, 20 fixed-seed samples at typical, and at every corner
+     - mean - 3 sigma to mean + 3 sigma 1.135 to 1.161 V over 20 samples; corners 1.11 to 1.15 V
+       (fast sits on the row's 1.11 V floor)
    * - T1
      - Where MOS and passive corners cross, V_aux leaves its window: ff with wcs resistors gave
        0.94 to 0.965 V (the leg never fires, ratio 1.65 at 100 C); ss with bcs resistors gave
@@ -100,6 +127,9 @@ benches show now is in the review table, docs/review.md.
        an NMOS follower and a PMOS flip, so sheet resistance drops out.
      - crossings bench at the four crossings; rows v_aux_crossings, drain_overshoot_crossings,
        energy_ratio_crossings, rx_peak_crossings, coil_ipeak_crossings
+     - V_aux 1.0725 to 1.1825 V; drain 112.6 to 150.2 mV above vdd at 1.32 V; ratio 1.338 to 1.392;
+       58.5 mV and 7.71 mA or more at 1.0 V; 0 extra and 0 missing pulses. tx_pgr's threshold is now
+       a ratio of like devices
    * - T2
      - A receive clock at one fixed phase tolerates only 15 to 40 mV of supply change: the transmit
        latency moves 260 to 590 ps over 1.00 to 1.32 V against sampling windows of 53 to 89 ps.
@@ -109,6 +139,9 @@ benches show now is in the review table, docs/review.md.
        forwarded and a fixed-phase clock.
      - link bench phase_ps and window_ps at every corner at 1.0 and 1.32 V; model bench (not built
        yet, on the pending list)
+     - latency moves 280 to 635 ps over 1.00 to 1.32 V against windows of 52 to 103 ps; a fixed phase
+       tolerates about +-17 to +-40 mV. The model's droop runs with both clocks are not built yet
+       (pending)
    * - T3
      - Drawing tx_core would stop four benches: vaux.sp instantiated tx_pgc and tx_pgr, the bench
        script added a second tx_core, and power.sp probed devices by schematic name.
@@ -117,12 +150,15 @@ benches show now is in the review table, docs/review.md.
        from a schematic-only bench (gates) that gates nothing; spice/tx_core.spice is the LVS
        schematic alone.
      - the whole sign-off run with tx_core's layout key
+     - every bench of the sign-off run simulates the extracted core; spice/tx_core.spice is the LVS
+       schematic alone
    * - T4
      - V_aux mismatch reaches the 1.2 V power point: one of 20 samples at 1.215 V, where the leg fires
        at 1.2 V and the power bench reads about 2.01 mW.
      - serious
      - tx_pgr's matched devices at twice the area; mean + 3 sigma at or under 1.18 V.
      - vaux bench, 20 fixed-seed samples at typical; row v_aux_mismatch with the 1.18 V top
+     - mean + 3 sigma 1.161 V (top 1.18 V), after tx_pgr's matched devices were doubled in area
    * - T5
      - The power margin (1.884 mW against 2.0 mW) was smaller than extraction adds: the inner
        gate-driver nets carried no wire estimate.
@@ -130,12 +166,18 @@ benches show now is in the review table, docs/review.md.
      - wire estimates on every inner net, then the drawn core; the pr latch holds above V_aux
        instead of toggling each pulse; smaller gate-driver fan-out.
      - power bench on the extracted core (row tx_power)
+     - 1.578 mW extracted; extraction puts 575.2 fF of wiring on the core (signoff run of
+       signoff/tx_core.toml); 261.6 fF sat on floating resistor bodies when last counted, before the
+       pr latch clear stack was widened
    * - T6
      - The offset row judged one side: mean + 3 sigma only, and a negative figure passed; the low
        side was -7.6 mV, and the receiver had no wire estimates.
      - moderate
      - a project row with min -10 mV over the same 50 samples; wire estimates on inp, inn, hp, hn.
      - offset bench; rows latch_offset and latch_offset_low
+     - mean + 3 sigma 7.8 mV, mean - 3 sigma -8.2 mV over 50 samples at typical; -0.4 to 0.8 mV
+       without mismatch at the five corners, after the latch's q driver stopped loading on and op
+       (design notes)
    * - U1
      - After a droop from 1.32 to 1.00 V the auxiliary leg never fires again: pr_seen, set above
        V_aux, is not cleared by a 100 ps pc through its 1 um clear stack (every corner at the
@@ -145,3 +187,7 @@ benches show now is in the review table, docs/review.md.
      - clear stack at 2 um, schematic and layout.
      - droop bench at every corner, at the default trim and at 00; rows aux_after_droop and
        aux_after_droop_trim
+     - ga fires on every one of the last four pulses at every corner, at the default trim and at 00,
+       28 to 61 ns after the droop ends (tx_pgr's detector turning round; aux_return_ns). With the 1
+       um clear stack it stayed low at all corners at trim 00 and at fast and fast_hot at the default
+       trim

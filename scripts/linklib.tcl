@@ -225,3 +225,33 @@ proc linklib::peak_time {times values start stop} {
     }
     return $best_t
 }
+
+# Trapezoidal integral of a waveform from start to stop, its ends interpolated
+proc linklib::integral {times values start stop} {
+    if {$stop <= $start} {
+        error "integral: the window ends before it starts"
+    }
+    set sum 0.0
+    set previous_t $start
+    set previous_v [value_at $times $values $start]
+    foreach t $times v $values {
+        if {$t <= $start} {
+            continue
+        }
+        if {$t >= $stop} {
+            break
+        }
+        set sum [expr {$sum + ($t - $previous_t) * ($v + $previous_v) / 2.0}]
+        set previous_t $t
+        set previous_v $v
+    }
+    set last [value_at $times $values $stop]
+    return [expr {$sum + ($stop - $previous_t) * ($last + $previous_v) / 2.0}]
+}
+
+proc linklib::mean {values} {
+    if {[llength $values] == 0} {
+        error "mean: no values"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}

@@ -72,9 +72,10 @@ proc runspice::pwl {points} {
 
 # A whole-link deck: the bench's supplies, straps and sources, the link, and a wrdata of the saved
 # vectors. Options: -title -din -clock on|off -period -phase -rst_fall -stop -save -data -energy
+# -supply -aux 1|0 (aux_en high or low) -probes (more vectors to save)
 proc runspice::link_deck {args} {
     global env
-    array set option {-clock off -phase 0 -energy {} -supply ""}
+    array set option {-clock off -phase 0 -energy {} -supply "" -aux 1 -probes {}}
     array set option $args
     set period $option(-period)
     set vdd [expr {$option(-supply) eq "" ? $env(SIGNOFF_VDD) : $option(-supply)}]
@@ -86,7 +87,7 @@ proc runspice::link_deck {args} {
     lappend lines "vsuprx vdd_rx 0 {vdd_rx}"
     lappend lines [format "vstrap1 t1 0 {trim_t1 * %.6g}" $vdd]
     lappend lines [format "vstrap0 t0 0 {trim_t0 * %.6g}" $vdd]
-    lappend lines [format "vauxen aux_en 0 %.6g" $vdd]
+    lappend lines [format "vauxen aux_en 0 %.6g" [expr {$option(-aux) ? $vdd : 0.0}]]
 
     # DATA, CLOCK AND RESET THROUGH 50 OHM
     set din {}
@@ -122,6 +123,7 @@ proc runspice::link_deck {args} {
     if {[llength $option(-energy)] == 2} {
         lappend saved i(vsup) i(vsuprx)
     }
+    lappend saved {*}$option(-probes)
     lappend lines "save [join $saved]"
     lappend lines [format "tran 1p %.6g 0 10p" $option(-stop)]
     lappend lines "wrdata $option(-data) [join $option(-save)]"

@@ -145,6 +145,39 @@ check "bench_deck makes the fixture's include absolute" \
 check "bench_deck sets the supply just before the end" \
     {[lindex $deck end] eq ".end" && [lindex $deck end-1] eq ".param vdd=1.32"}
 
+# INTEGRAL AND MEAN
+check "integral of a trapezoid over its whole span" {[near [linklib::integral {0 1 2 3} {0 2 2 0} 0 3] 4.0 1e-12]}
+check "integral with both ends interpolated" {[near [linklib::integral {0 1 2 3} {0 2 2 0} 0.5 2.5] 3.5 1e-12]}
+check "integral of a lopsided triangle up to its falling side" {[near [linklib::integral {0 1 2 3} {0 4 0 0} 0 1.5] 3.5 1e-12]}
+check "integral of a negative current keeps its sign" {[near [linklib::integral {0 1} {-1 -3} 0 1] -2.0 1e-12]}
+fails "integral refuses a window that ends before it starts" {linklib::integral {0 1 2} {0 1 0} 2 1} "*ends before*"
+fails "integral refuses a window outside the waveform" {linklib::integral {0 1 2} {0 1 0} 1 3} "*outside*"
+check "mean of unequal values" {[near [linklib::mean {1 2 6}] 3.0 1e-12]}
+fails "mean refuses an empty list" {linklib::mean {}} "*no values*"
+
+# THE LINK MODEL ON A TABLE OF ROUND NUMBERS
+# Four edges at 1.0 V (leg on, 2.0 pJ each) and 10 uW over 10 ns give 8.1 pJ; at 1.26 V (main leg,
+# halfway between 1.5 and 1.9 pJ, and between 20 and 40 uW) 4 x 1.7 pJ and 30 uW over 10 ns, 7.1 pJ.
+set model_binary [file join $root build model_energy_test.vvp]
+exec iverilog -g2012 -o $model_binary [file join $root model coiltx_model.sv] [file join $root benches model_energy.sv]
+proc model_energy {parameters supply} {
+    global model_binary cases
+    set output [exec vvp -n $model_binary +coiltx_params=[file join $cases $parameters] \
+        +bits=[file join $cases model_bits.txt] +vdd=$supply +period_ps=1000 +start_ps=2000 \
+        +from_ps=1500 +to_ps=11500]
+    if {![regexp -line {^energy_j = (\S+)$} $output -> value]} {
+        error "no energy in: $output"
+    }
+    return $value
+}
+check "model energy below V_aux: four edges with the leg and the idle power" \
+    {[near [model_energy model_steps.par 1.0] 8.1e-12 1e-16]}
+check "model energy above V_aux: the main leg's table interpolated" \
+    {[near [model_energy model_steps.par 1.26] 7.1e-12 1e-16]}
+fails "the model refuses a table line without its window" {model_energy model_short_line.par 1.2} "*short main line*"
+fails "the model refuses a missing table" {model_energy absent.par 1.2} "*cannot open*"
+file delete $model_binary
+
 # PARALLEL FINGERS OF THE EXTRACTED CORE
 # Three 1 um fingers between a and b, one of them turned round, beside a 2 um device on the same nets
 file mkdir [file join $root build]

@@ -34,10 +34,11 @@ from their schematics with wire-load estimates; the coils stay a lumped model.
 
 ![Layout of tx_core: logic rows and driver below, tx_pgr's matched arrays and resistor bars above](doc/tx_core-layout.png)
 
-![Energy per bit against supply at typical, with and without the auxiliary leg](docs/energy-typical.png)
+![Energy per bit against supply at the five corners, with and without the auxiliary leg](doc/energy-corners.png)
 
-The plot (energy bench, typical corner, extracted tx_core; drawn by `make plots` with
-`scripts/plot_energy.tcl`) shows the auxiliary leg at work up to 1.12 V and off from 1.16 V.
+The plot (energy bench, five corners, extracted tx_core; drawn by `make plots` with
+`scripts/plot.tcl`) shows the auxiliary leg at work below V_aux and off above it at every corner,
+with the main leg alone dashed.
 
 ## Results
 
