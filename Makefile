@@ -10,7 +10,7 @@ CORE_LEAVES := tx_pgc tx_pgr tx_xorbuf tx_drv
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/tx_core.spice
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout layout-png link gates plots model-params long rtl flow test unit clean
+.PHONY: all netlist layout layout-png link gates plots model-params long datasheet rtl flow test unit clean
 
 all: netlist
 
@@ -95,6 +95,12 @@ plots: netlist layout
 	cat $(PLOTS)/model/spec/model/*_vdd_1.0/latency.txt > $(PLOTS)/latency.txt
 	tclsh scripts/plot.tcl latency doc/latency.png $(PLOTS)/latency.txt \
 	  "Latency and window at inp, model bench block runs, extracted tx_core"
+
+# DATASHEET RESULTS TABLE from the last signoff run of each configuration (make test)
+datasheet:
+	tclsh scripts/datasheet.tcl doc/datasheet.md \
+	  signoff/coiltx.toml build/signoff/coiltx/spec/values.csv \
+	  signoff/tx_core.toml build/signoff/tx_core/spec/values.csv
 
 # LOGIC: BENCH AROUND THE MODEL, RESET TEST, STOCK OPENROAD FLOW
 rtl:

@@ -6,7 +6,8 @@ The plan was reviewed twice before design work: once for ordinary operation, lim
 (T1 to T6) was held when the whole link first worked at five corners, before the core was drawn: the
 netlists, benches and sign-off records were read, and the crossings of MOS and passive corners were
 simulated once with the project's decks. One more finding (U1) came from the project's own droop
-bench after the core was drawn. Each row keeps
+bench after the core was drawn, and one (V1) from reading the gate waveforms of the drawn core while
+the model and the datasheet were built. Each row keeps
 the failing case, how serious it is, the fix taken, the bench or test that covers it, and what that
 shows now. Results are from the last `signoff run` of signoff/coiltx.toml, with the transmitter core
 drawn and extracted (tx_edge and the receiver from their schematics with wire-load estimates), unless
@@ -90,8 +91,11 @@ a row says otherwise.
      - The logic misses 1 GHz at the slow Liberty corner.
      - serious
      - one gate level between flip-flops, half rate as the fallback.
-     - flow bench (logic not built yet)
-     - not built: the logic and its flow are on the pending list
+     - flow bench: the stock flow with the slow and fast Liberty and a 5 % derate (rows
+       flow_violations, flow_setup_slack, flow_hold_slack); rtl bench around the model
+     - full rate closes with one gate between flip-flops: worst setup slack 66.8 ps (slow), worst hold
+       slack 111.7 ps (fast), 0 routing violations; the rtl bench passes 77 checks with 0 failures and
+       0 unknown outputs after reset
    * - S1
      - Just above V_aux the main leg drives alone; if it was sized with the auxiliary leg's help the
        received pulse there can fall below threshold, and no row looks there.
@@ -137,11 +141,12 @@ a row says otherwise.
      - stated in the README's clk row and results with the phase and window at both supply ends per
        corner; the model takes latency against supply from these runs and runs the droop with a
        forwarded and a fixed-phase clock.
-     - link bench phase_ps and window_ps at every corner at 1.0 and 1.32 V; model bench (not built
-       yet, on the pending list)
-     - latency moves 280 to 635 ps over 1.00 to 1.32 V against windows of 52 to 103 ps; a fixed phase
-       tolerates about +-17 to +-40 mV. The model's droop runs with both clocks are not built yet
-       (pending)
+     - link bench phase_ps and window_ps at every corner at 1.0 and 1.32 V; model bench's latency
+       table; the model's long runs under the droop waveform (make long, doc/long-runs.md)
+     - latency moves 280 to 635 ps over 1.00 to 1.32 V against windows of 52 to 103 ps. In the long
+       runs (32767 bits, droop to 1.00 V and steps through V_aux) the forwarded clock makes 0 errors
+       at every corner with half the latency spread as mismatch; at the whole spread it loses pulses
+       at fast_hot only. The fixed-phase clock set at 1.32 V tolerates 29.5 to 46.9 mV of droop
    * - T3
      - Drawing tx_core would stop four benches: vaux.sp instantiated tx_pgc and tx_pgr, the bench
        script added a second tx_core, and power.sp probed devices by schematic name.
@@ -191,3 +196,13 @@ a row says otherwise.
        28 to 61 ns after the droop ends (tx_pgr's detector turning round; aux_return_ns). With the 1
        um clear stack it stayed low at all corners at trim 00 and at fast and fast_hot at the default
        trim
+   * - V1
+     - At slow, 1.0 V, on the extracted core, ga falls 43 ps after gm and 59 ps after the flyback
+       PMOS turns back on, so the auxiliary NMOS and the flyback PMOS conduct together. The
+       first-order model wants the auxiliary pulse inside the main one.
+     - moderate
+     - none yet: ga's stop must come no later than gm's (design notes). The cost is inside every
+       energy figure, since the benches integrate the supply current.
+     - pulse bench deck at slow, 1.0 V, with ga and gf saved, run by hand once
+     - 0.20 pC of the pulse's 1.86 pC flows during the overlap, at most 11 % of the edge's energy at
+       1.0 V; open

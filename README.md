@@ -42,7 +42,7 @@ with the main leg alone dashed.
 
 ## Results
 
-Figures from the last `signoff run` of signoff/coiltx.toml (build/signoff/coiltx/spec: table.md,
+The datasheet (doc/datasheet.md) lists every row with its limit, result, corner and view. Figures from the last `signoff run` of signoff/coiltx.toml (build/signoff/coiltx/spec: table.md,
 values.csv and each bench's logs). tx_core is simulated as extracted from its layout (Magic,
 capacitance, parallel fingers merged); tx_edge and the receiver from their schematics with wire-load estimates. Corners are the
 locked ones: typical (tt, 27 C), slow (ss, 100 C, wcs passives), slow_cold (ss, 0 C, wcs), fast (ff,
@@ -61,7 +61,11 @@ locked ones: typical (tt, 27 C), slow (ss, 100 C, wcs passives), slow_cold (ss, 
 | transmitter power, 1.2 V, alternating data | 2.0 mW | 1.578 mW | power, typical |
 | latch offset, mean + 3 sigma and mean - 3 sigma of 50 samples | 10 mV | 7.84 mV and -8.24 mV | offset, typical (schematic receiver) |
 | latch offset without mismatch | (2 mV, project row) | -0.4 to 0.8 mV | offset, all five |
-| model energy against transistors | 10 % | not built | |
+| model energy per bit against the transistors, 63-bit PRBS, 1.0 and 1.32 V | 10 % | 0.057 to 0.799 % | model, all five (model against extracted) |
+| the model's energy ratio, 1.00-1.32 V (project row) | 1.6 | 1.278 to 1.365 | model, all five |
+| the model's V_aux (project row) | 1.04 to 1.28 V | 1.105 to 1.145 V | model, all five |
+| logic bench around the model: failures; unknown outputs after reset | 0; 0 | 0 of 77 checks; 0 | rtl (Icarus, model at typical) |
+| logic through the stock flow: violations; worst setup and hold slack, slow and fast Liberty, 5 % derate | 0; 0 ns | 0; 66.8 ps (slow) and 111.7 ps (fast) | flow |
 | PRBS errors at 2 Gb/s (stretch) | 0 | 0 | link2g, typical |
 | V_aux, crossings | 1.04 to 1.28 V | 1.0725 to 1.1825 V | crossings, four crossings |
 | drain peak above vdd at 1.32 V, crossings | 200 mV | 112.6 to 150.2 mV | crossings |
@@ -120,8 +124,12 @@ The last column is half the window over the mean slope of latency against supply
 (the slope is steeper near 1.0 V, so the low end tolerates less than it shows). A clock held at one
 phase therefore tolerates only some 15 to 40 mV of supply change: the receive clock must track the
 transmitter's supply, as a clock forwarded through a replica of the transmit path does, or be set
-again for each supply. The link bench sets it per corner and supply from a short phase run; the
-real-number model (not built yet) takes latency against supply from these runs.
+again for each supply. The link bench sets it per corner and supply from a short phase run. The
+real-number model takes latency and window against supply from its own block runs (doc/latency.png),
+and its long runs (`make long`, doc/long-runs.md: 32767 bits of PRBS15 under a droop from 1.32 to
+1.00 V and back, with steps through V_aux) show the fixed-phase clock set at 1.32 V failing after 29.5
+to 46.9 mV of droop, and a forwarded clock within half the latency spread of the window's centre
+making no error at any corner.
 
 Start-up: din idles at 0, the clock starts low with the latch precharged, rst is high for three clocks
 with the clock running and falls a quarter period after a rising edge, and the first data edge comes
@@ -130,7 +138,9 @@ at least two clocks later. The link bench follows this and counts errors from th
 ## Commands
 
 The project needs `signoff`, the sign-off command installed on these machines, as well as ngspice 45,
-xschem, Magic, Netgen, KLayout, tclsh and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from
+xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (with
+Yosys and OpenROAD), tclsh, ImageMagick's `convert` for the plots, and the IHP SG13G2 kit under
+`$PDK_ROOT`. Only a last line of SIGNOFF PASS from
 `signoff run` is a sign-off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 From a fresh clone:
@@ -145,6 +155,15 @@ core; `make gates` runs the gates bench, which probes the driver's devices by th
 and so runs on the schematic only. `signoff run signoff/tx_core.toml` checks the drawn core alone:
 DRC, LVS, its coil current into the coil model, and a planted layout fault.
 
+| target | what it runs |
+|---|---|
+| `make rtl` | the logic's bench around the model and its reset test (rtl bench) |
+| `make flow` | the logic through the stock OpenROAD flow into build/flow |
+| `make model-params` | the model bench at typical; writes model/typical.par, the table the logic's bench uses |
+| `make long` | the model bench at every corner, then the model's long runs; writes doc/long-runs.md, failures too |
+| `make plots` | the datasheet's plots into doc/ (scripts/plot.tcl) |
+| `make datasheet` | the datasheet's results table from the last sign-off run |
+
 ## Layout of the repository
 
 | folder | contents |
@@ -152,16 +171,19 @@ DRC, LVS, its coil current into the coil model, and a planted layout fault.
 | xschem/ | leaf schematics: tx_edge, tx_pgc, tx_pgr, tx_xorbuf, tx_drv, rx_latch, rx_tff |
 | layout/ | the Magic script that draws tx_core, and the KLayout script for its picture |
 | spice/ | the levels above: tx_core, tx_top, rx_top, coil_pair, link |
-| benches/ | ngspice decks and Tcl command benches |
-| scripts/ | Tcl used by the command benches |
+| model/ | the real-number model of the link and its typical table |
+| rtl/, tb/ | the PRBS7 generator and checker with the flow's top; their testbenches |
+| flow/ | the script and settings around the stock OpenROAD flow |
+| benches/ | ngspice decks, Tcl command benches and the model's SystemVerilog benches |
+| scripts/ | Tcl used by the command benches, the long runs, the plots and the datasheet table |
 | signoff/ | the configurations (the link; the drawn core alone), the locked limits and the pending list |
 | tests/ | tests of the bench code, their cases, and the planted faults |
-| docs/ | the review table with the current results, the design notes, the energy plot |
-| doc/ | the design review record (each failing case, its severity, its fix and its test), the layout picture |
+| doc/ | the datasheet, the design review table (each failing case, its severity, its fix, its test and what it shows now), the design notes, the long runs' results and the plots |
 
 ## Status
 
-The rows and parts not met or not built yet are in `signoff/pending`: the real-number model with its
-fault, and the logic with its flow and fault. Every row that the specification states as extracted
-(energy ratio, received peak, coil current, drain overshoot), and the power row, are judged on the
-extracted transmitter core.
+`signoff/pending` is empty: every row of the specification and every planted fault is built, and the
+last `signoff run` of each configuration ends in SIGNOFF PASS (clean-clone `.ci/run` at commit 4b7c094: 19 min 54 s on 8 cores, 67 unit tests passed, every planted fault caught). Every row that the
+specification states as extracted (energy ratio, received peak, coil current, drain overshoot), and
+the power row, are judged on the extracted transmitter core. One finding of the design review stays
+open without a row: the auxiliary gate outlasts the main one by about 40 ps at 1.0 V (doc/design_review.rst, V1).

@@ -296,6 +296,20 @@ still open say so.
   NMOS's threshold, and the next pc fires ga to 0.95 V (droop deck, extracted core, waveforms read
   by hand).
 
+### Auxiliary gate outlasts the main pulse (open)
+- Symptom: at slow, 1.0 V (pulse bench deck with ga and gf saved, run by hand on the extracted core),
+  gm is high from 4138.6 to 4376.3 ps and ga from 4160.3 to 4419.6 ps, while gf hands the coil back to
+  the flyback PMOS at 4360.4 ps. The auxiliary NMOS stays on 59 ps after the flyback PMOS turns on.
+  The first-order model wants the auxiliary pulse inside the main one.
+- Cost: 0.20 pC of the 1.86 pC that the supply gives to that pulse flows in the overlap (not all of it
+  crowbar, since the coil's own tail flows then too), so at most 11 % of the edge's energy at 1.0 V.
+  It is inside every energy figure, because the benches integrate the supply current.
+- Cause: not traced yet. ga rises 22 ps after gm and falls 43 ps after it, so its path is slower at
+  both edges. The schematic at typical, 1.0 V (energy_both deck's waveform) shows the same order, ga
+  falling 15 ps after gm and 30 ps after gf.
+- Fix: none yet. ga's stop must come no later than gm's, from gm's own falling edge or a faster ga
+  path, in the schematic and the layout.
+
 ## Receiver
 
 ### Kickback through the receive coil became a 48 mV offset
@@ -378,6 +392,52 @@ still open say so.
   1.2 mV, band 0; link bench 0 errors, phase 1299.8 / 1251.3 ps and window 110.4 / 90.5 ps at ss with
   bcs (0 / 100 C), phase 483.5 / 510.0 ps and window 51.9 / 45.8 ps at ff with wcs (0 / 100 C). No row
   needed mending; the transmitter's crossings are rows of the crossings bench.
+
+## Model and logic
+
+The real-number model (model/coiltx_model.sv) is a table model: at each supply step and state of the
+auxiliary leg the block runs give energy per data edge, idle power, gm width, coil peak, and the
+latency and window of the received pulse. An edge costs E(V) of the present state, the idle power is
+integrated, and the latch decides 1 when its clock falls inside the window centred latency(V) after
+an edge. The leg's state follows the supply with V_aux from a search between the steps and the
+detector's designed 16 mV of hysteresis, which no run measures.
+
+### Model energy read at the wrong supply
+- Symptom: the model bench's first runs put the model 7.7 % above the transistors at 1.0 V.
+- Cause: the loop that wrote the table reused the variable holding the run's supply, so the model ran
+  at 1.32 V.
+- Fix: its own loop variable. The error is now 0.06 to 0.8 % (model bench, five corners).
+
+### Model bench at three minutes a run
+- Symptom: 18 block runs of 24 ns, the vaux deck and a 127-bit PRBS took 194 s a run, and the row runs
+  it ten times.
+- Fix: the leg's state is read from the aux_en-high runs alone (a step where ga never fires is the
+  main leg's), five 80 mV steps and three halvings around V_aux replace the vaux deck, the runs are
+  16 ns, and the PRBS is 63 bits. About 60 s a run.
+
+### Icarus and the model's interface
+- Icarus 13 treats the word table as a keyword, stops on a string parameter passed down from a module
+  with a real port ("Unable to bind variable"), and fails at run time on a case over strings. The
+  model's arrays are called tables, the parameter file is parsed with if/else, and the forwarded clock
+  takes the model's latency_ps instead of owning a copy of the model.
+
+### Forwarded clock at the whole latency spread (fast_hot)
+- Symptom: in the long runs, a forwarded clock offset by the whole pulse-to-pulse latency spread (28.1
+  ps at fast_hot) loses 11228 pulses, while the same offset at the other corners loses none.
+- Cause: above V_aux at fast_hot the common window is 48.8 to 52.3 ps, so its half is less than the
+  spread. The replica's edges form one pattern, so their latency lies within the data pulses' spread,
+  and the clock sits at most half the spread from the window's centre.
+- Fix: the long runs take half the spread either way as the mismatch term and print the whole spread
+  as a bound (doc/long-runs.md). The margin at fast_hot above V_aux is about 10 ps.
+
+### Logic
+- prbs7_gen keeps the sequence inverted with XNOR feedback, so the kit's reset-only flip-flops give the
+  all-ones seed; din is 0 while off. prbs7_chk registers its input, predicts each bit from taps six and
+  seven, counts into a saturating counter of toggle stages with registered carries, and locks after
+  16 clean checks with a one on the line. One wrong bit counts three errors (the bit and both taps).
+- The flow (flow/run.tcl, the stock flow with CORNERS = slow fast and a 5 % derate) closes at 1 GHz
+  with one gate between flip-flops. The worst setup slack, 67 ps at the slow corner, is the saturation
+  flag fanning out to the 16 count bits.
 
 ## Benches
 

@@ -1,0 +1,170 @@
+# lakestack-coiltx datasheet
+
+lakestack-coiltx carries 1 Gb/s of NRZ data from a logic die to the die stacked above it through a
+pair of coupled on-chip coils, in IHP SG13G2 with 1.2 V sg13_lv devices. The transmitter fires one
+pulse of coil current at every data edge. The receiver senses the induced voltage with a clocked
+StrongARM latch behind a resistor-loaded preamplifier, and a toggle flip-flop turns the pulses back
+into NRZ data.
+
+The transmitter's driver has two NMOS legs. The main leg fires on every pulse. The auxiliary leg
+fires only while a ratioed pulse generator (tx_pgr) has died, which happens below a supply V_aux of
+about 1.15 V, so it adds drive at low supply and none at high supply. We use this to hold the
+transmit energy per bit within a ratio of 1.30 to 1.38 over 1.00 to 1.32 V (energy bench, five
+corners, extracted), where the main leg alone spreads by 1.45 to 1.65 and both legs firing at every
+supply by 1.76 (energy_both bench, typical, schematic).
+
+## Figures and views
+
+Every figure below names the run that made it and the view it was judged on:
+- **extracted**: tx_core (tx_pgc, tx_pgr, tx_xorbuf, tx_drv) as Magic extracts it from its layout,
+  with wiring capacitance and parallel fingers merged (`make layout`). tx_edge and the receiver are
+  simulated from their schematics with wire-load estimates, and the coils are a lumped model. All
+  link, energy and pulse figures are on this view.
+- **schematic**: a block simulated from its xschem schematic alone.
+- **model**: the real-number SystemVerilog model (model/coiltx_model.sv), whose tables come from
+  block runs of the extracted view at the same corner.
+
+Corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.0 V, 100 C), slow_cold (ss, 1.0 V, 0 C), fast (ff,
+1.32 V, 0 C), fast_hot (ff, 1.32 V, 100 C). The slow corners take the wcs resistor, capacitor and HBT
+libraries, the fast ones bcs. Rows marked with a supply run at both supply ends at every corner.
+
+## Pins
+
+| pin | block | direction | description |
+|---|---|---|---|
+| din | tx_top | in | NRZ data, idles at 0 before the first edge |
+| t1 t0 | tx_top | in | static pulse-width trim, strapped to vdd or vss; 01 is the default, 00 the narrowest, 11 the widest |
+| aux_en | tx_top | in | high enables the auxiliary leg; low gives the conventional driver |
+| coil | tx_top | inout | transmit coil, its other end at vdd |
+| vdd, vss | tx_top | supply | transmitter supply, 1.00 to 1.32 V |
+| inp, vcm | rx_top | inout | receive coil ends; vcm is the common mode, 0.8 vdd_rx |
+| vth | rx_top | in | threshold, vcm + 20 mV |
+| clk | rx_top | in | receive clock; its rising edge samples the pulse (see the receive clock below) |
+| rst | rx_top | in | high clears dout; hold it for at least two clocks with the clock running |
+| dout | rx_top | out | NRZ data, valid from the second rising clock after the sampling edge |
+| vdd_rx | rx_top | supply | receiver supply, the corner's supply |
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| transmitter supply | 1.00 to 1.32 V, droop included |
+| receiver supply | 1.0 to 1.32 V (the corner's) |
+| junction temperature | 0 to 100 C |
+| data rate | 1 Gb/s |
+| data source | 50 ohm, 30 ps edges, swinging to the transmitter supply |
+| coils | 4 nH each with Q = 3 at 1 GHz, coupling 0.2, outside the drawn core |
+| start-up | din at 0, clock low with the latch precharged, rst high for at least two clocks with the clock running, first data edge at least two clocks after rst falls |
+
+## Results
+
+The table is written by `make datasheet` from the last `signoff run` of signoff/coiltx.toml and
+signoff/tx_core.toml (build/signoff/NAME/spec/values.csv); the one below comes from the clean-clone
+CI run at commit 4b7c094. A row with a supply in its "worst at"
+column ran at both supply ends; the view column names the netlists of the worst run.
+
+<!-- results: written by make datasheet (scripts/datasheet.tcl) from the last signoff run -->
+| row | limit | result | worst at | view | bench |
+|---|---|---|---|---|---|
+| extra_pulses | at most 0 | 0 | typical | extracted tx_core | energy |
+| extra_pulses_trim | at most 0 | 0 | typical trim=0 | extracted tx_core | energy |
+| energy_ratio_trim | at most 1.6 | 1.266 to 1.446 | slow_cold trim=3 | extracted tx_core | energy |
+| v_aux_typical | at least 1.10 V, at most 1.16 V | 1.15 V | typical | extracted tx_core | vaux |
+| v_aux_corners | at least 1.11 V, at most 1.21 V | 1.11 to 1.15 V | fast | extracted tx_core | vaux |
+| v_aux_mismatch | at least 1.04 V, at most 1.18 V (3sigma of 20 samples) | mean - 3 sigma to mean + 3 sigma: 1.135 to 1.161 V | typical, 3sigma of 20 samples | extracted tx_core | vaux |
+| v_aux_crossings | at least 1.04 V, at most 1.28 V | 1.073 to 1.183 V | fast | extracted tx_core | crossings |
+| drain_overshoot_crossings | at most 200 mV | 112.6 to 150.2 mV | slow | extracted tx_core | crossings |
+| rx_peak_crossings | at least 40 mV | 58.54 to 75.53 mV | slow | extracted tx_core | crossings |
+| coil_ipeak_crossings | at least 5 mA | 7.712 to 8.589 mA | slow | extracted tx_core | crossings |
+| energy_ratio_crossings | at most 1.6 | 1.338 to 1.391 | fast | extracted tx_core | crossings |
+| latch_offset_low | at least -10 mV (3sigma of 50 samples) | mean - 3 sigma to mean + 3 sigma: -8.238 to 7.838 mV | typical, 3sigma of 50 samples | schematic (receiver) | offset |
+| latch_offset_corners | at least -2 mV, at most 2 mV | -0.4 to 0.8 mV | fast_hot | schematic (receiver) | offset |
+| aux_after_droop | at most 0 | 0 | typical | extracted tx_core | droop |
+| aux_after_droop_trim | at most 0 | 0 | typical trim=0 | extracted tx_core | droop |
+| pr_cover | at least 15 ps | 41.65 to 67.66 ps | fast | extracted tx_core | vaux |
+| rx_peak_above_vaux | at least 40 mV | 54.81 to 58.82 mV | fast_hot | extracted tx_core | near_vaux |
+| rx_peak_below_vaux | at least 40 mV | 76.33 to 86.39 mV | slow_cold | extracted tx_core | near_vaux |
+| link_errors_above_vaux | at most 0 | 0 | typical | extracted tx_core | near_vaux |
+| link_errors_below_vaux | at most 0 | 0 | typical | extracted tx_core | near_vaux |
+| model_energy_ratio | at most 1.6 | 1.278 to 1.365 | slow_cold vdd=1.0 | model against transistors | model |
+| model_v_aux | at least 1.04 V, at most 1.28 V | 1.105 to 1.145 V | fast vdd=1.0 | model against transistors | model |
+| energy_ratio | at most 1.6 | 1.298 to 1.383 | slow_cold | extracted tx_core | energy |
+| energy_ratio_stretch | at most 1.4 (stretch) | 1.298 to 1.383 | slow_cold | extracted tx_core | energy |
+| rx_peak | at least 40 mV | 59.34 to 75.05 mV | slow vdd=1.0 | extracted tx_core | pulse |
+| coil_ipeak | at least 5 mA | 7.217 to 9.283 mA | slow vdd=1.0 | extracted tx_core | pulse |
+| drain_overshoot | at most 200 mV | 125.5 to 140.9 mV | typical vdd=1.32 | extracted tx_core | pulse |
+| latch_offset | at most 10 mV (3sigma of 50 samples) | mean - 3 sigma to mean + 3 sigma: -8.238 to 7.838 mV | typical, 3sigma of 50 samples | schematic (receiver) | offset |
+| tx_power | at most 2.0 mW | 1.578 mW | typical | extracted tx_core | power |
+| model_energy | at most 10 % | 0.057 to 0.799 % | fast_hot vdd=1.32 | model against transistors | model |
+| link_errors | at most 0 | 0 | typical vdd=1.0 | extracted tx_core | link |
+| link_errors_nominal | at most 0 | 0 | typical | extracted tx_core | link |
+| link_2g_errors | at most 0 (stretch) | 0 | typical | extracted tx_core | link2g |
+| logic_bench_failures | at most 0 | 0 | typical | model and RTL | rtl |
+| logic_reset_unknowns | at most 0 | 0 | typical | model and RTL | rtl |
+| flow_violations | at most 0 | 0 | typical | logic, routed | flow |
+| flow_setup_slack | at least 0 ns | 0.0668 ns | typical | logic, routed | flow |
+| flow_hold_slack | at least 0 ns | 0.1117 ns | typical | logic, routed | flow |
+| coil_ipeak | at least 5 mA | 7.238 to 9.398 mA | slow vdd=1.0 | extracted tx_core alone | coil |
+<!-- end of results -->
+
+The drawn transmitter core is 4827 um2 (68.7 x 70.3 um, tx_core.area_um2 in the sign-off run of
+signoff/tx_core.toml), with DRC clean and LVS matched in the same run.
+
+## Energy per bit
+
+![Energy per bit against supply at the five corners](energy-corners.png)
+
+Energy bench, five corners, extracted view: the transmitter's supply energy over four alternating
+bits at each 40 mV step, with the auxiliary leg enabled (solid) and disabled (dashed). The leg lifts
+the low-supply end towards the high-supply end, and stops firing at V_aux.
+
+![Energy per bit of a conventional driver with both legs at every supply](energy-conventional.png)
+
+energy_both and energy benches, typical, schematic view: both legs firing on every pulse at every
+supply (a driver sized for 1.0 V) against the design. Note that the schematic view draws less energy
+than the extracted one (1.05 against 1.73 pJ at 1.0 V, typical), because its wiring is only
+estimated; the curves compare within this plot only.
+
+## Received pulse
+
+![Received pulse and coil current at slow, 1.0 V](pulse-slow.png)
+
+Pulse bench, slow corner, 1.0 V, extracted view: the voltage across the receive coil (inp - vcm)
+and the transmit coil current over the first alternating pulses, with the 20 mV threshold.
+
+## Receive clock
+
+The receive clock must sample each pulse within its window, centred a transmit latency after the
+data edge. The latency moves with the transmitter's supply, by 280 to 635 ps over 1.00 to 1.32 V.
+
+![Latency and sampling window against supply at the five corners](latency.png)
+
+Model bench block runs, extracted view, five corners: the centre of the window where every pulse of
+the block run's pattern stays above the threshold + 5 mV, and the window's width as a band. The step
+at V_aux is the auxiliary leg stopping.
+
+| corner | latency at 1.00 V | window at 1.00 V | latency at 1.32 V | window at 1.32 V |
+|---|---|---|---|---|
+| typical | 1003.8 ps | 96.8 ps | 568.2 ps | 65.2 ps |
+| slow | 1242.8 ps | 86.3 ps | 697.6 ps | 58.9 ps |
+| slow_cold | 1292.6 ps | 103.2 ps | 658.0 ps | 66.9 ps |
+| fast | 795.0 ps | 80.6 ps | 472.2 ps | 57.5 ps |
+| fast_hot | 777.0 ps | 69.2 ps | 497.7 ps | 52.3 ps |
+
+(link bench phase run, every corner at both supply ends, extracted view)
+
+A clock at one fixed phase tolerates only 30 to 47 mV of droop from 1.32 V (the model's long runs,
+below). The clock must therefore track the transmitter's supply, as a clock forwarded through a
+replica of the transmit path does. In the model's long runs, 32767 bits of PRBS15 under a droop from
+1.32 to 1.00 V and back with steps through V_aux, a forwarded clock within half the pulse-to-pulse
+latency spread of the window's centre made no error at any corner (`make long`, doc/long-runs.md).
+At the whole spread it lost pulses at fast_hot, where the window above V_aux is narrowest (about
+49 ps against a spread of 28 ps), so the replica must match the data path within about 10 ps there.
+
+## Known limitations
+
+- The auxiliary gate ga falls 43 ps after gm at slow, 1.0 V, so the auxiliary NMOS overlaps the
+  flyback PMOS; at most 11 % of the edge's energy at 1.0 V flows in that overlap (design review V1).
+  Its cost is inside every energy figure above.
+- The model's leg hysteresis is the detector's designed 16 mV; no run measures it per corner.
+- Noise is not simulated: ngspice's devices are silent in transient.
