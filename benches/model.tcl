@@ -166,19 +166,19 @@ set lines [list "# coiltx model parameters, corner $env(SIGNOFF_CORNER), written
 # the detector's hysteresis as designed; the block runs do not measure it
 lappend lines [format "hysteresis %.4f" $hysteresis]
 set spreads {}
-foreach level [array names figures_at] {
-    lappend spreads [lindex $figures_at($level) 6]
+foreach step_supply [array names figures_at] {
+    lappend spreads [lindex $figures_at($step_supply) 6]
 }
 lappend lines [format "latency_spread %.2f" [expr {[tcl::mathfunc::max {*}$spreads] * 1e12}]]
 lappend lines "# state vdd energy_pj idle_uw width_ps ipeak_ma latency_ps window_ps"
 set channel [open [file join $folder latency.txt] w]
-foreach level [lsort -real [array names figures_at]] {
-    lassign $figures_at($level) energy idle width peak latency window
-    set state [expr {$fired_at($level) ? "leg" : "main"}]
-    lappend lines [format "%s %.4f %.5f %.3f %.2f %.3f %.2f %.2f" $state $level \
+foreach step_supply [lsort -real [array names figures_at]] {
+    lassign $figures_at($step_supply) energy idle width peak latency window
+    set state [expr {$fired_at($step_supply) ? "leg" : "main"}]
+    lappend lines [format "%s %.4f %.5f %.3f %.2f %.3f %.2f %.2f" $state $step_supply \
         [expr {$energy * 1e12}] [expr {$idle * 1e6}] [expr {$width * 1e12}] [expr {$peak * 1e3}] \
         [expr {$latency * 1e12}] [expr {$window * 1e12}]]
-    puts $channel [format "%s %.4f %.1f %.1f" $env(SIGNOFF_CORNER) $level \
+    puts $channel [format "%s %.4f %.1f %.1f" $env(SIGNOFF_CORNER) $step_supply \
         [expr {$latency * 1e12}] [expr {$window * 1e12}]]
 }
 close $channel
