@@ -183,7 +183,7 @@ DRC, LVS, its coil current into the coil model, and a planted layout fault.
 ## Status
 
 `signoff/pending` is empty: every row of the specification and every planted fault is built, and the
-last `signoff run` of each configuration ends in SIGNOFF PASS (clean-clone `.ci/run` at commit 4b7c094: 19 min 54 s on 8 cores, 67 unit tests passed, every planted fault caught). Every row that the
+last `signoff run` of each configuration ends in SIGNOFF PASS (clean-clone `.ci/run` at commit 27c25e3: 17 min 44 s on 8 cores, 67 unit tests passed, every planted fault caught). Every row that the
 specification states as extracted (energy ratio, received peak, coil current, drain overshoot), and
 the power row, are judged on the extracted transmitter core. One finding of the design review stays
 open without a row: the auxiliary gate outlasts the main one by about 40 ps at 1.0 V (doc/design_review.rst, V1).

@@ -60,7 +60,7 @@ libraries, the fast ones bcs. Rows marked with a supply run at both supply ends 
 
 The table is written by `make datasheet` from the last `signoff run` of signoff/coiltx.toml and
 signoff/tx_core.toml (build/signoff/NAME/spec/values.csv); the one below comes from the clean-clone
-CI run at commit 4b7c094. A row with a supply in its "worst at"
+CI run at commit 27c25e3 (the run at 4b7c094 gave the same figures). A row with a supply in its "worst at"
 column ran at both supply ends; the view column names the netlists of the worst run.
 
 <!-- results: written by make datasheet (scripts/datasheet.tcl) from the last signoff run -->
@@ -107,8 +107,13 @@ column ran at both supply ends; the view column names the netlists of the worst 
 | coil_ipeak | at least 5 mA | 7.238 to 9.398 mA | slow vdd=1.0 | extracted tx_core alone | coil |
 <!-- end of results -->
 
+## Layout
+
+![Layout of tx_core](tx_core-layout.png)
+
 The drawn transmitter core is 4827 um2 (68.7 x 70.3 um, tx_core.area_um2 in the sign-off run of
-signoff/tx_core.toml), with DRC clean and LVS matched in the same run.
+signoff/tx_core.toml), with DRC clean and LVS matched in the same run. Logic rows and the driver sit
+below, tx_pgr's matched arrays and resistor bars above. The picture is rendered by KLayout from the GDS (`make layout-png`, layout/png.py).
 
 ## Energy per bit
 
