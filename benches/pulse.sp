@@ -7,7 +7,8 @@ vdin din_source 0 pwl(0 0 2.985n 0 3.015n {vdd} 3.985n {vdd} 4.015n 0 4.985n 0 5
 + 9.985n {vdd} 10.015n 0)
 
 .control
-save v(vdd) v(vcm) v(xlink.inp) v(xlink.coil) v(xlink.xtx.xcore.gm) i(l.xlink.xcoil.ltx)
+save v(vdd) v(vcm) v(xlink.inp) v(xlink.coil) v(xlink.xtx.xcore.gm) v(xlink.xtx.xcore.ga)
++ v(xlink.xtx.xcore.gf) i(l.xlink.xcoil.ltx)
 tran 1p 15n 0 5p
 let received = v(xlink.inp) - v(vcm)
 let over = v(xlink.coil) - v(vdd)
@@ -15,9 +16,14 @@ let coil_current = i(l.xlink.xcoil.ltx)
 wrdata pulse_waves.txt received coil_current
 let half = 0.5 * v(vdd)[1]
 
-* PER PULSE: PEAKS WHILE GM IS HIGH
+* PER PULSE: PEAKS WHILE GM IS HIGH, AND THE OTHER GATES' EDGES AROUND GM'S
+* outside: how far the auxiliary gate's edges lie outside gm's (rise before, fall after);
+* early: how long before the last NMOS gate falls the flyback gate gf falls
 let rx_peak = 1
 let coil_peak = 1
+let outside = -1e-9
+let early = -1e-9
+let aux_pulses = 0
 foreach pulse 1 2 3 4 5 6 7 8
   let gm_rise = -1
   let gm_fall = -1
@@ -45,6 +51,43 @@ foreach pulse 1 2 3 4 5 6 7 8
   if $pulse = 4
     let width = gm_fall - gm_rise
   end
+
+  let window_from = gm_rise - 0.3n
+  let window_to = gm_fall + 0.3n
+  let last_off = gm_fall
+  let ga_top = -1
+  meas tran ga_top max v(xlink.xtx.xcore.ga) from=$&window_from to=$&window_to
+  if ga_top > half
+    let ga_rise = -1
+    meas tran ga_rise when v(xlink.xtx.xcore.ga)=$&half rise=1 from=$&window_from to=$&window_to
+    let ga_fall = -1
+    meas tran ga_fall when v(xlink.xtx.xcore.ga)=$&half fall=1 from=$&ga_rise
+    if ga_fall < ga_rise
+      echo "ga pulse at gm pulse $pulse has no falling edge"
+      quit 1
+    end
+    let aux_pulses = aux_pulses + 1
+    let lead = gm_rise - ga_rise
+    let lag = ga_fall - gm_fall
+    if lead > outside
+      let outside = lead
+    end
+    if lag > outside
+      let outside = lag
+    end
+    if ga_fall > last_off
+      let last_off = ga_fall
+    end
+  end
+  let gf_fall = -1
+  meas tran gf_fall when v(xlink.xtx.xcore.gf)=$&half fall=1 from=$&gm_rise
+  if gf_fall < gm_rise
+    echo "gf does not fall after gm pulse $pulse"
+    quit 1
+  end
+  if last_off - gf_fall > early
+    let early = last_off - gf_fall
+  end
 end
 
 * RESIDUAL AT THE NEXT SAMPLING INSTANTS AFTER THE LAST PULSE
@@ -68,10 +111,21 @@ let coil_ipeak_ma = coil_peak * 1000
 let drain_over_mv = drain_over * 1000
 let resid_mv = resid * 1000
 let tp_ps = width * 1e12
+let flyback_early_ps = early * 1e12
+* with no auxiliary pulse (above the threshold supply) no gate lies outside gm
+if aux_pulses > 0
+  let aux_gate_outside_ps = outside * 1e12
+else
+  let aux_gate_outside_ps = 0
+  echo "no auxiliary gate pulse in the burst: nothing outside gm"
+end
 echo "rx_peak_mv = $&rx_peak_mv"
 echo "coil_ipeak_ma = $&coil_ipeak_ma"
 echo "drain_over_mv = $&drain_over_mv"
 echo "resid_mv = $&resid_mv"
 echo "tp_ps = $&tp_ps"
+echo "aux_pulses = $&aux_pulses"
+echo "aux_gate_outside_ps = $&aux_gate_outside_ps"
+echo "flyback_early_ps = $&flyback_early_ps"
 .endc
 .end

@@ -601,8 +601,8 @@ proc row_bottom {x0 y0} {
     set x [expr {[lindex $D(MNPULSEA,cols) end] + 0.75}]
 
     # ga = NOR(pulse_b, aux_block): MPGA next to ga, the static header MPGABLOCK next to vdd
-    fet b n MNGA $x 3.2 0.13 1
-    fet b n MNGABLOCK [expr {$x + 1.02}] 3.2 0.13 1 {d s}
+    fet b n MNGA $x 3.5 0.13 3
+    fet b n MNGABLOCK [expr {$x + 2.04}] 3.2 0.13 1
     fet b p MPGA $x 4.5 0.13 2 {k d}
     fet b p MPGABLOCK [expr {$x + 1.53}] 4.5 0.13 4 {k s}
     sources MNGA MNGABLOCK MPGABLOCK
@@ -698,7 +698,7 @@ proc row_top {x0 y0 xgf} {
     set D(t,xblock) [expr {$x + 1.53}]
 
     # gf stage against the right edge, over GA and GM
-    set x [inv t MNGF MPGF $xgf 3.335 6 3.335 6]
+    set x [inv t MNGF MPGF $xgf 2.1 6 3.335 6]
     set R(t,x1) [expr {$x + 0.6}]
     rowrails t
 

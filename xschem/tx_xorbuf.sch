@@ -200,18 +200,18 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1500 0 0 {name=MPGF w=20u l=0.13u ng=4 m=1 m
 C {lab_pin.sym} 2120 1470 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 2120 1500 0 1 {name=l88 lab=vdd}
 T {flyback off as gm rises} 2210 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1660 0 0 {name=MNGF w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1660 0 0 {name=MNGF w=12.6u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1690 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 2120 1660 0 1 {name=l90 lab=vss}
-T {flyback on about 10 ps before the main switch opens, so the drain stays near vdd} 2210 1650 0 0 0.2 0.2 {}
+T {flyback on 1 to 7 ps after gm falls through half the supply; each ps later adds about 10 mV of drain overshoot at ss with bcs passives} 2210 1650 0 0 0.2 0.2 {}
 N 2120 1530 2120 1580 {lab=gf}
 N 2120 1580 2120 1630 {lab=gf}
 N 2080 1500 2080 1580 {lab=pulse_b}
-N 2080 1580 2080 1660 {lab=pulse_b}
 N 2040 1580 2080 1580 {lab=pulse_b}
 N 2120 1580 2160 1580 {lab=gf}
 C {lab_pin.sym} 2040 1580 0 0 {name=l91 lab=pulse_b}
 C {lab_pin.sym} 2160 1580 0 1 {name=l92 lab=gf}
+N 2080 1580 2080 1660 {lab=pulse_b}
 T {PR LATCH: HOLDS ITS STATE FROM PULSE TO PULSE, SO IT SWITCHES ONLY WHEN THE SUPPLY CROSSES V_AUX} 0 2140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2500 0 0 {name=MNPRSET w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2470 0 1 {name=l97 lab=pr_seen_b}
@@ -262,12 +262,12 @@ C {lab_pin.sym} -20 3100 0 0 {name=l126 lab=pulse_b}
 C {lab_pin.sym} 20 3070 0 1 {name=l127 lab=ga_stack}
 C {lab_pin.sym} 20 3100 0 1 {name=l128 lab=vdd}
 T {series pair, the static header twice as wide} 110 3090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3100 0 0 {name=MNGA w=3.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3100 0 0 {name=MNGA w=10.5u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 3070 0 1 {name=l129 lab=ga}
 C {lab_pin.sym} 580 3100 0 0 {name=l130 lab=pulse_b}
 C {lab_pin.sym} 620 3130 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 620 3100 0 1 {name=l132 lab=vss}
-T {ga fall with gm} 710 3090 0 0 0.2 0.2 {}
+T {ga falls 10 to 13 ps ahead of gm, so the auxiliary pulse ends inside the main one} 710 3090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3100 0 0 {name=MNGABLOCK w=3.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3070 0 1 {name=l133 lab=ga}
 C {lab_pin.sym} 1180 3100 0 0 {name=l134 lab=aux_block}
