@@ -47,9 +47,10 @@ build/extracted/tx_core_merged.spice: build/layout/tx_core.gds build/netlist/tx_
 	signoff extract signoff/tx_core.toml tx_core
 	tclsh scripts/merge_fingers.tcl build/extracted/tx_core.spice $@
 
-# picture for the docs (KLayout renders it)
-layout-png: build/layout/tx_core.gds
-	klayout -zz -r layout/png.py -rd gds=$< -rd png=doc/tx_core-layout.png
+# picture for the docs: Magic plots the GDS, ImageMagick's convert adds the caption and layer key
+layout-png: build/layout/tx_core.gds layout/png.tcl
+	LAYOUT_GDS=$< LAYOUT_PNG=doc/tx_core-layout.png LAYOUT_WORK=build/layout/png \
+	  magic -dnull -noconsole -rcfile /dev/null layout/png.tcl </dev/null
 
 # MAIN JOB: THE WHOLE LINK AT TYPICAL
 link: netlist layout

@@ -149,7 +149,8 @@ From a fresh clone:
     make test    # netlists from the schematics, the tests, then signoff run on each configuration
 
 `make netlist` writes the leaf netlists to `build/netlist`; `make layout` draws tx_core into
-`build/layout/tx_core.gds` (Magic), and `make layout-png` renders its picture (KLayout).
+`build/layout/tx_core.gds` (Magic), and `make layout-png` plots its picture, doc/tx_core-layout.png (Magic's
+PNM plot, then ImageMagick's `convert`; layout/png.tcl).
 `signoff sim signoff/coiltx.toml BENCH --corner CORNER` runs one bench at one corner on the extracted
 core; `make gates` runs the gates bench, which probes the driver's devices by their schematic names
 and so runs on the schematic only. `signoff run signoff/tx_core.toml` checks the drawn core alone:
@@ -169,7 +170,7 @@ DRC, LVS, its coil current into the coil model, and a planted layout fault.
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics: tx_edge, tx_pgc, tx_pgr, tx_xorbuf, tx_drv, rx_latch, rx_tff |
-| layout/ | the Magic script that draws tx_core, and the KLayout script for its picture |
+| layout/ | the Magic scripts that draw tx_core and plot its picture |
 | spice/ | the levels above: tx_core, tx_top, rx_top, coil_pair, link |
 | model/ | the real-number model of the link and its typical table |
 | rtl/, tb/ | the PRBS7 generator and checker with the flow's top; their testbenches |

@@ -113,7 +113,7 @@ column ran at both supply ends; the view column names the netlists of the worst 
 
 The drawn transmitter core is 4827 um2 (68.7 x 70.3 um, tx_core.area_um2 in the sign-off run of
 signoff/tx_core.toml), with DRC clean and LVS matched in the same run. Logic rows and the driver sit
-below, tx_pgr's matched arrays and resistor bars above. The picture is rendered by KLayout from the GDS (`make layout-png`, layout/png.py).
+below, tx_pgr's matched arrays and resistor bars above. The picture is Magic's plot of the GDS (`make layout-png`, layout/png.tcl).
 
 ## Energy per bit
 
