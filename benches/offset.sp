@@ -1,11 +1,13 @@
 receive latch offset through R_match and R_damp, one mismatch sample
 * inp - inn ramps across the threshold, one decision a clock; q is read late in each cycle. A coarse
-* ramp of 2 mV a clock finds the threshold, a fine one of 0.4 mV a clock around it measures it. The
-* offset is the ramp midway between the last 0 decision and the first 1.
+* ramp of 4 mV a clock finds the threshold within 2 mV, a fine one of 0.4 mV a clock over 5 mV either
+* side of it measures it. The offset is the ramp midway between the last 0 decision and the first 1.
+* The coarse threshold is an even number of mV, so the fine ramp's steps fall on odd multiples of
+* 0.2 mV and the offset on multiples of 0.4 mV.
 .include spice/coil_pair.spice
 .include spice/rx_top.spice
 .param vcm_frac=0.8
-.param ramp_from=-0.024 ramp_to=0.024 ramp_clocks=24
+.param ramp_from=-0.024 ramp_to=0.024 ramp_clocks=12
 vdd vdd_rx 0 {vdd_rx}
 vcm vcm 0 {vcm_frac*vdd_rx}
 * vth = vcm - (inp - inn); the ramp starts at the first clock edge, 1 ns
@@ -26,8 +28,8 @@ xrx inp vcm vth clk rst dout vdd_rx 0 rx_top
 save v(xrx.q) v(vdd_rx)
 set bad = 0
 set from = -24
-set step = 2
-set clocks = 24
+set step = 4
+set clocks = 12
 foreach pass 1 2
   let stop = ($clocks + 2) * 1n
   tran 10p $&stop
@@ -57,17 +59,17 @@ foreach pass 1 2
     set bad = 1
   end
 
-  * fine ramp: 20 clocks of 0.4 mV around the coarse threshold
+  * fine ramp: 25 clocks of 0.4 mV around the coarse threshold
   if $pass = 1
-    let from_next = threshold - 4
+    let from_next = threshold - 5
     set from = $&from_next
     set step = 0.4
-    set clocks = 20
+    set clocks = 25
     let from_volts = from_next * 1e-3
-    let to_volts = (threshold + 4) * 1e-3
+    let to_volts = (threshold + 5) * 1e-3
     alterparam ramp_from = $&from_volts
     alterparam ramp_to = $&to_volts
-    alterparam ramp_clocks = 20
+    alterparam ramp_clocks = 25
     reset
   end
 end
