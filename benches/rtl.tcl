@@ -18,15 +18,24 @@ proc compile {name files} {
     return $image
 }
 
-# Run with vvp from the project's root, where the model finds its tables
-proc simulate {image log args} {
-    if {[catch {exec vvp -n $image {*}$args >& $log}]} {
+# Run with vvp from the project's root, where the model finds its tables. start returns the run's
+# pipe at once, so that runs go side by side; finish waits for it and returns its log.
+proc start {image log args} {
+    return [open |[list vvp -n $image {*}$args >& $log] w]
+}
+
+proc finish {run image log} {
+    if {[catch {close $run}]} {
         stop "[file tail $image] stopped with an error, see $log"
     }
     set channel [open $log r]
     set text [read $channel]
     close $channel
     return $text
+}
+
+proc simulate {image log args} {
+    return [finish [start $image $log {*}$args] $image $log]
 }
 
 # Every PASS and FAIL line of one run, held against its closing line
@@ -45,13 +54,16 @@ proc count_checks {log text} {
     return [list $checks $fails]
 }
 
-# LINK AROUND THE MODEL
+# LINK AROUND THE MODEL, the three supplies side by side
 set failures 0
 set checks 0
 set image [compile link [list model/coiltx_model.sv tb/prbs7_link_tb.sv {*}$sources]]
 foreach supply $supplies {
+    set runs($supply) [start $image [file join $work link_$supply.log] +vdd=$supply]
+}
+foreach supply $supplies {
     set log [file join $work link_$supply.log]
-    set text [simulate $image $log +vdd=$supply]
+    set text [finish $runs($supply) $image $log]
     if {![regexp -line {^supply ([0-9.]+) V} $text -> printed] || abs($printed - $supply) > 1e-6} {
         stop "$log does not run at $supply V"
     }
