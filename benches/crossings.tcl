@@ -19,11 +19,9 @@ puts -nonewline $channel $header
 close $channel
 puts "transistors $env(SIGNOFF_PROCESS) at $env(SIGNOFF_TEMP) C, resistors and capacitors $opposite"
 
-# V_AUX
+# V_AUX, run beside the pulse and energy decks and read after them
 set searched {pr_r1 pr_f1 pr_r2 pr_f2 pc_r1 pc_f1 pc_r2 pc_f2 tg_r1 tg_f1}
-set log [runspice::run [runspice::bench_deck vaux $env(SIGNOFF_VDD) $crossed_header] vaux $searched]
-set v_aux [runspice::figure $log v_aux]
-set cover [runspice::figure $log cover_ps]
+set vaux_run [runspice::start [runspice::bench_deck vaux $env(SIGNOFF_VDD) $crossed_header] vaux]
 
 # RECEIVED PEAK AND COIL CURRENT AT 1.0 V, DRAIN OVERSHOOT AT 1.32 V
 set log [runspice::run [runspice::bench_deck pulse 1.0 $crossed_header] pulse_low]
@@ -42,6 +40,9 @@ set log [runspice::run $deck energy]
 set ratio [runspice::figure $log ratio]
 set extra [runspice::figure $log extra_pulses]
 set missing [runspice::figure $log missing_pulses]
+set log [runspice::finish $vaux_run vaux $searched]
+set v_aux [runspice::figure $log v_aux]
+set cover [runspice::figure $log cover_ps]
 
 puts [format "v_aux = %.4f" $v_aux]
 puts [format "cover_ps = %.1f" $cover]

@@ -106,6 +106,19 @@ proc block_run {step_supply name} {
     return [list $energy $idle_power [linklib::mean $widths] [linklib::mean $peaks] $latency $window $spread $fired]
 }
 
+# WHOLE LINK ON TRANSISTORS, 63-BIT PRBS AT THIS SUPPLY
+# It needs nothing from the block runs, so it runs beside them and is read after them.
+set count 63
+set bits [linklib::prbs7 $count]
+set from [expr {$data_start - 0.5 * $period}]
+set to [expr {$data_start + ($count + 3.5) * $period}]
+set prbs_deck [runspice::link_deck \
+    -title "model comparison, $count-bit PRBS on transistors" \
+    -din [linklib::nrz_pwl $bits $data_start $period $edge_time vdd] \
+    -clock off -period $period -rst_fall $rst_fall -stop [expr {$to + 0.1 * $period}] \
+    -save {v(xlink.inp)-v(vcm)} -data prbs.txt -energy [list $from $to]]
+set prbs_run [runspice::start $prbs_deck prbs]
+
 # BLOCK RUNS AT EVERY STEP
 # A run where the auxiliary gate fires on every pulse joins the leg's table, one where it never
 # fires the main leg's; partial firing is a fault of the transmitter.
@@ -187,17 +200,8 @@ set channel [open $parameters w]
 puts $channel [join $lines \n]
 close $channel
 
-# WHOLE LINK ON TRANSISTORS, 63-BIT PRBS AT THIS SUPPLY
-set count 63
-set bits [linklib::prbs7 $count]
-set from [expr {$data_start - 0.5 * $period}]
-set to [expr {$data_start + ($count + 3.5) * $period}]
-set prbs_deck [runspice::link_deck \
-    -title "model comparison, $count-bit PRBS on transistors" \
-    -din [linklib::nrz_pwl $bits $data_start $period $edge_time vdd] \
-    -clock off -period $period -rst_fall $rst_fall -stop [expr {$to + 0.1 * $period}] \
-    -save {v(xlink.inp)-v(vcm)} -data prbs.txt -energy [list $from $to]]
-set log [runspice::run $prbs_deck prbs]
+# WHOLE LINK ON TRANSISTORS, 63-BIT PRBS AT THIS SUPPLY (started before the block runs)
+set log [runspice::finish $prbs_run prbs]
 set transistor_energy [expr {[runspice::figure $log energy_j] / $count}]
 
 # THE MODEL, SAME BITS AND WINDOW

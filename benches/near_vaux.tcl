@@ -43,10 +43,11 @@ if {$above > 1.32} {
 }
 set below [expr {$above - 0.04}]
 
-set log [runspice::run [runspice::bench_deck pulse $below] pulse_below]
-set peak_below [runspice::figure $log rx_peak_mv]
-set log [runspice::run [runspice::bench_deck pulse $above] pulse_above]
-set peak_above [runspice::figure $log rx_peak_mv]
+# the two pulse decks side by side, then the two links
+set pulse_below [runspice::start [runspice::bench_deck pulse $below] pulse_below]
+set pulse_above [runspice::start [runspice::bench_deck pulse $above] pulse_above]
+set peak_below [runspice::figure [runspice::finish $pulse_below pulse_below] rx_peak_mv]
+set peak_above [runspice::figure [runspice::finish $pulse_above pulse_above] rx_peak_mv]
 
 set run_below [link_start $below link_below]
 set run_above [link_start $above link_above]

@@ -143,14 +143,26 @@ proc runspice::link_deck {args} {
 # Run a deck in $SIGNOFF_DIR; return its log, or stop the bench when ngspice failed. Failed
 # measures named in may_fail are a search's expected misses and are let through.
 proc runspice::run {deck name {may_fail {}}} {
+    return [finish [start $deck $name] $name $may_fail]
+}
+
+# start writes the deck and starts ngspice on it without waiting, so that a bench can run two
+# decks side by side; finish waits for that run and returns its log as run does
+proc runspice::start {deck name} {
     global env
     set folder $env(SIGNOFF_DIR)
     set path [file join $folder $name.sp]
     set channel [open $path w]
     puts $channel $deck
     close $channel
+    return [open |[list sh -c "cd '$folder' && ngspice -b '$name.sp' < /dev/null > '$name.log' 2>&1"] w]
+}
+
+proc runspice::finish {run name {may_fail {}}} {
+    global env
+    set folder $env(SIGNOFF_DIR)
     set log [file join $folder $name.log]
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b '$name.sp' > '$name.log' 2>&1"} message]
+    set status [catch {close $run} message]
     set text ""
     if {[file exists $log]} {
         set channel [open $log r]
