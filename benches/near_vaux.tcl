@@ -43,9 +43,17 @@ if {$above > 1.32} {
 }
 set below [expr {$above - 0.04}]
 
-# the two pulse decks side by side, then the two links
-set pulse_below [runspice::start [runspice::bench_deck pulse $below] pulse_below]
-set pulse_above [runspice::start [runspice::bench_deck pulse $above] pulse_above]
+# the two pulse decks side by side, each writing its waves to a file of its own, then the two links
+proc pulse_deck {supply name} {
+    set deck [runspice::bench_deck pulse $supply]
+    if {[regsub -line -- {^wrdata pulse_waves\.txt } $deck "wrdata ${name}_waves.txt " deck] != 1} {
+        puts stderr "near_vaux: the pulse deck's wrdata line was not found"
+        exit 1
+    }
+    return $deck
+}
+set pulse_below [runspice::start [pulse_deck $below pulse_below] pulse_below]
+set pulse_above [runspice::start [pulse_deck $above pulse_above] pulse_above]
 set peak_below [runspice::figure [runspice::finish $pulse_below pulse_below] rx_peak_mv]
 set peak_above [runspice::figure [runspice::finish $pulse_above pulse_above] rx_peak_mv]
 

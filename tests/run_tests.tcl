@@ -145,6 +145,32 @@ check "bench_deck makes the fixture's include absolute" \
 check "bench_deck sets the supply just before the end" \
     {[lindex $deck end] eq ".end" && [lindex $deck end-1] eq ".param vdd=1.32"}
 
+# DECKS SIDE BY SIDE
+# Two resistor dividers started together, each read back from its own log
+set env(SIGNOFF_DIR) [file join $root build side_by_side]
+file delete -force $env(SIGNOFF_DIR)
+file mkdir $env(SIGNOFF_DIR)
+proc divider {ratio} {
+    return "* divider\nv1 a 0 1\nr1 a b [expr {1000 * (1 - $ratio)}]\nr2 b 0 [expr {1000 * $ratio}]\n.control\nop\nlet vb = v(b)\necho \"vb = \$&vb\"\n.endc\n.end"
+}
+set half [runspice::start [divider 0.5] half]
+set quarter [runspice::start [divider 0.25] quarter]
+set log_quarter [runspice::finish $quarter quarter]
+set log_half [runspice::finish $half half]
+check "start and finish run two decks side by side, each with its own log" \
+    {[near [runspice::figure $log_half vb] 0.5 1e-9] && [near [runspice::figure $log_quarter vb] 0.25 1e-9]}
+check "run gives what start and finish give" {[near [runspice::figure [runspice::run [divider 0.75] three] vb] 0.75 1e-9]}
+# a deck with an unknown model: finish must stop the bench with ngspice's error
+set script [file join $env(SIGNOFF_DIR) broken.tcl]
+set channel [open $script w]
+puts $channel "source [list [file join $root scripts runspice.tcl]]"
+puts $channel {set run [runspice::start "* broken\nx1 a 0 nosuchcell\n.control\nop\n.endc\n.end" broken]}
+puts $channel {runspice::finish $run broken}
+puts $channel {puts "finish returned"}
+close $channel
+fails "finish stops the bench on a deck ngspice refuses" {exec tclsh $script} "*broken: ngspice*"
+file delete -force $env(SIGNOFF_DIR)
+
 # INTEGRAL AND MEAN
 check "integral of a trapezoid over its whole span" {[near [linklib::integral {0 1 2 3} {0 2 2 0} 0 3] 4.0 1e-12]}
 check "integral with both ends interpolated" {[near [linklib::integral {0 1 2 3} {0 2 2 0} 0.5 2.5] 3.5 1e-12]}
