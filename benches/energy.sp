@@ -26,9 +26,12 @@ vdin din_source 0 pwl(0 0 0.985n 0 1.015n {vdd} 1.985n {vdd} 2.015n 0 2.985n 0 3
 save v(vdd) v(xtx.xcore.ga) i(vsup) i(l.xcoil.ltx)
 
 * FOUR WHOLE BITS IN STEADY STATE, AFTER TWO, THE SUPPLY STEPPED FROM 1.00 TO 1.32 V IN 40 MV
-* Every tran opens a new plot, so the sweep keeps its results in shell variables.
+* Every tran opens a new plot, so the sweep keeps its results in shell variables. Where ga stayed
+* under a tenth of the supply with the leg enabled, the main leg drove alone in that run, and it
+* gives the leg-off figure too; the leg-off run is simulated only where ga rose above that.
 set energies_on = ( )
 set energies_off = ( )
+set quiet = ( )
 set extra = 0
 set missing = 0
 set v_aux_step = 0.98
@@ -36,54 +39,72 @@ set legs = ( 1 0 )
 foreach leg $legs
   set step = 0
   foreach level 1.00 1.04 1.08 1.12 1.16 1.20 1.24 1.28 1.32
-    alterparam vdd = $level
-    alterparam aux_on = $leg
-    reset
-    tran 1p 8n 0 5p
-    let charge = 1
-    meas tran charge integ i(vsup) from=3.5n to=7.5n
-    if charge > 0
-      echo "the supply charge has the wrong sign"
-      quit 1
+    let slot = $step + 1
+    set slot = $&slot
+    set simulate = 1
+    if $leg = 0
+      if $quiet[$slot] = 1
+        set simulate = 0
+      end
     end
-    let energy_pj = -charge * $level / 4 * 1e12
+    if $simulate = 1
+      alterparam vdd = $level
+      alterparam aux_on = $leg
+      reset
+      tran 1p 8n 0 5p
+      let charge = 1
+      meas tran charge integ i(vsup) from=3.5n to=7.5n
+      if charge > 0
+        echo "the supply charge has the wrong sign"
+        quit 1
+      end
+      let energy_pj = -charge * $level / 4 * 1e12
 
-    * coil pulses: rising crossings of a quarter of the peak inside the window
-    let coil_current = i(l.xcoil.ltx)
-    let peak = -1
-    meas tran peak max coil_current from=3.5n to=7.5n
-    if peak <= 0
-      echo "no coil current at $level V"
-      quit 1
-    end
-    let samples = length(time)
-    let above = coil_current gt (0.25 * peak)
-    let inside = (time gt 3.5n) * (time lt 7.5n)
-    let now = above[1, samples - 1] * inside[1, samples - 1]
-    let before = above[0, samples - 2]
-    let crossings = floor(mean((now gt before) * now) * (samples - 1) + 0.5)
-    let extra_here = crossings - 4
-    if extra_here > 0
-      let total = $extra + extra_here
-      set extra = $&total
-    end
-    if extra_here < 0
-      let total = $missing - extra_here
-      set missing = $&total
-    end
+      * coil pulses: rising crossings of a quarter of the peak inside the window
+      let coil_current = i(l.xcoil.ltx)
+      let peak = -1
+      meas tran peak max coil_current from=3.5n to=7.5n
+      if peak <= 0
+        echo "no coil current at $level V"
+        quit 1
+      end
+      let samples = length(time)
+      let above = coil_current gt (0.25 * peak)
+      let inside = (time gt 3.5n) * (time lt 7.5n)
+      let now = above[1, samples - 1] * inside[1, samples - 1]
+      let before = above[0, samples - 2]
+      let crossings = floor(mean((now gt before) * now) * (samples - 1) + 0.5)
+      let extra_here = crossings - 4
+      if extra_here > 0
+        let total = $extra + extra_here
+        set extra = $&total
+      end
+      if extra_here < 0
+        let total = $missing - extra_here
+        set missing = $&total
+      end
 
-    let gate_peak = 0
-    meas tran gate_peak max v(xtx.xcore.ga) from=3.5n to=7.5n
-    if $leg = 1
-      set energies_on = ( $energies_on $&energy_pj )
-      echo "energy_aux_pj_$step = $&energy_pj"
-      if gate_peak > 0.5 * $level
-        let last = $level + 0.02
-        set v_aux_step = $&last
+      let gate_peak = 0
+      meas tran gate_peak max v(xtx.xcore.ga) from=3.5n to=7.5n
+      if $leg = 1
+        set energies_on = ( $energies_on $&energy_pj )
+        echo "energy_aux_pj_$step = $&energy_pj"
+        if gate_peak > 0.5 * $level
+          let last = $level + 0.02
+          set v_aux_step = $&last
+        end
+        if gate_peak < 0.1 * $level
+          set quiet = ( $quiet 1 )
+        else
+          set quiet = ( $quiet 0 )
+        end
+      else
+        set energies_off = ( $energies_off $&energy_pj )
+        echo "energy_noaux_pj_$step = $&energy_pj"
       end
     else
-      set energies_off = ( $energies_off $&energy_pj )
-      echo "energy_noaux_pj_$step = $&energy_pj"
+      set energies_off = ( $energies_off $energies_on[$slot] )
+      echo "energy_noaux_pj_$step = $energies_on[$slot]"
     end
     let next = $step + 1
     set step = $&next
