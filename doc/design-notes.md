@@ -509,6 +509,79 @@ detector's designed 16 mV of hysteresis, which no run measures.
   mean, and only its 3 nm width and length terms stay unscaled, as in the schematic's own
   multi-finger devices.
 
+### CI over its time on a slower host
+- Symptom: `.ci/run` took 17 min 44 s (113 CPU minutes) here and 37 min 56 s on a slower host,
+  against 30 minutes, with benches and rows still to come. A whole `make test` at 3c25ee0, run beside
+  two other workers (load 10 to 13 on the 8 cores), spent 2845 s in the spec check and then 380 s in
+  the faults, and its spec check failed: the rtl bench had not finished after its 3 minutes.
+- Cause: CPU seconds of that run by bench, each process sampled once a second (every figure here is
+  inflated about 1.9 times by the load; their shares are what count):
+
+| bench | runs | CPU s | per run, by corner |
+|---|---|---|---|
+| energy | 15 (trims 01, 00, 11) | 3068 | 199 to 213 at every corner |
+| near_vaux | 5 | 1757 | 348 to 359 |
+| vaux | 5 + 20 samples | 1614 | 58 to 67; samples 65 |
+| link | 11 | 1538 | 138 to 145 (typical at 1.2 V too) |
+| model | 10 | 1221 | 116 to 132 |
+| offset | 5 + 50 samples | 863 | 14 to 16 |
+| droop | 10 | 821 | 80 to 84 |
+| crossings | 4 | 777 | 189 to 199 |
+| pulse | 10 | about 150 | 12 to 19 (ran before the sampling began; single runs) |
+| link2g, flow, rtl, power | 1 each | 91, 82, about 95, 14 | |
+| fault divider_upper_units_short (model_v_aux) | 10 | 671 | 22 to 80 (five block runs, no halving) |
+| fault swapped_receive_coil (rx_peak) | 5 | 63 | 12 to 13 |
+| fault checker_prediction_late (rtl) | 1 | about 95 | |
+
+  signoff starts the runs in the order of the rows, the limits file's first, so near_vaux's five
+  runs, the longest, started last (at 2294 s) and the spec check ended on them. Each fault then runs
+  its runs two at a time: the model fault took five pairs of model runs, and the faults 380 s in
+  all after the spec check. The rtl bench ran its three 100000-bit Icarus runs one after another
+  (32, 71 and over 75 s under that load).
+- Fix, each compared before and after on the same machine under like load:
+  - Energy bench, two causes. The receiver sat idle in every run, 59 MOS devices on its own supply
+    drawing nothing from vsup: the deck now drives the transmitter and its coil pair alone, the
+    receive coil damped by R_damp as in the vaux and droop decks. And above V_aux the leg-off sweep
+    repeated the leg-on one: there ga peaks at 28 to 49 mV either way (coupling), the leg never
+    conducts and the two runs' energies agree within 0.003 %. The leg-off run is now simulated only at
+    the supplies where ga rose above a tenth of the supply with the leg enabled; elsewhere that
+    leg-on run, in which the main leg drove alone, gives the leg-off figure. 13 transients instead of
+    18 at typical and slow. Every energy per bit and both ratios within 0.04 % of the old bench
+    (typical and slow, trims 01, 00 and 11; ratio 1.29831 to 1.29828 and ratio_noaux 1.52782 to
+    1.52729 at typical, 1.35067 to 1.35070 and 1.53075 to 1.53054 at slow; largest change 0.037 %,
+    energy_aux_pj_7 at typical; extra and missing pulses 0, v_aux_step 1.14 V, unchanged). CPU a run:
+    202 to 94 s at typical, 203 to 85 s at slow. The crossings bench's sweep (leg on only) gains the
+    first part.
+  - Offset bench: a coarse ramp of 4 mV a clock over 12 clocks, then the fine ramp of 0.4 mV over
+    25 clocks from 5 mV below the coarse threshold, so the fine steps fall on the same grid as before:
+    offsets unchanged at typical (-0.4 mV), fast (0.4 mV) and in samples 1 to 8 at typical (-2.0,
+    -0.8, -0.8, -2.0, 2.0, 2.4, -2.8, -2.0 mV). CPU a run: 15.7 to 13.5 s.
+  - Model bench: its 63-bit PRBS on transistors needs nothing from the block runs, so it now runs beside
+    them (runspice::start and finish). Figures and coiltx.par unchanged (typical, 1.0 V: error 0.072 %,
+    ratio 1.2779, V_aux 1.145 V); a run takes 81 s of wall time for its 113 CPU s, which shortens
+    each pair of the model fault too.
+  - Crossings bench: its vaux deck runs beside the pulse and energy decks. At slow: figures unchanged
+    (V_aux 1.1825 V, cover 67.7 ps, 58.54 mV, 7.712 mA, 150.21 mV, ratio 1.3381), 189 CPU s to 145,
+    97 s wall. near_vaux: its two pulse decks side by side, each writing its own waves file. Figures
+    unchanged at typical (steps 1.12 and 1.16 V, 86.39 and 58.82 mV, no errors) and fast_hot (1.08 and
+    1.12 V, 81.24 and 54.81 mV, no errors); 317 and 335 CPU s, 185 and 202 s wall.
+  - rtl bench: the three supplies' Icarus runs side by side: 61 s wall (93 CPU s), figures unchanged
+    (77 checks, 0 failures), and 43 failures with the checker fault.
+  - The project rows of near_vaux, crossings and the energy trims now stand first, so their runs start
+    right after the limits file's and short runs (vaux samples, droop, offset corners) fill the end.
+- Together about 2000 of the 12950 CPU s above (15 %), most of it in the energy bench; the model
+  fault's pairs take some 30 % less wall time, and the longest runs no longer end the spec check.
+- Open: the model bench's block runs do not depend on the supply that its rows' `at` sets, so the
+  runs at 1.0 and 1.32 V repeat them, and the model fault reruns all ten. Judging model_v_aux and
+  model_energy_ratio at one supply end, or a typical-only row for the fault to fail, would save
+  most of that; both are the lead's rows.
+- Tried and not kept. vaux at a 10 ps step limit (its tran's 5 ps step is also its limit): 10 % less
+  CPU, V_aux unchanged, but cover 0.6 to 0.8 ps and pulse widths up to 0.6 ps different (slow,
+  fast_hot). The link's PRBS run at 20 ps: 30 % fewer time points but only 8 % less CPU (more Newton
+  iterations a point), the phase 7 ps and the window 5 ps different, the energy 0.5 %. The energy deck at
+  10 ps with the supply charge integrated in the circuit (a B source into 1 pF) instead of by meas:
+  energies still 0.7 % off at 1.0 V, so the 5 ps limit bounds the simulation, not the measurement.
+
 ## Layout
 
 The transmitter core is drawn by layout/tx_core.tcl (Magic, the kit's device generators) and checked by
@@ -634,6 +707,15 @@ reference beside the mirror, and one row of resistor bars (divider, follower loa
 - Cause: it removed a line (a source drop helper) that the redrawn driver no longer has.
 - Fix: regenerated against the script: the main NMOS is left out of the loop that runs the source
   columns to the vss rail. LVS catches it (vss lacks a source, the sink net splits).
+
+### Layout picture from KLayout's Python
+- Symptom: the picture was drawn by a KLayout Python script, the one run script not in Tcl.
+- Cause: Magic can plot a layout as PNM, but under -dnull it loads no colour map, and the kit's plot
+  style ("default", the display colours) then paints nothing; the rppd bodies were missing too,
+  because Magic reads a body as pres only where the EXTBlock marker, a cell of its own, covers it.
+- Fix: layout/png.tcl loads a copy of the kit's technology file whose plot section gives each layer
+  its own colour (from its first display style), flattens the rppd and EXTBlock cells as it reads the
+  GDS, plots 720 pixels wide and adds a caption and a key with ImageMagick's convert (`make layout-png`).
 
 ### Wire loads of the drawn core
 Extracted capacitance of each net's wiring (fF; devices' own junctions and gates excluded), for sizing
