@@ -121,7 +121,8 @@ below, tx_pgr's matched arrays and resistor bars above. The picture is Magic's p
 
 Energy bench, five corners, extracted view: the transmitter's supply energy over four alternating
 bits at each 40 mV step, with the auxiliary leg enabled (solid) and disabled (dashed). The leg lifts
-the low-supply end towards the high-supply end, and stops firing at V_aux.
+the low-supply end towards the high-supply end, and stops firing at V_aux; above it, where the enabled
+leg's gate stays low, one run gives both curves.
 
 ![Energy per bit of a conventional driver with both legs at every supply](energy-conventional.png)
 

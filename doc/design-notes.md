@@ -558,11 +558,12 @@ detector's designed 16 mV of hysteresis, which no run measures.
     -0.8, -0.8, -2.0, 2.0, 2.4, -2.8, -2.0 mV). CPU a run: 15.7 to 13.5 s.
   - Model bench: its 63-bit PRBS on transistors needs nothing from the block runs, so it now runs beside
     them (runspice::start and finish). Figures and coiltx.par unchanged (typical, 1.0 V: error 0.072 %,
-    ratio 1.2779, V_aux 1.145 V); a run takes 81 s of wall time for its 113 CPU s, which shortens
-    each pair of the model fault too.
-  - Crossings bench: its vaux deck runs beside the pulse and energy decks. At slow: figures unchanged
-    (V_aux 1.1825 V, cover 67.7 ps, 58.54 mV, 7.712 mA, 150.21 mV, ratio 1.3381), 189 CPU s to 145,
-    97 s wall. near_vaux: its two pulse decks side by side, each writing its own waves file. Figures
+    ratio 1.2779, V_aux 1.145 V; fast_hot, 1.32 V: 0.799 %, 1.3338, 1.115 V); a run takes 81 and 72 s
+    of wall time for its 113 and 108 CPU s, which shortens each pair of the model fault too.
+  - Crossings bench: its vaux deck runs beside the pulse and energy decks. Figures unchanged at slow
+    (V_aux 1.1825 V, cover 67.7 ps, 58.54 mV, 7.712 mA, 150.21 mV, ratio 1.3381) and fast_hot
+    (1.0825 V, 44.5 ps, 72.87 mV, 8.128 mA, 117.70 mV, 1.3410); CPU 189 to 145 s and 198 to 140 s,
+    97 and 87 s wall. near_vaux: its two pulse decks side by side, each writing its own waves file. Figures
     unchanged at typical (steps 1.12 and 1.16 V, 86.39 and 58.82 mV, no errors) and fast_hot (1.08 and
     1.12 V, 81.24 and 54.81 mV, no errors); 317 and 335 CPU s, 185 and 202 s wall.
   - rtl bench: the three supplies' Icarus runs side by side: 61 s wall (93 CPU s), figures unchanged
