@@ -113,7 +113,7 @@ column ran at both supply ends; the view column names the netlists of the worst 
 
 The drawn transmitter core is 4827 um2 (68.7 x 70.3 um, tx_core.area_um2 in the sign-off run of
 signoff/tx_core.toml), with DRC clean and LVS matched in the same run. Logic rows and the driver sit
-below, tx_pgr's matched arrays and resistor bars above. The picture is rendered by KLayout from the GDS (`make layout-png`, layout/png.py).
+below, tx_pgr's matched arrays and resistor bars above. The picture is Magic's plot of the GDS (`make layout-png`, layout/png.tcl).
 
 ## Energy per bit
 
@@ -121,7 +121,8 @@ below, tx_pgr's matched arrays and resistor bars above. The picture is rendered 
 
 Energy bench, five corners, extracted view: the transmitter's supply energy over four alternating
 bits at each 40 mV step, with the auxiliary leg enabled (solid) and disabled (dashed). The leg lifts
-the low-supply end towards the high-supply end, and stops firing at V_aux.
+the low-supply end towards the high-supply end, and stops firing at V_aux; above it, where the enabled
+leg's gate stays low, one run gives both curves.
 
 ![Energy per bit of a conventional driver with both legs at every supply](energy-conventional.png)
 
