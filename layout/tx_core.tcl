@@ -938,11 +938,10 @@ proc icol {pre j kinds on dx} {
 
 proc pgr_analog {x0 y0 xr} {
     global D
-    # FLIP: two strips of four W 6.63 L 1.93 units, vdd | pc_0 | x | pc_0 | vdd, each column joined
-    # across both strips (four fingers a series level, symmetric about x), in an n-well over the
-    # vdd rail; gate s contacted above
+    # FLIP: one strip of four W 6.63 L 0.97 units, vdd | pc_0 | x | pc_0 | vdd (two fingers a series
+    # level, symmetric about x), in an n-well over the vdd rail; gate s contacted above
     set xf [expr {$x0 + 1.4}]
-    strips r_fl p $xf [expr {$y0 + 0.9}] 2 4 6.63 1.93
+    strips r_fl p $xf [expr {$y0 + 0.9}] 1 4 6.63 0.97
     set xfe [expr {$xf + 4 * $D(r_fl,p)}]
     rect nwell [expr {$xf - 0.8}] $y0 [expr {$xfe + 0.8}] [expr {$D(r_fl,gy) + 0.45}]
     foreach j {0 4} {
@@ -956,10 +955,13 @@ proc pgr_analog {x0 y0 xr} {
     wire metal2 0.3 [expr {$xf + $D(r_fl,p)}] [lindex $D(r_fl,ys) 0] [expr {$xf + 3 * $D(r_fl,p)}] [lindex $D(r_fl,ys) 0]
     set D(pa,xx) [scol r_fl 2]
 
-    # FOLLOWER: twelve strips of six W 1.03 L 1.56 units right of the flip, s on the left column,
-    # vdd on the right; every column joined across the strips (one twelve-finger device a level)
-    set xo [expr {$xfe + 1.36}]
-    strips r_fo n $xo [expr {$y0 + 0.7}] 12 6 1.03 1.56
+    # FOLLOWER: nine strips of six W 1.03 L 1.17 units right of the flip, s on the left column,
+    # vdd on the right; every column joined across the strips (one nine-finger device a level)
+    # Right-aligned: its vdd column stays at x0 + 23.65, right of the hold reference's last bar,
+    # whose link runs down to it, and the tap's Metal4 riser stays right of the d link, which runs
+    # over the follower from the hold reference to the mirror.
+    set xo [expr {max($xfe + 1.36, $x0 + 23.65 - 6 * (1.17 + 0.38))}]
+    strips r_fo n $xo [expr {$y0 + 0.7}] 9 6 1.03 1.17
     for {set j 0} {$j <= 6} {incr j} {scol r_fo $j}
     set xov [expr {$xo + 6 * $D(r_fo,p)}]
     # s: the flip's gate bar runs on to the follower's s column
@@ -1015,11 +1017,11 @@ proc pgr_analog {x0 y0 xr} {
     rect metal1 $xvs [expr {$yhi - 0.16}] [expr {$xt + 0.5}] [expr {$yhi + 0.16}]
     set D(pa,vss) [list $xvs $yhi]
 
-    # HOLD REFERENCE right of the mirror, over the follower: ten bars of 20.1 um, d at bar 0's
+    # HOLD REFERENCE right of the mirror, over the follower: ten bars of 19.6 um, d at bar 0's
     # bottom, vdd at bar 9's bottom
     set yhr [expr {$D(r_fo,gy) + 1.0}]
     set xh [expr {$xt + 0.6 + 0.85}]
-    bars r_rh $xh $yhr [lrepeat 10 20.1]
+    bars r_rh $xh $yhr [lrepeat 10 19.6]
     set e [chain r_rh 0 9 b]
     set D(pa,rh_d) [head r_rh 0 b]
     # vdd: bar 9 over to the follower's vdd column, which runs down to the rail

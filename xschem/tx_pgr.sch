@@ -93,37 +93,37 @@ C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=rb18 w=0.5u l=28.6u model=rppd body=vss 
 C {lab_pin.sym} 0 1170 0 0 {name=l41 lab=db17}
 C {lab_pin.sym} 0 1230 0 0 {name=l42 lab=vss}
 T {divider unit, lower leg} 60 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1200 0 0 {name=mn_fol0 w=12.348u l=1.558u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1200 0 0 {name=mn_fol0 w=9.27u l=1.17u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 1170 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 580 1230 0 0 {name=l44 lab=fc_0}
 C {lab_pin.sym} 540 1200 0 0 {name=l45 lab=t}
 C {lab_pin.sym} 580 1200 0 0 {name=l46 lab=vss}
-T {follower, six in series of 6 fingers: short units keep the halo threshold; s one Vgs(n) below the tap} 620 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1200 0 0 {name=mn_fol1 w=12.348u l=1.558u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower, six in series of 9 fingers 1.03u x 1.17u: short units keep the halo threshold; s one Vgs(n) below the tap; the length pairs with the flip's, so that the corners' V_aux spread stays within 45 mV} 620 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1200 0 0 {name=mn_fol1 w=9.27u l=1.17u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 1170 0 0 {name=l47 lab=fc_0}
 C {lab_pin.sym} 1140 1230 0 0 {name=l48 lab=fc_1}
 C {lab_pin.sym} 1100 1200 0 0 {name=l49 lab=t}
 C {lab_pin.sym} 1140 1200 0 0 {name=l50 lab=vss}
 T {follower, series unit} 1180 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1200 0 0 {name=mn_fol2 w=12.348u l=1.558u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1200 0 0 {name=mn_fol2 w=9.27u l=1.17u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 1170 0 0 {name=l51 lab=fc_1}
 C {lab_pin.sym} 1700 1230 0 0 {name=l52 lab=fc_2}
 C {lab_pin.sym} 1660 1200 0 0 {name=l53 lab=t}
 C {lab_pin.sym} 1700 1200 0 0 {name=l54 lab=vss}
 T {follower, series unit} 1740 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=mn_fol3 w=12.348u l=1.558u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=mn_fol3 w=9.27u l=1.17u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 0 {name=l55 lab=fc_2}
 C {lab_pin.sym} 20 1470 0 0 {name=l56 lab=fc_3}
 C {lab_pin.sym} -20 1440 0 0 {name=l57 lab=t}
 C {lab_pin.sym} 20 1440 0 0 {name=l58 lab=vss}
 T {follower, series unit} 60 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1440 0 0 {name=mn_fol4 w=12.348u l=1.558u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1440 0 0 {name=mn_fol4 w=9.27u l=1.17u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 1410 0 0 {name=l59 lab=fc_3}
 C {lab_pin.sym} 580 1470 0 0 {name=l60 lab=fc_4}
 C {lab_pin.sym} 540 1440 0 0 {name=l61 lab=t}
 C {lab_pin.sym} 580 1440 0 0 {name=l62 lab=vss}
 T {follower, series unit} 620 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1440 0 0 {name=mn_fol5 w=12.348u l=1.558u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1440 0 0 {name=mn_fol5 w=9.27u l=1.17u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 1410 0 0 {name=l63 lab=fc_4}
 C {lab_pin.sym} 1140 1470 0 0 {name=l64 lab=s}
 C {lab_pin.sym} 1100 1440 0 0 {name=l65 lab=t}
@@ -133,10 +133,10 @@ C {sg13g2_pr/rppd.sym} 560 3360 0 0 {name=rs_fol w=0.5u l=1164.4u model=rppd bod
 C {lab_pin.sym} 560 3330 0 0 {name=l187 lab=s}
 C {lab_pin.sym} 560 3390 0 0 {name=l188 lab=vss}
 T {follower load: weak inversion, so R moves Vgs only by its log} 620 3350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1120 3360 0 0 {name=rh_ref w=0.5u l=201u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1120 3360 0 0 {name=rh_ref w=0.5u l=196u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 3330 0 0 {name=l189 lab=vdd}
 C {lab_pin.sym} 1120 3390 0 0 {name=l190 lab=d}
-T {hold reference, (vdd - Vgs) / R} 1180 3350 0 0 0.2 0.2 {}
+T {hold reference, (vdd - Vgs) / R; its length sets V_aux at typical} 1180 3350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3360 0 0 {name=mn_ref0 w=4.96u l=3.019u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 3330 0 0 {name=l191 lab=d}
 C {lab_pin.sym} 1700 3390 0 0 {name=l192 lab=rc_0}
@@ -185,13 +185,13 @@ C {lab_pin.sym} 1140 4590 0 0 {name=l268 lab=vss}
 C {lab_pin.sym} 1100 4560 0 0 {name=l269 lab=d}
 C {lab_pin.sym} 1140 4560 0 0 {name=l270 lab=vss}
 T {hold, series unit} 1180 4550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 5280 0 0 {name=mp_flip0 w=26.504u l=1.934u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 5280 0 0 {name=mp_flip0 w=13.26u l=0.97u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 5250 0 0 {name=l319 lab=vdd}
 C {lab_pin.sym} 1700 5310 0 0 {name=l320 lab=pc_0}
 C {lab_pin.sym} 1660 5280 0 0 {name=l321 lab=s}
 C {lab_pin.sym} 1700 5280 0 0 {name=l322 lab=vdd}
-T {flip, two in series of 2 fingers: Vsg = (1 - k) vdd + Vgs(n), wins above V_aux} 1740 5270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5520 0 0 {name=mp_flip1 w=26.504u l=1.934u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {flip, two in series of 2 fingers 6.63u x 0.97u: Vsg = (1 - k) vdd + Vgs(n), wins above V_aux; a quarter of the former area, so s and x carry a quarter of its capacitance} 1740 5270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5520 0 0 {name=mp_flip1 w=13.26u l=0.97u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5490 0 0 {name=l323 lab=pc_0}
 C {lab_pin.sym} 20 5550 0 0 {name=l324 lab=x}
 C {lab_pin.sym} -20 5520 0 0 {name=l325 lab=s}

@@ -67,7 +67,7 @@ locked ones: typical (tt, 27 C), slow (ss, 100 C, wcs passives), slow_cold (ss, 
 | logic bench around the model: failures; unknown outputs after reset | 0; 0 | 0 of 77 checks; 0 | rtl (Icarus, model at typical) |
 | logic through the stock flow: violations; worst setup and hold slack, slow and fast Liberty, 5 % derate | 0; 0 ns | 0; 66.8 ps (slow) and 111.7 ps (fast) | flow |
 | PRBS errors at 2 Gb/s (stretch) | 0 | 0 | link2g, typical |
-| V_aux, crossings | 1.04 to 1.28 V | 1.0725 to 1.1825 V | crossings, four crossings |
+| V_aux, crossings | 1.04 to 1.28 V | 1.0875 to 1.17 V | crossings, four crossings |
 | drain peak above vdd at 1.32 V, crossings | 200 mV | 112.6 to 150.2 mV | crossings |
 | received peak and coil current at 1.0 V, crossings | 40 mV, 5 mA | 58.5 mV and 7.71 mA or more | crossings |
 | energy ratio, crossings | 1.6 | 1.338 to 1.392 | crossings |
@@ -77,12 +77,14 @@ Further figures the benches print:
 
 | figure | result | bench, corner |
 |---|---|---|
-| V_aux | 1.15 V typical, 1.11 (fast) to 1.15 V at the other corners | vaux, all five |
-| V_aux, mean - 3 sigma to mean + 3 sigma of 20 mismatch samples | 1.135 to 1.161 V | vaux, typical |
+| V_aux | 1.1525 V typical, 1.11 (slow_cold) to 1.1375 V at the other corners | vaux, all five |
+| V_aux, mean - 3 sigma to mean + 3 sigma of 20 mismatch samples | 1.1295 to 1.1775 V | vaux, typical |
 | received peak, main leg alone, step just above V_aux | 54.8 to 58.8 mV, 0 PRBS errors at both steps | near_vaux, all five |
 | transmitter power in the PRBS run, and the receiving die's (preamplifier included) | 0.74 to 0.98 mW, and 0.74 (slow_cold) to 2.01 mW (fast_hot) | link, all five, both supply ends |
 | main pulse width at gm | 185 ps at 1.0 V, 102 ps at 1.32 V | pulse, typical |
-| time for the auxiliary gate to return after the droop ends | 28 to 61 ns (fast_hot) | droop, all five |
+| last pulse with the wrong auxiliary leg state after a 2 ns supply step through V_aux, 1.32 to 1.00 V and 1.00 to 1.32 V (limit 5 ns, open) | 6.8 to 11.1 ns and 3.6 to 5.7 ns | droop, all five |
+| the same for steps ending about 20 mV past V_aux (1.19 to 1.09 V and back) | 12.4 ns at typical, unsettled in 12 ns at the other corners | droop, all five |
+| detector current, transmitter idle at 1.20 V | 18.4 uA | droop, typical |
 | area of the drawn core | 4827 um2 | signoff run signoff/tx_core.toml |
 | residual at inp 1 ns after the last pulse | under 0.05 mV | pulse, all five |
 
@@ -182,7 +184,10 @@ DRC, LVS, its coil current into the coil model, and a planted layout fault.
 
 ## Status
 
-`signoff/pending` is empty: every row of the specification and every planted fault is built, and the
+`signoff/pending` holds the four project rows that ask the auxiliary leg to follow a 2 ns supply step
+through V_aux within 5 ns (design review X2): the drawn core follows the large steps in 3.6 to 11.1 ns
+and steps that end about 20 mV past V_aux more slowly (design notes, "Supply steps near V_aux
+settle in 7 to 14 ns"). Every row of the specification and every planted fault is built, and the
 last `signoff run` of each configuration ends in SIGNOFF PASS (clean-clone `.ci/run` at commit 27c25e3: 17 min 44 s on 8 cores, 67 unit tests passed, every planted fault caught). Every row that the
 specification states as extracted (energy ratio, received peak, coil current, drain overshoot), and
 the power row, are judged on the extracted transmitter core. One finding of the design review stays

@@ -128,6 +128,91 @@ still open say so.
   to 2.5 mV, give mean 1.154 V and sigma 5.3 mV, mean + 3 sigma 1.170 V. The detector draws 22 uW at
   typical instead of 13 uW, and its resistors take half the area.
 
+### Auxiliary leg 28 to 61 ns behind a supply step (design review X2; partly mended, open)
+- Symptom: after a 2 ns step from 1.32 to 1.00 V the auxiliary gate came back 28.4, 36.6, 38.7,
+  40.2 and 61.2 ns late at typical, slow, slow_cold, fast and fast_hot (old droop bench,
+  aux_return_ns, extracted core), so the leg misses a droop's first dip.
+- Cause: in a scratch deck of the detector alone (schematic, typical) the flip's gate s followed the
+  supply through the flip's own gate capacitance almost in the divider's ratio (0.82 of a step
+  up), so the flip's Vsg was final within the ramp. What lagged was the decision at x, with the
+  26.5u x 1.93u flip pair on it (8 ns up, 20 ns down), and behind it the tap t and the hold
+  reference d, each near 10 ns (about 1 pF of matched gates on 27 kohm, and the mirror's gates on
+  the reference diode). x itself holds only a few fF and follows the balance of flip and hold (the
+  hold is in triode at the low rail), so near V_aux the slowest of t, s and d sets the time.
+- Fix: the flip at a quarter of its area (two in series of 2 fingers 6.63u x 0.97u), the follower
+  at 9 fingers 1.03u x 1.17u (its length between the flip's and the old one, entry below), the
+  hold reference 196 um instead of 201 um to bring V_aux back. Divider and currents unchanged: the
+  transmitter draws 18.4 uA at 1.20 V with din idle (droop bench, typical, extracted), of which the
+  rest of the transmitter leaks 0.01 uA (0.7 uA at fast_hot; schematic, tx_pgr on its own supply).
+  New droop bench, extracted core, trim 01, at typical / slow / slow_cold / fast / fast_hot:
+  - full step 1.32 -> 1.00 V, from the supply passing 1.21 V to the last pulse without ga: 8.9 /
+    11.0 / 11.1 / 6.8 / 8.8 ns; the old core on the same bench 13.9 / 18.0 / 20.1 / 16.8 / 22.8 ns;
+  - step 1.19 -> 1.00 V: 7.6 / 10.7 / 10.7 / 7.4 / 8.4 ns; the old core never turned the leg on in
+    the 12 ns of that plateau, so its full step up that follows was not scored;
+  - full step up 1.00 -> 1.32 V, from 1.10 V to the last pulse with ga: 5.7 / 5.7 / 4.7 / 3.6 /
+    3.6 ns.
+  V_aux 1.1525 / 1.1375 / 1.110 / 1.125 / 1.125 V (vaux, extracted; the old core's 1.15 / 1.15 /
+  1.12 / 1.11 / 1.1125 V); 20 mismatch samples at typical: mean 1.1535 V, sigma 8.0 mV, mean + 3
+  sigma 1.1775 V, mean - 3 sigma 1.1295 V (old core: sigma 4.4 to 5.3 mV); crossings 1.0875 to
+  1.17 V (old core 1.0725 to 1.1825 V). V_aux moves 27.5 mV from 0 to 100 C at ss and none at ff.
+  The hysteresis (scratch deck, schematic, slow ramps) is 15 mV at typical and 13 to 16 mV at the
+  other corners but 7 mV at fast_hot, where it was 9.6 mV. The 5 ns rows stay open (entry "Supply
+  steps near V_aux settle in 7 to 14 ns").
+
+### Follower and hold currents raised together moved V_aux by 165 mV
+- Symptom: follower load and hold reference both halved, twice the currents (35 uA): the rising
+  threshold at typical went from 1.169 to 1.333 V (scratch, schematic). With the follower at 2.6
+  times and the hold at 2 times, typical came back to 1.177 V but fast_hot fell to 1.051 V.
+- Cause: the flip runs in moderate inversion (about 2.6 uA a square at 6 uA), where its Vsg grows
+  some 49 mV for each e-fold of current against the follower's 28 mV, and the two terms carry
+  different temperature slopes. The ratio principle holds only at the designed current densities.
+- Fix: speed taken from less capacitance at the same densities, not from more current.
+
+### A shorter flip alone, or a follower as short, moved V_aux at one process corner
+- Symptom: the flip at L 0.97 with the follower at L 1.56: fast_hot 60 mV below typical (falling
+  thresholds 1.069 and 1.129 V). Both at half length: slow_cold 63 mV below (1.049 and 1.112 V).
+- Cause: the n and p threshold shifts cancel only between devices of like length: against a long
+  follower the short flip keeps the PMOS's short-channel shift at ff, and two short devices keep
+  the NMOS's at ss, 0 C.
+- Fix: the follower at L 1.17, between the two: falling thresholds 1.111 to 1.155 V over the five
+  corners in the scratch deck, V_aux 1.110 to 1.1525 V on the extracted core. slow_cold now sits on
+  the corners' floor of 1.11 V, as fast did before.
+
+### A faster divider slowed the step down
+- Symptom: with the divider units at a quarter of their length (15 uA more) the small step down
+  took 8.0 ns instead of 4.6 ns, and the step up 7.4 ns instead of 7.8 ns (scratch, typical).
+- Cause: a lagging tap is a lead in the right direction for a falling supply: s stays high for a
+  moment and the flip weakens at once. The follower's source falls only through its 605 kohm load.
+- Fix: divider kept at 21 units of 28.6 um.
+
+### The detector slower drawn than on the schematic
+- Symptom: small step down 12.4 ns at typical on the extracted core, against about 4 ns in the
+  scratch deck on the schematic.
+- Cause: two things. x carries 8.3 fF of wiring (3.0 fF to d along the mirror's columns, 1.6 fF to
+  vss, 1.0 fF to en_b, the first stage's output, where it acts as Miller capacitance) against a few
+  fF of devices; the same capacitors on the schematic cost 1.3 to 1.9 ns on each small step. And
+  the scratch deck reached its small step from 1.32 V, so t and d still lagged in the helping
+  direction, while the droop bench starts it from a settled 1.19 V.
+- Fix: none yet. The x line kept away from the d line and from the en_b track is worth about 1 ns.
+
+### Supply steps near V_aux settle in 7 to 14 ns (open)
+- Symptom: droop bench, extracted core, trim 01: the small step 1.19 -> 1.09 V gave its last wrong
+  pulse 12.4 ns after the ramp began at typical and never settled within its 12 ns plateau at the
+  other four corners; the step 1.19 -> 1.00 V took 7.4 to 10.7 ns, and the small step up 7.2 ns at
+  typical. The same at trims 00 and 11 (slow and fast_hot). Rows aux_step_down_ns and
+  aux_step_up_ns fail and stand in signoff/pending.
+- Cause: a 100 mV step must pass both thresholds at every corner, and V_aux spreads 42 mV over the
+  corners with 15 mV of hysteresis, so it ends only about 20 mV past the threshold at the worst
+  corner. The flip sees 0.09 of that, under 2 mV, so the decision waits until t (27 kohm into
+  0.5 pF of follower gates, about 10 ns), d (the mirror's 1.2 pF on the reference diode) and s have
+  settled to within a millivolt. A compensated divider would need about 9.5 times the tap's 0.5 pF
+  across the two upper units, some 5 pF or 3300 um2 of MIM, two thirds of the core; settling the
+  three nodes in 1 to 2 ns by current alone costs about ten times the present 18 uA.
+- Fix: open. With 40 uA the three nodes must settle in 1 to 2 ns on far less capacitance: the
+  matched arrays are what carries it, and they are sized for mismatch (mean + 3 sigma is already
+  1.1775 V against 1.18 V). What is left is a smaller V_aux spread over the corners, which buys
+  overdrive, or a detector whose tap, reference and flip gate are low-impedance nodes.
+
 ## Gate logic and driver
 
 ### Narrow pulses lost in the buffer chains
