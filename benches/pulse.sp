@@ -8,7 +8,7 @@ vdin din_source 0 pwl(0 0 2.985n 0 3.015n {vdd} 3.985n {vdd} 4.015n 0 4.985n 0 5
 
 .control
 save v(vdd) v(vcm) v(xlink.inp) v(xlink.coil) v(xlink.xtx.xcore.gm) v(xlink.xtx.xcore.ga)
-+ v(xlink.xtx.xcore.gf) i(l.xlink.xcoil.ltx)
++ v(xlink.xtx.xcore.gu) v(xlink.xtx.xcore.gf) i(l.xlink.xcoil.ltx)
 tran 1p 15n 0 5p
 let received = v(xlink.inp) - v(vcm)
 let over = v(xlink.coil) - v(vdd)
@@ -17,8 +17,9 @@ wrdata pulse_waves.txt received coil_current
 let half = 0.5 * v(vdd)[1]
 
 * PER PULSE: PEAKS WHILE GM IS HIGH, AND THE OTHER GATES' EDGES AROUND GM'S
-* outside: how far the auxiliary gate's edges lie outside gm's (rise before, fall after);
-* early: how long before the last NMOS gate falls the flyback gate gf falls
+* outside: how far the auxiliary gates' edges (ga, lower leg; gu, upper leg) lie outside gm's (rise
+* before, fall after), the worst of both; early: how long before the last NMOS gate falls the
+* flyback gate gf falls
 let rx_peak = 1
 let coil_peak = 1
 let outside = -1e-9
@@ -55,28 +56,30 @@ foreach pulse 1 2 3 4 5 6 7 8
   let window_from = gm_rise - 0.3n
   let window_to = gm_fall + 0.3n
   let last_off = gm_fall
-  let ga_top = -1
-  meas tran ga_top max v(xlink.xtx.xcore.ga) from=$&window_from to=$&window_to
-  if ga_top > half
-    let ga_rise = -1
-    meas tran ga_rise when v(xlink.xtx.xcore.ga)=$&half rise=1 from=$&window_from to=$&window_to
-    let ga_fall = -1
-    meas tran ga_fall when v(xlink.xtx.xcore.ga)=$&half fall=1 from=$&ga_rise
-    if ga_fall < ga_rise
-      echo "ga pulse at gm pulse $pulse has no falling edge"
-      quit 1
-    end
-    let aux_pulses = aux_pulses + 1
-    let lead = gm_rise - ga_rise
-    let lag = ga_fall - gm_fall
-    if lead > outside
-      let outside = lead
-    end
-    if lag > outside
-      let outside = lag
-    end
-    if ga_fall > last_off
-      let last_off = ga_fall
+  foreach aux ga gu
+    let aux_top = -1
+    meas tran aux_top max v(xlink.xtx.xcore.$aux) from=$&window_from to=$&window_to
+    if aux_top > half
+      let aux_rise = -1
+      meas tran aux_rise when v(xlink.xtx.xcore.$aux)=$&half rise=1 from=$&window_from to=$&window_to
+      let aux_fall = -1
+      meas tran aux_fall when v(xlink.xtx.xcore.$aux)=$&half fall=1 from=$&aux_rise
+      if aux_fall < aux_rise
+        echo "$aux pulse at gm pulse $pulse has no falling edge"
+        quit 1
+      end
+      let aux_pulses = aux_pulses + 1
+      let lead = gm_rise - aux_rise
+      let lag = aux_fall - gm_fall
+      if lead > outside
+        let outside = lead
+      end
+      if lag > outside
+        let outside = lag
+      end
+      if aux_fall > last_off
+        let last_off = aux_fall
+      end
     end
   end
   let gf_fall = -1
@@ -112,7 +115,7 @@ let drain_over_mv = drain_over * 1000
 let resid_mv = resid * 1000
 let tp_ps = width * 1e12
 let flyback_early_ps = early * 1e12
-* with no auxiliary pulse (above the threshold supply) no gate lies outside gm
+* with no auxiliary pulse (above the threshold supplies) no gate lies outside gm
 if aux_pulses > 0
   let aux_gate_outside_ps = outside * 1e12
 else

@@ -591,11 +591,11 @@ proc row_bottom {x0 y0} {
 
     # pulse gate: stop_1 on the NMOS next to vss and on MPPULSEA, start_2 on the NMOS next to
     # pulse_b and on MPPULSEB, each pair with its gate contacts one above the other
-    fet b n MNPULSEB $x 2.835 0.13 6 {s k}
-    fet b p MPPULSEA $x 4.25 0.13 4
+    fet b n MNPULSEB $x 3.25 0.13 6 {s k}
+    fet b p MPPULSEA $x 4.5 0.13 4
     set xa [expr {$x + 3.57}]
-    fet b n MNPULSEA $xa 2.835 0.13 6 {k d}
-    fet b p MPPULSEB $xa 4.25 0.13 4
+    fet b n MNPULSEA $xa 3.25 0.13 6 {k d}
+    fet b p MPPULSEB $xa 4.5 0.13 4
     sources MNPULSEB MPPULSEA MPPULSEB
     strap pulse_stack MNPULSEB MNPULSEA
     set x [expr {[lindex $D(MNPULSEA,cols) end] + 0.75}]
@@ -642,11 +642,14 @@ proc row_bottom {x0 y0} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# TOP ROW: tx_pgr's logic, the pr latch and the aux_block NAND, then the GF stage
+# TOP ROW: tx_pgr's logic, the pr latch and the aux_block NAND, the prh latch, the up_block NAND
+# and the GU NOR, then the GF stage
 # ---------------------------------------------------------------------------------------------
 # tx_pgr's gain stages end in the pr NAND right above c_a1, so trig rises straight to it; pr runs
-# on into the pr latch, whose clear sits below it in the bottom row. GF is at the right edge, over
-# GA and GM, next to the flyback's gate.
+# on into the pr latch, whose clear sits below it in the bottom row. The prh latch has its clear in
+# this row, with pc risen from the bottom row; gu leaves on track 0 past GF and falls to the
+# driver beside the bottom row's end. GF is at the right edge, over GA and GM, next to the
+# flyback's gate.
 
 proc row_top {x0 y0 xgf} {
     global R D P
@@ -697,6 +700,35 @@ proc row_top {x0 y0 xgf} {
     sources MPBLOCKB MPBLOCKA
     set D(t,xblock) [expr {$x + 1.53}]
 
+    # prh latch as the pr latch, with its clear stack (pc and prh_b in series) in this row, then the
+    # up_block NAND and the gu NOR
+    set x [expr {$x + 2.28}]
+    series2 t n MNPRHCLEARB MNPRHCLEAR $x 2.0
+    set x [expr {$x + 2.28}]
+    set x [expr {[inv t MNPRHB MPPRHB $x 0.5 1 1.0 1] + 0.75}]
+    fet t n MNPRHSET $x 1.5 0.13 1
+    fet t n MNKEEPPRH [expr {$x + 1.02}] 0.3 0.13 1 {d s}
+    fet t p MPHOLDPRH [expr {$x + 1.02}] 0.8 0.13 1 {d s}
+    sources MNPRHSET MNKEEPPRH MPHOLDPRH
+    set x [expr {$x + 2.28}]
+    fet t n MNPRHSEEN $x 0.15 0.13 1
+    fet t p MPPRHSEEN $x 0.3 0.13 1
+    sources MNPRHSEEN MPPRHSEEN
+    set x [expr {$x + 1.26}]
+    series2 t n MNUPBLOCKB MNUPBLOCKA $x 1.0
+    fet t p MPUPBLOCKB $x 1.0 0.13 1
+    fet t p MPUPBLOCKA [expr {$x + 1.02}] 1.0 0.13 1
+    sources MPUPBLOCKB MPUPBLOCKA
+    set x [expr {$x + 2.28}]
+    # gu = NOR(pulse_b, up_block), as the ga NOR at 0.6 of its widths
+    fet t n MNGU $x 3.15 0.13 2
+    fet t n MNGUBLOCK [expr {$x + 1.53}] 2.0 0.13 1
+    fet t p MPGU $x 2.7 0.13 2 {k d}
+    fet t p MPGUBLOCK [expr {$x + 1.53}] 2.7 0.13 4 {k s}
+    sources MNGU MNGUBLOCK MPGUBLOCK
+    strap gu_stack MPGU MPGUBLOCK
+    if {[lindex $D(MPGUBLOCK,cols) end] + 0.75 > $xgf} {puts stderr "top row: gu NOR runs into the gf stage"; exit 1}
+
     # gf stage against the right edge, over GA and GM
     set x [inv t MNGF MPGF $xgf 2.1 6 3.335 6]
     set R(t,x1) [expr {$x + 0.6}]
@@ -712,25 +744,40 @@ proc row_top {x0 y0 xgf} {
     net t pr_b 2 MNPRB.d MPPRB.d
     net t pr_seen_b 3 MNPRSET.d MNKEEPPR.d MPHOLDPR.d MNPRSEEN.g MPPRSEEN.g MNBLOCKA.g MPBLOCKA.g
     net t pr_seen 0 MNPRSEEN.d MPPRSEEN.d MNKEEPPR.g MPHOLDPR.g
-    net t aux_en 6 <$x0 MNBLOCKB.g MPBLOCKB.g
+    net t aux_en 6 <$x0 MNBLOCKB.g MPBLOCKB.g MNUPBLOCKB.g MPUPBLOCKB.g
     net t aux_block 2 MNBLOCKA.d MPBLOCKB.d MPBLOCKA.d
     net t gf 1 MNGF.d MPGF.d >$R(t,x1)
-    net t pulse_b 3 MNGF.g MPGF.g
+    net t pulse_b 3 MNGU.g MPGU.g0 MNGF.g MPGF.g
+    # prh latch: pc comes up from the bottom row at x 18; prh is tied to pr on track 1 until tx_pgr's
+    # upper detector drives it (cut the tie then)
+    net t pc 0 MNPRHCLEAR.g <18.0
+    net t prh 1 MNPRHB.g MPPRHB.g MNPRHSET.g
+    lassign $P(t,pr) xa xb y
+    lassign $P(t,prh) xc xd y
+    rect metal3 $xb [expr {$y - 0.13}] $xc [expr {$y + 0.13}]
+    lappend R(t,tracks) [list prh 1 $xb $xc]
+    net t prh_b 5 MNPRHB.d MPPRHB.d MNPRHCLEARB.g
+    net t prh_seen 3 MNPRHCLEAR.d MNKEEPPRH.g MPHOLDPRH.g MNPRHSEEN.d MPPRHSEEN.d
+    net t prh_seen_b 0 MNPRHSET.d MNKEEPPRH.d MPHOLDPRH.d MNPRHSEEN.g MPPRHSEEN.g MNUPBLOCKA.g MPUPBLOCKA.g
+    net t up_block 1 MNUPBLOCKA.d MPUPBLOCKB.d MPUPBLOCKA.d MNGUBLOCK.g MPGUBLOCK.g0
+    # gu runs past the gf stage to its riser beside the bottom row's end (TOP)
+    net t gu 0 MNGU.d MPGU.d MNGUBLOCK.d >[expr {$R(b,x1) - 0.65}]
     net t s 2 <$x0 r_mp_hyst.g
     endrow t
 }
 
 # ---------------------------------------------------------------------------------------------
-# DRIVER: main leg (rppd + NMOS), auxiliary leg, flyback PMOS
+# DRIVER: main leg, lower and upper auxiliary legs (rppd + NMOS each), flyback PMOS
 # ---------------------------------------------------------------------------------------------
-# Peak currents: main leg 12 mA, auxiliary 12 mA, flyback the coil current from coil to vdd.
-# Limits (process specification, maximum current densities): Metal1 1 mA/um, Metal2-5 2 mA/um,
-# TopMetal1 15 mA/um, via1-4 0.4 mA a cut, TopVia1 1.4 mA a cut, rppd 1.2 mA/um.
-# Rails, plates and straps carry the peak at those limits, and the stacks have the cuts for it. A
-# finger column carries up to 6 mA at the peak, about a tenth of that on average at 1 Gb/s.
-# The NMOS gates are contacted above the channels, at the height of the bottom row's tracks; the
-# flyback's gate below its channels, at the height of the top row's tracks. gm, ga and gf come in
-# on Metal3 from the left.
+# Peak currents: main leg 5.6 mA (alone at 1.32 V, fast), the three legs 9.4 mA at 1.0 V, flyback
+# the coil current from coil to vdd. Limits (process specification, maximum current densities): Metal1
+# 1 mA/um, Metal2-5 2 mA/um, TopMetal1 15 mA/um, via1-4 0.4 mA a cut, TopVia1 1.4 mA a cut, rppd
+# 1.2 mA/um. Rails, plates and straps carry the peak at those limits, and the stacks have the cuts
+# for it. A finger column carries up to 6 mA at the peak, about a tenth of that on average at 1 Gb/s.
+# The three legs stand side by side at a pitch of W/3, each resistor over its NMOS. The NMOS gates
+# are contacted above the channels, at the height of the bottom row's tracks; the flyback's gate
+# below its channels, at the height of the top row's tracks. gm, ga, gu and gf come in on Metal3
+# from the left.
 
 proc gate_in {dev ytrack} {
     global D
@@ -744,68 +791,70 @@ proc gate_in {dev ytrack} {
     return $x
 }
 
-proc drv {x0 y0 ygm yga ygf ytop} {
-    global D
+# LEGS: one row a leg, left to right: NMOS, rppd, gate, finger width, fingers, rppd w and l
+proc drv {x0 y0 ytracks ygf ytop} {
+    global D LEGS
     set W 22.0
-    # NMOS ROW: channels 3.1 to 8.1 over the vss rail, gate contacts above
-    mos mnmain n [expr {$x0 + 5.5 - 1.02}] [expr {$y0 + 5.6}] 5.0 0.13 4 t s 100
-    mos mnaux n [expr {$x0 + 16.5 - 1.02}] [expr {$y0 + 5.6}] 5.0 0.13 4 t s 100
-    # RESISTORS, bottom heads level
     set yh [expr {$y0 + 10.6}]
-    res rmain [expr {$x0 + 5.5}] [expr {$yh + 3.7 + 0.24}] 10 7.4
-    res raux [expr {$x0 + 16.5}] [expr {$yh + 1.8 + 0.24}] 10 3.6
-    foreach r {rmain raux} {
-        extblock $r [expr {$D($r,x1) - 0.25}] [expr {$D($r,hb) - 0.37}] [expr {$D($r,x2) + 0.25}] [expr {$D($r,ht) + 0.37}]
+    set k 0
+    foreach leg $LEGS {
+        lassign $leg dev res gate wf nf wr lr
+        set cx [expr {$x0 + $W / 6.0 + $k * $W / 3.0}]
+        # NMOS: channel tops at 8.1 over the vss rail, gate contacts above
+        mos $dev n [expr {$cx - $nf * 0.255}] [expr {$y0 + 8.1 - $wf / 2.0}] $wf 0.13 $nf t s 100
+        # rppd over it, bottom heads level
+        res $res $cx [expr {$yh + $lr / 2.0 + 0.24}] $wr $lr
+        extblock $res [expr {$D($res,x1) - 0.25}] [expr {$D($res,hb) - 0.37}] [expr {$D($res,x2) + 0.25}] [expr {$D($res,ht) + 0.37}]
+        incr k
     }
-    # FLYBACK PMOS, channels 21.5 to 27.0, gate contacts below
-    mos mpfly p [expr {$x0 + 5.5 - 3.06}] [expr {$y0 + 21.5 + 2.75}] 5.5 0.13 12 b s 100
+    # FLYBACK PMOS in the middle, channels 21.5 to 27.0, gate contacts below
+    mos mpfly p [expr {$x0 + $W / 2.0 - 3.06}] [expr {$y0 + 21.5 + 2.75}] 5.5 0.13 12 b s 100
 
     # vss rail, 2.4 um of Metal1 and Metal2 (7 mA sideways), ties under it
     rail ptap $x0 $y0 [expr {$x0 + $W}] [expr {$y0 + 2.4}]
-    foreach dev {mnmain mnaux} {
+    foreach dev [lmap leg $LEGS {lindex $leg 0}] {
         foreach x [cols $dev s] {
             wire metal2 0.26 $x $D($dev,yc) $x [expr {$y0 + 1.2}]
         }
     }
-    # source plates under the NMOS, Metal2 + Metal3 as wide as the device (2.3 um: 9 mA)
-    foreach dev {mnmain mnaux} {
+    foreach leg $LEGS {
+        lassign $leg dev res gate
+        # source plate under the NMOS, Metal2 + Metal3 as wide as the device (2.3 um: 9 mA)
         set px1 [expr {[lindex $D($dev,cols) 0] - 0.15}]
         set px2 [expr {[lindex $D($dev,cols) end] + 0.15}]
         set py2 [expr {$D($dev,yb) - 0.18}]
         rect metal2 $px1 [expr {$y0 + 2.0}] $px2 $py2
         via 2 [expr {$px1 + 0.05}] [expr {$y0 + 0.4}] [expr {$px2 - 0.05}] [expr {$py2 - 0.05}]
-    }
-
-    # sink and aux_d straps: Metal2 + Metal3, 1.8 um (7 mA sideways each way)
-    foreach {dev res} {mnmain rmain mnaux raux} {
+        # drain strap to the resistor's bottom head: Metal2 + Metal3, 1.8 um, as wide as the bar
         set sy1 [expr {$D($dev,yt) + 0.65}]
         set sy2 [expr {$D($res,hb) + 0.2}]
-        rect metal2 [expr {$D($res,x1)}] $sy1 $D($res,x2) $sy2
+        rect metal2 $D($res,x1) $sy1 $D($res,x2) $sy2
         via 2 [expr {$D($res,x1) + 0.1}] [expr {$sy1 + 0.1}] [expr {$D($res,x2) - 0.1}] [expr {$sy2 - 0.1}]
         foreach x [cols $dev d] {
             wire metal2 0.26 $x $D($dev,yc) $x $sy2
         }
+        # gate: its Metal3 track from the left, onto the gate bar's left end
+        set D(drv,$gate) [gate_in $dev [dict get $ytracks $gate]]
     }
-
-    # gates: Metal3 tracks from the left, onto each gate bar's left end
-    set D(drv,gm) [gate_in mnmain $ygm]
-    set D(drv,ga) [gate_in mnaux $yga]
     set D(drv,gf) [gate_in mpfly $ygf]
 
-    # coil: resistor top heads and flyback drains on Metal2 plates, stacked to a TopMetal1 plate
-    set cy1 [expr {$D(rmain,ht) - 0.2}]
+    # coil: each resistor's top head on a Metal2 plate up to the flyback drains, stacked to one
+    # TopMetal1 plate
     set cy2 [expr {$D(mpfly,yb) - 0.9}]
-    rect metal2 $D(rmain,x1) $cy1 $D(rmain,x2) $cy2
+    set cy1 $cy2
+    foreach leg $LEGS {
+        set res [lindex $leg 1]
+        set y1 [expr {$D($res,ht) - 0.2}]
+        set cy1 [expr {min($cy1, $y1)}]
+        rect metal2 $D($res,x1) $y1 $D($res,x2) $cy2
+        stack 2 6 [expr {$D($res,x1) + 0.1}] [expr {$y1 + 0.4}] [expr {$D($res,x2) - 0.1}] [expr {$cy2 - 0.1}]
+    }
     foreach x [cols mpfly d] {
         wire metal2 0.26 $x $D(mpfly,yc) $x $cy2
     }
-    stack 2 6 [expr {$D(rmain,x1) + 0.1}] [expr {$cy1 + 0.4}] [expr {$D(rmain,x2) - 0.1}] [expr {$cy2 - 0.1}]
-    set ay1 [expr {$D(raux,ht) - 0.2}]
-    set ay2 [expr {$ay1 + 1.5}]
-    rect metal2 $D(raux,x1) $ay1 $D(raux,x2) $ay2
-    stack 2 6 [expr {$D(raux,x1) + 0.1}] [expr {$ay1 + 0.4}] [expr {$D(raux,x2) - 0.1}] [expr {$ay2 - 0.1}]
-    rect metal6 $x0 [expr {$ay1 - 0.1}] [expr {$x0 + $W}] [expr {$cy2 + 0.2}]
-    set D(drv,coil) [list [expr {$x0 + $W - 1.0}] [expr {$ay1 - 0.1}] [expr {$x0 + $W}] [expr {$cy2 + 0.2}]]
+    rect metal2 [expr {$x0 + 0.5}] [expr {$cy2 - 1.0}] [expr {$x0 + $W - 0.5}] $cy2
+    rect metal6 $x0 [expr {$cy1 - 0.1}] [expr {$x0 + $W}] [expr {$cy2 + 0.2}]
+    set D(drv,coil) [list [expr {$x0 + $W - 1.0}] [expr {$cy1 - 0.1}] [expr {$x0 + $W}] [expr {$cy2 + 0.2}]]
 
     # vdd rail over the flyback up to the core's top line, ties in the n-well, sources up into it
     set vy1 [expr {$D(mpfly,yt) + 0.8}]
@@ -1070,21 +1119,32 @@ proc pgr_analog {x0 y0 xr} {
 # TOP
 # ---------------------------------------------------------------------------------------------
 # BAND: the two logic rows and the driver
+# driver legs (drv): NMOS, rppd, gate, finger width, fingers, rppd w and l
+set LEGS {
+    {mnmain rmain gm 5.0 4 6.5 7.8}
+    {mnaux raux ga 5.0 4 6.5 2.6}
+    {mnup rup gu 3.0 4 6.5 2.6}
+}
 row_bottom 0 0
 row_top 0 [expr {$R(b,ytop) + 0.3}] [lindex $D(MNGA,cols) 0]
 set xd [expr {$R(b,x1) + 0.6}]
-drv $xd 0 [lindex $P(b,gm) 2] [lindex $P(b,ga) 2] [lindex $P(t,gf) 2] $R(t,ytop)
+# gu comes down beside the bottom row's end onto the height of its track 0
+set xgu [expr {$R(b,x1) - 0.65}]
+drv $xd 0 [dict create gm [lindex $P(b,gm) 2] ga [lindex $P(b,ga) 2] gu [trk b 0]] \
+    [lindex $P(t,gf) 2] $R(t,ytop)
 set xe [expr {$xd + $D(drv,w)}]
 foreach {r n} {b gm b ga t gf} {
     lassign $P($r,$n) xa xb y
     rect metal3 $xb [expr {$y - 0.13}] [expr {$D(drv,$n) + 0.2}] [expr {$y + 0.13}]
 }
+riser $xgu [trk b 0] [lindex $P(t,gu) 2]
+rect metal3 [expr {$xgu - 0.2}] [expr {[trk b 0] - 0.13}] [expr {$D(drv,gu) + 0.2}] [expr {[trk b 0] + 0.13}]
 
 # RISERS BETWEEN THE ROWS: trig to the pr NAND, pr_b and pr_seen to the pr latch's clear,
-# aux_block down to GA, pulse_b up to GF
+# aux_block down to GA, pulse_b up to GF and GU, pc up to the prh latch's clear
 foreach {n x} [list trig $D(t,xtrig) pr_b [lindex $D(MNPRCLEARB,cols) 0] \
                    pr_seen [lindex $D(MNPRCLEAR,cols) 1] pulse_b [lindex $D(MNGA,cols) 0] \
-                   aux_block [lindex $D(MNGABLOCK,cols) 1]] {
+                   aux_block [lindex $D(MNGABLOCK,cols) 1] pc 18.0] {
     extend b $n $x
     extend t $n $x
     riser $x [lindex $P(b,$n) 2] [lindex $P(t,$n) 2]
@@ -1179,7 +1239,7 @@ pin coil metal6 {*}$D(drv,coil)
 pin vdd metal6 [expr {$xe - 2.0}] [expr {$ytop - 1.8}] $xe $ytop
 pin vss metal6 [expr {$xe - 2.0}] 0 $xe 2.4
 # INNER NETS for probes, by their flattened schematic names
-foreach {r n} {b pc t pr b gm b ga t gf} {
+foreach {r n} {b pc t pr b gm b ga t gu t gf} {
     lassign $P($r,$n) xa xb y
     tag $n metal3 [expr {$xa + 0.3}] $y
 }

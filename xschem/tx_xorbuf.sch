@@ -6,12 +6,14 @@ S {}
 E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=pc}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=pr}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=aux_en}
-C {opin.sym} -400 120 0 0 {name=p4 lab=gm}
-C {opin.sym} -400 160 0 0 {name=p5 lab=ga}
-C {opin.sym} -400 200 0 0 {name=p6 lab=gf}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=vss}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=prh}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=aux_en}
+C {opin.sym} -400 160 0 0 {name=p5 lab=gm}
+C {opin.sym} -400 200 0 0 {name=p6 lab=ga}
+C {opin.sym} -400 240 0 0 {name=p7 lab=gu}
+C {opin.sym} -400 280 0 0 {name=p8 lab=gf}
+C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
 T {pc is a 60-110 ps pulse, too short to pass through a fan-out chain in this process. Its two edges set two latches (start, stop)} -400 -500 0 0 0.3 0.3 {}
 T {whose outputs are wide, so the chains carry edges only; the pulse is formed again at one gate (pulse_b) in front of the drivers.} -400 -460 0 0 0.3 0.3 {}
 T {The start and stop latches have one idle state (soft pull-ups, clears driven at idle), so the operating point is unique. The pr latch keeps its state on purpose; the first pc sets or clears it.} -400 -420 0 0 0.3 0.3 {}
@@ -155,26 +157,26 @@ N 1740 780 1780 780 {lab=stop}
 N 1820 780 1860 780 {lab=stop_1}
 C {lab_pin.sym} 1740 780 0 0 {name=l63 lab=stop}
 C {lab_pin.sym} 1860 780 0 1 {name=l64 lab=stop_1}
-T {PULSE GATE AND GATE DRIVERS: GM AND GF FROM ONE NODE, FAN-OUT ABOUT 2} 0 1340 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPPULSEA w=17u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PULSE GATE AND GATE DRIVERS: GM AND GF FROM ONE NODE, FAN-OUT ABOUT 2.2} 0 1340 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPPULSEA w=18u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l65 lab=pulse_b}
 C {lab_pin.sym} -20 1500 0 0 {name=l66 lab=stop_1}
 C {lab_pin.sym} 20 1470 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 20 1500 0 1 {name=l68 lab=vdd}
 T {stop_1 ends the pulse} 110 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=MNPULSEA w=17u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=MNPULSEA w=19.5u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 1 {name=l69 lab=pulse_b}
 C {lab_pin.sym} -20 1700 0 0 {name=l70 lab=start_2}
 C {lab_pin.sym} 20 1730 0 1 {name=l71 lab=pulse_stack}
 C {lab_pin.sym} 20 1700 0 1 {name=l72 lab=vss}
 T {start_2 nearest the output: pulse_b falls without first draining the stack node} 110 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=MPPULSEB w=17u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=MPPULSEB w=18u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1530 0 1 {name=l73 lab=pulse_b}
 C {lab_pin.sym} 580 1500 0 0 {name=l74 lab=start_2}
 C {lab_pin.sym} 620 1470 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 620 1500 0 1 {name=l76 lab=vdd}
-T {fan-out 2 into 69u of drivers} 710 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1700 0 0 {name=MNPULSEB w=17u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fan-out 2.2 into 81u of gate drivers (gm, gf, ga, gu); 17u before gu: gm a 0.88 V runt at 1.0 V on the schematic with gu added} 710 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1700 0 0 {name=MNPULSEB w=19.5u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1670 0 1 {name=l77 lab=pulse_stack}
 C {lab_pin.sym} 580 1700 0 0 {name=l78 lab=stop_1}
 C {lab_pin.sym} 620 1730 0 1 {name=l79 lab=vss}
@@ -316,3 +318,107 @@ C {lab_pin.sym} 3580 2500 0 0 {name=l166 lab=pr}
 C {lab_pin.sym} 3620 2530 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 3620 2500 0 1 {name=l168 lab=vss}
 T {pr inverted} 3710 2490 0 0 0.2 0.2 {}
+T {PRH LATCH: THE PR LATCH AGAIN FOR THE UPPER DETECTOR'S PULSE PRH, WHICH DIES BELOW V_HI} 0 3540 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=MNPRHSET w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3870 0 1 {name=l201 lab=prh_seen_b}
+C {lab_pin.sym} -20 3900 0 0 {name=l202 lab=prh}
+C {lab_pin.sym} 20 3930 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 20 3900 0 1 {name=l204 lab=vss}
+T {set, as the pr latch's} 110 3890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3700 0 0 {name=MPHOLDPRH w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3730 0 1 {name=l205 lab=prh_seen_b}
+C {lab_pin.sym} 580 3700 0 0 {name=l206 lab=prh_seen}
+C {lab_pin.sym} 620 3670 0 1 {name=l207 lab=vdd}
+C {lab_pin.sym} 620 3700 0 1 {name=l208 lab=vdd}
+T {latch feedback, as MPHOLDPR} 710 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3700 0 0 {name=MPUPBLOCKA w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3730 0 1 {name=l209 lab=up_block}
+C {lab_pin.sym} 1180 3700 0 0 {name=l210 lab=prh_seen_b}
+C {lab_pin.sym} 1220 3670 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 1220 3700 0 1 {name=l212 lab=vdd}
+T {upper leg blocked: disabled or prh seen} 1310 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3900 0 0 {name=MNUPBLOCKA w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 3870 0 1 {name=l213 lab=up_block}
+C {lab_pin.sym} 1180 3900 0 0 {name=l214 lab=prh_seen_b}
+C {lab_pin.sym} 1220 3930 0 1 {name=l215 lab=up_block_stack}
+C {lab_pin.sym} 1220 3900 0 1 {name=l216 lab=vss}
+T {as the PMOS; static gu gate load} 1310 3890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3700 0 0 {name=MPUPBLOCKB w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 3730 0 1 {name=l217 lab=up_block}
+C {lab_pin.sym} 1780 3700 0 0 {name=l218 lab=aux_en}
+C {lab_pin.sym} 1820 3670 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 1820 3700 0 1 {name=l220 lab=vdd}
+T {aux_en low blocks gu too} 1910 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3900 0 0 {name=MNUPBLOCKB w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 3870 0 1 {name=l221 lab=up_block_stack}
+C {lab_pin.sym} 1780 3900 0 0 {name=l222 lab=aux_en}
+C {lab_pin.sym} 1820 3930 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 1820 3900 0 1 {name=l224 lab=vss}
+T {series pair} 1910 3890 0 0 0.2 0.2 {}
+T {GU GATE: NOR OF PULSE_B AND THE UPPER BLOCK, MADE AS GA} 0 4140 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4300 0 0 {name=MPGUBLOCK w=10.8u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4330 0 1 {name=l225 lab=gu_stack}
+C {lab_pin.sym} -20 4300 0 0 {name=l226 lab=up_block}
+C {lab_pin.sym} 20 4270 0 1 {name=l227 lab=vdd}
+C {lab_pin.sym} 20 4300 0 1 {name=l228 lab=vdd}
+T {as MPGABLOCK at 0.6: gu drives the 12u upper switch} 110 4290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4500 0 0 {name=MPGU w=5.4u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4530 0 1 {name=l229 lab=gu}
+C {lab_pin.sym} -20 4500 0 0 {name=l230 lab=pulse_b}
+C {lab_pin.sym} 20 4470 0 1 {name=l231 lab=gu_stack}
+C {lab_pin.sym} 20 4500 0 1 {name=l232 lab=vdd}
+T {as MPGA at 0.6} 110 4490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 4500 0 0 {name=MNGU w=6.3u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 4470 0 1 {name=l233 lab=gu}
+C {lab_pin.sym} 580 4500 0 0 {name=l234 lab=pulse_b}
+C {lab_pin.sym} 620 4530 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 620 4500 0 1 {name=l236 lab=vss}
+T {as MNGA at 0.6: gu falls ahead of gm} 710 4490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4500 0 0 {name=MNGUBLOCK w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 4470 0 1 {name=l237 lab=gu}
+C {lab_pin.sym} 1180 4500 0 0 {name=l238 lab=up_block}
+C {lab_pin.sym} 1220 4530 0 1 {name=l239 lab=vss}
+C {lab_pin.sym} 1220 4500 0 1 {name=l240 lab=vss}
+T {holds gu low when blocked, as MNGABLOCK at 0.6} 1310 4490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3900 0 0 {name=MNKEEPPRH w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 3870 0 1 {name=l241 lab=prh_seen_b}
+C {lab_pin.sym} 2380 3900 0 0 {name=l242 lab=prh_seen}
+C {lab_pin.sym} 2420 3930 0 1 {name=l243 lab=vss}
+C {lab_pin.sym} 2420 3900 0 1 {name=l244 lab=vss}
+T {as MNKEEPPR} 2510 3890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 3700 0 0 {name=MPPRHSEEN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 3730 0 1 {name=l245 lab=prh_seen}
+C {lab_pin.sym} 2980 3700 0 0 {name=l246 lab=prh_seen_b}
+C {lab_pin.sym} 3020 3670 0 1 {name=l247 lab=vdd}
+C {lab_pin.sym} 3020 3700 0 1 {name=l248 lab=vdd}
+T {as MPPRSEEN} 3110 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 3900 0 0 {name=MNPRHSEEN w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 3870 0 1 {name=l249 lab=prh_seen}
+C {lab_pin.sym} 2980 3900 0 0 {name=l250 lab=prh_seen_b}
+C {lab_pin.sym} 3020 3930 0 1 {name=l251 lab=vss}
+C {lab_pin.sym} 3020 3900 0 1 {name=l252 lab=vss}
+T {as MNPRSEEN} 3110 3890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=MNPRHCLEAR w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3670 0 1 {name=l253 lab=prh_seen}
+C {lab_pin.sym} -20 3700 0 0 {name=l254 lab=pc}
+C {lab_pin.sym} 20 3730 0 1 {name=l255 lab=prh_clear_stack}
+C {lab_pin.sym} 20 3700 0 1 {name=l256 lab=vss}
+T {clear while pc is high and prh absent, as MNPRCLEAR} 110 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3820 0 0 {name=MNPRHCLEARB w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3790 0 1 {name=l257 lab=prh_clear_stack}
+C {lab_pin.sym} -20 3820 0 0 {name=l258 lab=prh_b}
+C {lab_pin.sym} 20 3850 0 1 {name=l259 lab=vss}
+C {lab_pin.sym} 20 3820 0 1 {name=l260 lab=vss}
+T {and only when prh is absent} 110 3810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 3700 0 0 {name=MPPRHB w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 3730 0 1 {name=l261 lab=prh_b}
+C {lab_pin.sym} 3580 3700 0 0 {name=l262 lab=prh}
+C {lab_pin.sym} 3620 3670 0 1 {name=l263 lab=vdd}
+C {lab_pin.sym} 3620 3700 0 1 {name=l264 lab=vdd}
+T {prh inverted; prh sees 3 um of gate, as pr does} 3710 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 3900 0 0 {name=MNPRHB w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 3870 0 1 {name=l265 lab=prh_b}
+C {lab_pin.sym} 3580 3900 0 0 {name=l266 lab=prh}
+C {lab_pin.sym} 3620 3930 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 3620 3900 0 1 {name=l268 lab=vss}
+T {prh inverted} 3710 3890 0 0 0.2 0.2 {}
