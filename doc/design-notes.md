@@ -310,6 +310,137 @@ still open say so.
 - Fix: none yet. ga's stop must come no later than gm's, from gm's own falling edge or a faster ga
   path, in the schematic and the layout.
 
+### Second auxiliary leg: sizing
+Three legs in tx_drv, each an rppd and an NMOS: the main leg (gm) alone above V_hi, an upper leg
+(gu) below V_hi and a lower leg (ga) below V_lo. tx_xorbuf makes gu from prh as it makes ga from pr:
+a second pr latch, an up_block NAND with aux_en, and NOR(pulse_b, up_block). tx_pgr's upper detector
+is not built yet, so tx_core ties prh to pr and both auxiliary legs fire together below V_aux.
+- Sizes: main 310 ohm (rppd 6.5u x 7.8u) with a 20u switch; lower 100 ohm (6.5u x 2.6u) with a 20u
+  switch and ga's NOR as before; upper 100 ohm (6.5u x 2.6u) with a 12u switch and its NOR at 0.6 of
+  ga's; the pulse gate 19.5u NMOS / 18u PMOS. The drawn core keeps its area, 4827 um2: the legs
+  stand at a third of the driver's width each, the prh latch and the gu NOR in the top row's empty
+  middle.
+- How measured: a scratch deck (not committed) on the extracted three-leg core, its latch inputs
+  forced by rewriting the gates of pr's loads in a copy of the netlist (main alone: both held high;
+  main + upper: prh low; all three: both low), alternating data at 1 Gb/s, supply energy over four
+  bits in steady state, as the energy bench does. Energy per bit in pJ:
+
+| corner | state | 1.00 | 1.04 | 1.08 | 1.12 | 1.16 | 1.20 | 1.24 | 1.28 | 1.32 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | main | 1.127 | 1.191 | 1.258 | 1.327 | 1.428 | 1.505 | 1.586 | 1.670 | 1.759 |
+|  | main + upper | 1.369 | 1.441 | 1.516 | 1.593 | 1.704 | 1.786 | 1.874 | 1.965 | 2.061 |
+|  | all three | 1.694 | 1.764 | 1.835 | 1.909 | 2.022 | 2.103 | 2.191 | 2.285 | 2.384 |
+| slow | main | 1.166 | 1.230 | 1.298 | 1.369 | 1.471 | 1.550 | 1.631 | 1.715 | 1.803 |
+|  | main + upper | 1.430 | 1.509 | 1.589 | 1.671 | 1.786 | 1.876 | 1.967 | 2.062 | 2.160 |
+|  | all three | 1.832 | 1.919 | 2.006 | 2.091 | 2.212 | 2.302 | 2.394 | 2.491 | 2.592 |
+| slow_cold | main | 1.210 | 1.265 | 1.325 | 1.417 | 1.485 | 1.556 | 1.631 | 1.709 | 1.791 |
+|  | main + upper | 1.506 | 1.574 | 1.644 | 1.749 | 1.823 | 1.901 | 1.982 | 2.066 | 2.155 |
+|  | all three | 1.961 | 2.030 | 2.093 | 2.195 | 2.259 | 2.326 | 2.399 | 2.478 | 2.562 |
+| fast | main | 1.063 | 1.127 | 1.195 | 1.294 | 1.370 | 1.451 | 1.535 | 1.623 | 1.716 |
+|  | main + upper | 1.241 | 1.312 | 1.385 | 1.493 | 1.574 | 1.660 | 1.750 | 1.844 | 1.946 |
+|  | all three | 1.448 | 1.520 | 1.595 | 1.709 | 1.792 | 1.882 | 1.978 | 2.077 | 2.184 |
+| fast_hot | main | 1.045 | 1.115 | 1.189 | 1.294 | 1.375 | 1.460 | 1.549 | 1.643 | 1.740 |
+|  | main + upper | 1.209 | 1.287 | 1.369 | 1.485 | 1.573 | 1.667 | 1.764 | 1.866 | 1.971 |
+|  | all three | 1.408 | 1.492 | 1.579 | 1.704 | 1.798 | 1.899 | 2.001 | 2.111 | 2.225 |
+
+- Composite ratio (all three below V_lo, main + upper up to V_hi, main alone above), with a live
+  detector's own charge added (below), for V_hi in 1.18-1.20 / 1.20-1.24 / 1.24-1.26 V:
+
+| corner | V_lo 1.06-1.08 | V_lo 1.08-1.12 | V_lo 1.12-1.14 |
+|---|---|---|---|
+| typical | 1.181 / 1.181 / 1.237 | 1.185 / 1.138 / 1.177 | 1.232 / 1.169 / 1.127 |
+| slow | 1.204 / 1.195 / 1.239 | 1.259 / 1.196 / 1.187 | 1.312 / 1.246 / 1.184 |
+| slow_cold | 1.269 / 1.221 / 1.221 | 1.309 / 1.248 / 1.190 | 1.372 / 1.309 / 1.248 |
+| fast | 1.263 / 1.263 / 1.264 | 1.225 / 1.225 / 1.226 | 1.225 / 1.225 / 1.226 |
+| fast_hot | 1.295 / 1.295 / 1.295 | 1.277 / 1.277 / 1.277 | 1.277 / 1.277 / 1.277 |
+
+- What holds 1.25: at typical the whole box (1.127 to 1.237); at slow all but V_hi 1.18-1.20 with
+  V_lo above 1.08 V; at slow_cold V_hi above 1.20 V with V_lo up to 1.12 V, and V_lo 1.12-1.14 only
+  with V_hi 1.24-1.26; at fast V_lo above 1.08 V (1.225), not below (1.263); at fast_hot no cell
+  (1.277 to 1.295). The nominal cell (V_lo
+  1.08-1.12, V_hi 1.20-1.24) reads 1.138 / 1.196 / 1.248 / 1.225 / 1.277. With prh tied to pr (both
+  legs below V_aux, as built now) the ratio is 1.25 to 1.44 (V_aux at 1.10 or 1.14 V).
+- Other figures, the same deck: main alone at 1.20 V, received peak 45.5 (slow) to 49.4 mV, at 1.12 V
+  42.0 (slow) to 45.8 mV; drain above vdd at 1.32 V, main alone, 79 to 100 mV, 93 and 101 mV at ss
+  with bcs passives (100 and 0 C), 85 and 88 mV at ff with wcs; all three at 1.0 V at ff with wcs,
+  8.34 and 8.81 mA and 78 and 82 mV. Main + upper at typical, 1.2 V, in the power bench's window:
+  1.786 pJ forced, about 1.81 with prh's latch input live (1.85 mW target). Pulse bench, extracted
+  core, all five corners (signoff sim, 10 runs): received peak at 1.0 V 55.7 (slow_cold) to 79.3 mV,
+  coil current 8.07 (slow) to 9.39 mA, drain above vdd at 1.32 V 79.6 to 99.9 mV (fast_hot), ga and
+  gu inside gm by 8.5 to 12.2 ps at 1.0 V, gf falling 1.4 to 8.8 ps after the last NMOS gate. Power
+  bench, typical: 1.549 mW (upper leg off at 1.2 V while prh follows pr). tx_core sign-off: coil
+  current 8.58 to 9.68 mA.
+
+### gm a runt once the gu NOR hung on pulse_b
+- Symptom: with gu's NOR a copy of ga's on pulse_b, gm reached 0.88 V at typical, 1.0 V (schematic,
+  main leg alone) against 0.99 V before, and the coil current fell from 4.19 to 3.80 mA.
+- Cause: pulse_b's gate load rose from 69 to 88.5 um; at a fan-out of 2.6 the 17u pulse gate no
+  longer swings the drivers within the window (Narrow windows filtered at the pulse gate).
+- Fix: the upper switch at 12u and its NOR at 0.6 of ga's (81 um on pulse_b), and the pulse gate at
+  19.5u NMOS / 18u PMOS, a fan-out of 2.2. On the extracted core gm reaches 1.02 to 1.05 V at 1.0 V
+  at every corner (scratch deck).
+
+### Legs sized on the schematic read a quarter low
+- Symptom: on the schematic, main alone gave 0.84 to 0.93 pJ at typical, 1.0 V, gm lasted 109 ps and
+  ga peaked at 0.59 V; the drawn core gives 1.13 pJ, 192 ps and 0.99 V.
+- Cause: the PG's width delay is calibrated with its wire in place (Wire on the width-delay node
+  widened every pulse), so without wires pc and gm are about 40 % shorter.
+- Fix: the sizing deck runs the extracted core, with the pr inputs forced and the leg sizes as
+  parameters in a scratch copy of its netlist.
+
+### Upper leg added by text to the two-leg extraction read low
+- Symptom: a gu NOR and upper leg added by text to the two-leg extraction, with a lumped 10 fF on
+  gu, gave the 12u upper leg 0.09 to 0.17 pJ at 1.08 V with gu at 0.80 to 0.92 V; drawn, about the
+  same sizes give 0.18 to 0.26 pJ with gu at 0.97 to 1.07 V (fast_hot and typical).
+- Cause: not traced; the drawn gu rises above vdd on the drain's Miller step, the text one did not.
+- Fix: the sizes were chosen again on the drawn three-leg core, whose extraction is the one measured.
+
+### Auxiliary legs set by their switch, not their resistor
+- Symptom: the upper resistor from 128 to 90 ohm (12u switch) moved the energy at 1.08 V by 0.005 pJ
+  at typical and 0.003 pJ at fast_hot; the lower one from 257 to 128 ohm by 0.05 pJ at 1.0 V.
+- Cause: ga and gu reach 0.9 to 1.0 V within the pulse, so the auxiliary switches run near saturation
+  and set the current; only the main leg, on the full gm, is resistor-limited.
+- Fix: the switch widths set the legs' shares (upper 12u, lower 20u); the resistors, 100 ohm, keep
+  the current density (6.5 um wide, 7.8 mA) and the damping.
+
+### Upper switch wider than 12u over the power target
+- Symptom: with 16u and 20u upper switches the energy at typical, 1.2 V, main + upper, was 1.84 to
+  1.87 and 1.93 pJ (scratch deck, drawn core), against 1.85 mW.
+- Cause: the upper leg is on at the power point by design (V_hi above 1.2 V), and its share grows
+  with its switch.
+- Fix: 12u: 1.786 pJ forced, about 1.81 with the live latch input.
+
+### Forced states miss a live detector's charge
+- Symptom: main alone with the pr inputs held high read 1.505 pJ at typical, 1.2 V, against 1.549 mW
+  from the power bench, whose pr runs.
+- Cause: a live pr charges both latches' inputs and their wire every bit; a held input does not.
+- Fix: measured per corner as main alone with pr live against held (0.043 to 0.048 pJ at 1.2 V,
+  0.054 to 0.060 at 1.32 V); the ratio table adds it, as (V / 1.2 V)^2, to main alone and half of it
+  to main + upper, where one detector still runs. It moved fast_hot's nominal cell from 1.236 to
+  1.277.
+
+### Energy ratio over the threshold box (open)
+- Symptom: no sizing holds 1.25 over the whole box at every corner: fast_hot reads 1.277 to 1.295
+  everywhere, slow_cold up to 1.372 where V_lo is high and V_hi low.
+- Cause: an auxiliary leg's energy follows the pulse width, 263 ps at slow_cold against 134 ps at
+  fast_hot (gm at 1.0 V, pulse bench), while the main leg's C V^2 does not: the lower leg adds 0.45 pJ
+  at slow_cold, 1.08 V, and 0.21 pJ at fast_hot. Any change of the lower leg moves slow_cold three
+  times as much as fast_hot (14u and 50 ohm: -0.137 and -0.044 pJ at 1.0 V; 24u and 38 ohm: +0.167
+  and +0.057 pJ), the upper leg is held by the power point, and a weaker main leg trades fast_hot
+  against slow_cold the same way. The sizes chosen sit at the balance, 1.248 at slow_cold and 1.277
+  at fast_hot in the nominal cell.
+- Fix: none in the driver. The calibrated pulse width (the next mode) takes most of the spread out;
+  thresholds that follow their corners (high at ss, low at ff, as V_aux does) favour the cells that
+  hold.
+
+### Drain 0.36 to 0.54 V above vdd at 1.0 V with all legs on (open)
+- Symptom: the pulse bench prints the drain 362 (fast_hot) to 540 mV (slow_cold) above vdd at 1.0 V,
+  with 8.1 to 9.4 mA in the coil; at 1.32 V, main alone, 80 to 100 mV (the row). The peak is 1.36 to
+  1.54 V absolute.
+- Cause: not traced; likely the whole coil current entering the flyback PMOS at its lowest gate
+  drive.
+- Fix: none yet; no row judges 1.0 V. The two-leg figure at 1.0 V was not recorded.
+
 ## Receiver
 
 ### Kickback through the receive coil became a 48 mV offset
