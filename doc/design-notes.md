@@ -369,7 +369,10 @@ is not built yet, so tx_core ties prh to pr and both auxiliary legs fire togethe
   coil current 8.07 (slow) to 9.39 mA, drain above vdd at 1.32 V 79.6 to 99.9 mV (fast_hot), ga and
   gu inside gm by 8.5 to 12.2 ps at 1.0 V, gf falling 1.4 to 8.8 ps after the last NMOS gate. Power
   bench, typical: 1.549 mW (upper leg off at 1.2 V while prh follows pr). tx_core sign-off: coil
-  current 8.58 to 9.68 mA.
+  current 8.58 to 9.68 mA. The pulse bench's deck at the four crossings (ss with bcs, ff with wcs,
+  0 and 100 C; passives swapped by hand in the run's deck): received peak at 1.0 V 55.5 to 80.2 mV,
+  coil current 8.27 to 9.32 mA, drain above vdd at 1.32 V 85 to 102 mV, ga and gu inside gm by 7.7
+  to 12.6 ps, gf after the last NMOS gate by 1.2 to 9.3 ps.
 
 ### gm a runt once the gu NOR hung on pulse_b
 - Symptom: with gu's NOR a copy of ga's on pulse_b, gm reached 0.88 V at typical, 1.0 V (schematic,
@@ -435,8 +438,8 @@ is not built yet, so tx_core ties prh to pr and both auxiliary legs fire togethe
 
 ### Drain 0.36 to 0.54 V above vdd at 1.0 V with all legs on (open)
 - Symptom: the pulse bench prints the drain 362 (fast_hot) to 540 mV (slow_cold) above vdd at 1.0 V,
-  with 8.1 to 9.4 mA in the coil; at 1.32 V, main alone, 80 to 100 mV (the row). The peak is 1.36 to
-  1.54 V absolute.
+  570 mV at ss with bcs passives, 0 C, with 8.1 to 9.4 mA in the coil; at 1.32 V, main alone, 80 to
+  102 mV (the row). The peak is 1.34 to 1.57 V absolute.
 - Cause: not traced; likely the whole coil current entering the flyback PMOS at its lowest gate
   drive.
 - Fix: none yet; no row judges 1.0 V. The two-leg figure at 1.0 V was not recorded.
