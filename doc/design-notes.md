@@ -436,13 +436,19 @@ is not built yet, so tx_core ties prh to pr and both auxiliary legs fire togethe
   thresholds that follow their corners (high at ss, low at ff, as V_aux does) favour the cells that
   hold.
 
-### Drain 0.36 to 0.54 V above vdd at 1.0 V with all legs on (open)
+### Drain 0.36 to 0.57 V above vdd at 1.0 V with all legs on (open)
 - Symptom: the pulse bench prints the drain 362 (fast_hot) to 540 mV (slow_cold) above vdd at 1.0 V,
   570 mV at ss with bcs passives, 0 C, with 8.1 to 9.4 mA in the coil; at 1.32 V, main alone, 80 to
-  102 mV (the row). The peak is 1.34 to 1.57 V absolute.
-- Cause: not traced; likely the whole coil current entering the flyback PMOS at its lowest gate
-  drive.
-- Fix: none yet; no row judges 1.0 V. The two-leg figure at 1.0 V was not recorded.
+  102 mV (the row). The peak is 1.34 to 1.57 V absolute. The two-leg core (its extraction in the
+  scratch deck, both legs on) read 234 mV at typical and 330 mV at slow_cold with the same 9.2 to
+  9.3 mA; the three-leg core reads 494 and 536 mV there.
+- Cause: not traced. ga and gu open 8 to 12 ps before gm, and the main leg, now 310 ohm, carries
+  less of the coil current meanwhile, so the drain rises faster before gf turns the flyback on 5 to
+  9 ps after gm. ga's and gu's pull-downs at 0.7 of their width (pulse deck, extracted core) took
+  slow_cold to 469 mV and fast to 361 mV, but ga then fell 3.8 to 4.7 ps after gm, against the
+  aux_gate_outside_ps row.
+- Fix: none yet; no row judges the drain at 1.0 V. A flyback lag that follows the supply (1.2 to
+  1.4 ps at 1.32 V at the slow corners, 5.5 to 9.3 ps at 1.0 V) is where to look.
 
 ## Receiver
 
