@@ -187,3 +187,10 @@ last `signoff run` of each configuration ends in SIGNOFF PASS (clean-clone `.ci/
 specification states as extracted (energy ratio, received peak, coil current, drain overshoot), and
 the power row, are judged on the extracted transmitter core. One finding of the design review stays
 open without a row: the auxiliary gate outlasts the main one by about 40 ps at 1.0 V (doc/design_review.rst, V1).
+
+Second auxiliary leg, in progress: tx_drv has three legs (main 310 ohm with a 20u switch, a lower
+leg on ga and an upper leg on gu, each 100 ohm with a 20u and a 12u switch), and tx_xorbuf makes gu
+from the upper detector's pulse prh as it makes ga from pr. tx_pgr's upper detector is not built
+yet, so tx_core ties prh to pr and both auxiliary legs fire together below V_aux; the figures above
+are from the two-leg core and were not rerun. The design notes (Second auxiliary leg: sizing) hold
+the three-state energy tables and what is open.
