@@ -372,7 +372,10 @@ is not built yet, so tx_core ties prh to pr and both auxiliary legs fire togethe
   current 8.58 to 9.68 mA. The pulse bench's deck at the four crossings (ss with bcs, ff with wcs,
   0 and 100 C; passives swapped by hand in the run's deck): received peak at 1.0 V 55.5 to 80.2 mV,
   coil current 8.27 to 9.32 mA, drain above vdd at 1.32 V 85 to 102 mV, ga and gu inside gm by 7.7
-  to 12.6 ps, gf after the last NMOS gate by 1.2 to 9.3 ps.
+  to 12.6 ps, gf after the last NMOS gate by 1.2 to 9.3 ps. near_vaux bench, extracted core, with pr
+  now loading both latches: V_aux 1.15 V at slow and 1.1125 V at fast_hot (as before), received peak
+  with the main leg alone at the step above 43.95 and 43.02 mV (54.8 to 58.8 mV with the 190 ohm
+  main leg), 0 errors at both steps.
 
 ### gm a runt once the gu NOR hung on pulse_b
 - Symptom: with gu's NOR a copy of ga's on pulse_b, gm reached 0.88 V at typical, 1.0 V (schematic,
