@@ -1,4 +1,4 @@
-* energy bench: transmitter energy per bit over the supply range, auxiliary leg on and off
+* energy bench: transmitter energy per bit over the supply range, auxiliary legs enabled and not
 * The transmitter and its coil pair alone, the receive coil damped by R_damp as on the receiving die.
 * The rest of the receiver draws nothing from vsup, and leaving it out moved no energy per bit by
 * more than 0.04 % (typical and slow, all trims).
@@ -23,18 +23,20 @@ vdin din_source 0 pwl(0 0 0.985n 0 1.015n {vdd} 1.985n {vdd} 2.015n 0 2.985n 0 3
 + 3.985n {vdd} 4.015n 0 4.985n 0 5.015n {vdd} 5.985n {vdd} 6.015n 0 6.985n 0 7.015n {vdd})
 
 .control
-save v(vdd) v(xtx.xcore.ga) i(vsup) i(l.xcoil.ltx)
+save v(vdd) v(xtx.xcore.ga) v(xtx.xcore.gu) i(vsup) i(l.xcoil.ltx)
 
 * FOUR WHOLE BITS IN STEADY STATE, AFTER TWO, THE SUPPLY STEPPED FROM 1.00 TO 1.32 V IN 40 MV
-* Every tran opens a new plot, so the sweep keeps its results in shell variables. Where ga stayed
-* under a tenth of the supply with the leg enabled, the main leg drove alone in that run, and it
-* gives the leg-off figure too; the leg-off run is simulated only where ga rose above that.
+* Every tran opens a new plot, so the sweep keeps its results in shell variables. Where ga and gu
+* stayed under a tenth of the supply with the legs enabled, the main leg drove alone in that run, and
+* it gives the legs-off figure too; the legs-off run is simulated only where a gate rose above that.
+* state_N: the legs that fired at step N with aux_en high (0 main alone, 1 upper leg, 2 both).
 set energies_on = ( )
 set energies_off = ( )
 set quiet = ( )
 set extra = 0
 set missing = 0
-set v_aux_step = 0.98
+set v_lo_step = 0.98
+set v_hi_step = 0.98
 set legs = ( 1 0 )
 foreach leg $legs
   set step = 0
@@ -85,15 +87,25 @@ foreach leg $legs
       end
 
       let gate_peak = 0
+      let upper_peak = 0
       meas tran gate_peak max v(xtx.xcore.ga) from=3.5n to=7.5n
+      meas tran upper_peak max v(xtx.xcore.gu) from=3.5n to=7.5n
       if $leg = 1
         set energies_on = ( $energies_on $&energy_pj )
         echo "energy_aux_pj_$step = $&energy_pj"
-        if gate_peak > 0.5 * $level
+        let state = 0
+        if upper_peak > 0.5 * $level
+          let state = 1
           let last = $level + 0.02
-          set v_aux_step = $&last
+          set v_hi_step = $&last
         end
-        if gate_peak < 0.1 * $level
+        if gate_peak > 0.5 * $level
+          let state = state + 1
+          let last = $level + 0.02
+          set v_lo_step = $&last
+        end
+        echo "state_$step = $&state"
+        if gate_peak < 0.1 * $level and upper_peak < 0.1 * $level
           set quiet = ( $quiet 1 )
         else
           set quiet = ( $quiet 0 )
@@ -138,7 +150,8 @@ if most > 0
   let ratio_noaux = most / least
   echo "ratio_noaux = $&ratio_noaux"
 end
-echo "v_aux_step = $v_aux_step"
+echo "v_lo_step = $v_lo_step"
+echo "v_hi_step = $v_hi_step"
 echo "extra_pulses = $extra"
 echo "missing_pulses = $missing"
 .endc
