@@ -59,6 +59,7 @@ module model_energy;
         $display("energy_j = %.6e", energy - at_from);
         $display("edges = %0d", model_on.pulses);
         $display("aux_on = %0d", model_on.aux_on);
+        $display("state = %0d", model_on.state);
         $finish;
     end
 

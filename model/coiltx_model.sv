@@ -14,16 +14,19 @@ module coiltx_model #(
 );
 
     // TABLES AGAINST SUPPLY
-    // From the block runs at one corner: state 0 holds the supplies at which the main leg drives
-    // alone, state 1 those at which the auxiliary leg fires with it.
+    // From the block runs at one corner, one table a drive state: MAIN holds the supplies at which
+    // the main leg drives alone, UPPER those at which the upper auxiliary leg fires with it, BOTH
+    // those at which both auxiliary legs do.
     localparam int STEPS = 16;
+    localparam int STATES = 3;
+    localparam int MAIN = 0, UPPER = 1, BOTH = 2;
     localparam int ENERGY = 0, IDLE = 1, WIDTH = 2, IPEAK = 3, LATENCY = 4, WINDOW = 5;
     localparam int COLUMNS = 6;
 
-    real step_vdd [0:1][0:STEPS-1];
-    real tables   [0:1][0:STEPS-1][0:COLUMNS-1];
-    int  step_count [0:1];
-    real v_aux;                                          // V
+    real step_vdd [0:STATES-1][0:STEPS-1];
+    real tables   [0:STATES-1][0:STEPS-1][0:COLUMNS-1];
+    int  step_count [0:STATES-1];
+    real v_hi, v_lo;                                     // V: upper and lower leg thresholds
     real hysteresis;                                     // V
     real latency_spread;                                 // ps, pulse to pulse; the model's clocks read it
     string corner;
@@ -31,7 +34,7 @@ module coiltx_model #(
     // PARAMETER FILE
     initial begin : read_parameters
         string path, key;
-        int channel, status, state;
+        int channel, status, state, filled;
         real supply;
         real value [0:COLUMNS-1];
         if (!$value$plusargs("coiltx_params=%s", path))
@@ -39,9 +42,10 @@ module coiltx_model #(
         channel = $fopen(path, "r");
         if (channel == 0)
             $fatal(1, "coiltx_model: cannot open %s", path);
-        step_count[0] = 0;
-        step_count[1] = 0;
-        v_aux = -1.0;
+        for (int s = 0; s < STATES; s++)
+            step_count[s] = 0;
+        v_hi = -1.0;
+        v_lo = -1.0;
         hysteresis = -1.0;
         latency_spread = -1.0;
         while (!$feof(channel)) begin
@@ -50,14 +54,16 @@ module coiltx_model #(
                 break;
             if (key == "corner") begin
                 status = $fscanf(channel, "%s", corner);
-            end else if (key == "v_aux") begin
-                status = $fscanf(channel, "%g", v_aux);
+            end else if (key == "v_hi") begin
+                status = $fscanf(channel, "%g", v_hi);
+            end else if (key == "v_lo") begin
+                status = $fscanf(channel, "%g", v_lo);
             end else if (key == "hysteresis") begin
                 status = $fscanf(channel, "%g", hysteresis);
             end else if (key == "latency_spread") begin
                 status = $fscanf(channel, "%g", latency_spread);
-            end else if (key == "main" || key == "leg") begin
-                state = (key == "leg") ? 1 : 0;
+            end else if (key == "main" || key == "upper" || key == "both") begin
+                state = (key == "both") ? BOTH : (key == "upper") ? UPPER : MAIN;
                 status = $fscanf(channel, "%g %g %g %g %g %g %g", supply,
                                  value[0], value[1], value[2], value[3], value[4], value[5]);
                 if (status != 7)
@@ -77,15 +83,26 @@ module coiltx_model #(
             end
         end
         $fclose(channel);
-        if (step_count[0] + step_count[1] < 2 || v_aux < 0.0 || hysteresis < 0.0 || latency_spread < 0.0)
-            $fatal(1, "coiltx_model: %s lacks steps, v_aux, hysteresis or latency_spread", path);
+        filled = 0;
+        for (int s = 0; s < STATES; s++)
+            filled = filled + step_count[s];
+        if (filled < 2 || v_hi < 0.0 || v_lo < 0.0 || hysteresis < 0.0 || latency_spread < 0.0)
+            $fatal(1, "coiltx_model: %s lacks steps, v_hi, v_lo, hysteresis or latency_spread", path);
+        if (v_lo > v_hi)
+            $fatal(1, "coiltx_model: v_lo %.4f lies above v_hi %.4f in %s", v_lo, v_hi, path);
     end
 
-    // Linear in supply between steps, held at the ends; a state without steps borrows the other's
-    function automatic real lookup(input int state, input int column, input real supply);
+    // Linear in supply between steps, held at the ends; a state without steps borrows the nearest
+    // state that has them, the weaker one first
+    function automatic real lookup(input int drive, input int column, input real supply);
         int k, s;
         real fraction;
-        s = (step_count[state] > 0) ? state : 1 - state;
+        s = drive;
+        for (int d = 1; d < STATES && step_count[s] == 0; d++)
+            if (drive - d >= 0 && step_count[drive - d] > 0)
+                s = drive - d;
+            else if (drive + d < STATES && step_count[drive + d] > 0)
+                s = drive + d;
         if (supply <= step_vdd[s][0])
             return tables[s][0][column];
         for (k = 1; k < step_count[s]; k++)
@@ -96,16 +113,30 @@ module coiltx_model #(
         return tables[s][step_count[s]-1][column];
     endfunction
 
-    // AUXILIARY LEG
-    // On below V_aux less half the hysteresis, off above V_aux plus half of it; it starts off
-    logic aux_on;
-    initial aux_on = 1'b0;
+    // AUXILIARY LEGS
+    // Each leg is on below its threshold less half the hysteresis and off above it plus half of it;
+    // both start off
+    logic upper_on, lower_on;
+    int   state;
+    logic aux_on;                                        // either auxiliary leg on
+    initial begin
+        upper_on = 1'b0;
+        lower_on = 1'b0;
+        state = MAIN;
+        aux_on = 1'b0;
+    end
 
     task automatic update_aux;
-        if (vdd < v_aux - hysteresis / 2.0)
-            aux_on = AUX_EN;
-        else if (vdd > v_aux + hysteresis / 2.0)
-            aux_on = 1'b0;
+        if (vdd < v_hi - hysteresis / 2.0)
+            upper_on = AUX_EN;
+        else if (vdd > v_hi + hysteresis / 2.0)
+            upper_on = 1'b0;
+        if (vdd < v_lo - hysteresis / 2.0)
+            lower_on = AUX_EN;
+        else if (vdd > v_lo + hysteresis / 2.0)
+            lower_on = 1'b0;
+        state = lower_on ? BOTH : upper_on ? UPPER : MAIN;
+        aux_on = upper_on | lower_on;
     endtask
 
     always @(vdd) update_aux();
@@ -113,7 +144,7 @@ module coiltx_model #(
     real latency_ps;                                     // at the present supply and leg state
 
     // SUPPLY ENERGY
-    // E = sum over data edges of E_main(V) + aux (E_leg(V) - E_main(V)), plus the idle power's integral
+    // E = sum over data edges of E_state(V), the table of the legs that fire, plus the idle power's integral
     real last_update;
     initial begin
         energy = 0.0;
@@ -121,14 +152,14 @@ module coiltx_model #(
     end
 
     task automatic add_idle;
-        energy = energy + lookup(aux_on, IDLE, vdd) * 1e-6 * ($realtime - last_update) * 1e-12;
+        energy = energy + lookup(state, IDLE, vdd) * 1e-6 * ($realtime - last_update) * 1e-12;
         last_update = $realtime;
     endtask
 
     always #100 begin
         add_idle();
         update_aux();
-        latency_ps = lookup(aux_on, LATENCY, vdd);
+        latency_ps = lookup(state, LATENCY, vdd);
     end
 
     // COIL PULSE AND RECEIVED PULSE
@@ -158,12 +189,12 @@ module coiltx_model #(
             din_seen = din;
             add_idle();
             update_aux();
-            energy = energy + lookup(aux_on, ENERGY, vdd) * 1e-12;
-            pulse_width_ps = lookup(aux_on, WIDTH, vdd);
-            coil_ipeak_ma = lookup(aux_on, IPEAK, vdd);
+            energy = energy + lookup(state, ENERGY, vdd) * 1e-12;
+            pulse_width_ps = lookup(state, WIDTH, vdd);
+            coil_ipeak_ma = lookup(state, IPEAK, vdd);
             newest = (newest + 1) % KEPT;
-            pulse_centre[newest] = $realtime + lookup(aux_on, LATENCY, vdd);
-            pulse_half[newest] = lookup(aux_on, WINDOW, vdd) / 2.0;
+            pulse_centre[newest] = $realtime + lookup(state, LATENCY, vdd);
+            pulse_half[newest] = lookup(state, WINDOW, vdd) / 2.0;
             pulses = pulses + 1;
         end
     end

@@ -182,8 +182,10 @@ check "mean of unequal values" {[near [linklib::mean {1 2 6}] 3.0 1e-12]}
 fails "mean refuses an empty list" {linklib::mean {}} "*no values*"
 
 # THE LINK MODEL ON A TABLE OF ROUND NUMBERS
-# Four edges at 1.0 V (leg on, 2.0 pJ each) and 10 uW over 10 ns give 8.1 pJ; at 1.26 V (main leg,
+# Four edges at 1.0 V (both legs, 2.0 pJ each) and 10 uW over 10 ns give 8.1 pJ; at 1.20 V (upper leg
+# alone, halfway between 1.8 and 2.0 pJ, 15 uW) 4 x 1.9 pJ and 0.15 pJ, 7.75 pJ; at 1.26 V (main leg,
 # halfway between 1.5 and 1.9 pJ, and between 20 and 40 uW) 4 x 1.7 pJ and 30 uW over 10 ns, 7.1 pJ.
+# Without an upper table the state between the thresholds takes the main leg's: 4 x 1.5 + 0.2 pJ.
 set model_binary [file join $root build model_energy_test.vvp]
 exec iverilog -g2012 -o $model_binary [file join $root model coiltx_model.sv] [file join $root benches model_energy.sv]
 proc model_energy {parameters supply} {
@@ -196,10 +198,16 @@ proc model_energy {parameters supply} {
     }
     return $value
 }
-check "model energy below V_aux: four edges with the leg and the idle power" \
+check "model energy below both thresholds: four edges with both legs and the idle power" \
     {[near [model_energy model_steps.par 1.0] 8.1e-12 1e-16]}
-check "model energy above V_aux: the main leg's table interpolated" \
+check "model energy between the thresholds: the upper leg's table interpolated" \
+    {[near [model_energy model_steps.par 1.20] 7.75e-12 1e-16]}
+check "model energy above both thresholds: the main leg's table interpolated" \
     {[near [model_energy model_steps.par 1.26] 7.1e-12 1e-16]}
+check "model energy between the thresholds without an upper table: the main leg's" \
+    {[near [model_energy model_two_states.par 1.20] 6.2e-12 1e-16]}
+fails "the model refuses a lower threshold above the upper one" \
+    {model_energy model_thresholds_swapped.par 1.2} "*lies above*"
 fails "the model refuses a table line without its window" {model_energy model_short_line.par 1.2} "*short main line*"
 fails "the model refuses a missing table" {model_energy absent.par 1.2} "*cannot open*"
 file delete $model_binary
