@@ -1,5 +1,5 @@
-# Model bench: block runs of the link at this corner give the model's tables against supply, and a
-# search between the steps gives V_aux. The model then runs a 63-bit PRBS at this supply, and so
+# Model bench: block runs of the link at this corner give the model's tables against supply, one a
+# drive state, and a search between the steps gives each auxiliary leg's threshold. The model then runs a 63-bit PRBS at this supply, and so
 # does the whole link on transistors, and their transmitter energies per bit are compared. Writes
 # coiltx.par (the model's parameters) and latency.txt in the run's folder.
 
@@ -25,22 +25,24 @@ set data_start 4.5e-9
 # BLOCK RUN
 # Back-to-back pulses, edges after a run and a quiet tail, clock held low, auxiliary leg enabled.
 # Returns energy per edge, idle power, gm width, coil peak, latency, window and spread of the
-# received pulse, and the number of pulses on which the auxiliary gate fired.
+# received pulse, and the numbers of pulses on which the lower (ga) and upper (gu) auxiliary gates
+# fired.
 set pattern {1 0 1 0 0 0 1 1 0 0 0}
 proc block_run {step_supply name} {
     global pattern period edge_time rst_fall data_start level folder
     set stop [expr {$data_start + ([llength $pattern] + 1) * $period}]
     set gm v(xlink.xtx.xcore.gm)
     set ga v(xlink.xtx.xcore.ga)
+    set gu v(xlink.xtx.xcore.gu)
     set coil i(l.xlink.xcoil.ltx)
     set deck [runspice::link_deck \
         -title "model block run, [format %.3f $step_supply] V" \
         -din [linklib::nrz_pwl $pattern $data_start $period $edge_time vdd] \
         -clock off -period $period -rst_fall $rst_fall -stop $stop -supply $step_supply \
-        -probes [list i(vsup) $coil $gm $ga] \
-        -save [list {v(xlink.inp)-v(vcm)} i(vsup) $coil $gm $ga] -data $name.txt]
+        -probes [list i(vsup) $coil $gm $ga $gu] \
+        -save [list {v(xlink.inp)-v(vcm)} i(vsup) $coil $gm $ga $gu] -data $name.txt]
     runspice::run $deck $name
-    lassign [linklib::read_wrdata [file join $folder $name.txt] 5] times received supply_current coil_current gm ga
+    lassign [linklib::read_wrdata [file join $folder $name.txt] 6] times received supply_current coil_current gm ga gu
 
     # idle power before the first edge, energy over the pattern less that
     set idle_from [expr {$data_start - 1.5 * $period}]
@@ -64,7 +66,8 @@ proc block_run {step_supply name} {
     set gm_delay [expr {[lindex $first_gm 0] - $first}]
     set widths {}
     set peaks {}
-    set fired 0
+    set fired_lower 0
+    set fired_upper 0
     foreach edge $edges {
         set from [expr {$edge + $gm_delay - 0.3 * $period}]
         set to [expr {$edge + $gm_delay + 0.7 * $period}]
@@ -76,7 +79,10 @@ proc block_run {step_supply name} {
         set peak_at [linklib::peak_time $times $coil_current $from $to]
         lappend peaks [linklib::value_at $times $coil_current $peak_at]
         if {[linklib::interval_above $times $ga $half $from $to] ne ""} {
-            incr fired
+            incr fired_lower
+        }
+        if {[linklib::interval_above $times $gu $half $from $to] ne ""} {
+            incr fired_upper
         }
     }
 
@@ -103,7 +109,7 @@ proc block_run {step_supply name} {
     }
     set spread [expr {[tcl::mathfunc::max {*}$centres] - [tcl::mathfunc::min {*}$centres]}]
 
-    return [list $energy $idle_power [linklib::mean $widths] [linklib::mean $peaks] $latency $window $spread $fired]
+    return [list $energy $idle_power [linklib::mean $widths] [linklib::mean $peaks] $latency $window $spread $fired_lower $fired_upper]
 }
 
 # WHOLE LINK ON TRANSISTORS, 63-BIT PRBS AT THIS SUPPLY
@@ -120,62 +126,82 @@ set prbs_deck [runspice::link_deck \
 set prbs_run [runspice::start $prbs_deck prbs]
 
 # BLOCK RUNS AT EVERY STEP
-# A run where the auxiliary gate fires on every pulse joins the leg's table, one where it never
-# fires the main leg's; partial firing is a fault of the transmitter.
+# A run joins the table of the legs that fired on every pulse: both auxiliary legs, the upper one
+# alone, or neither (the main leg alone). A leg that fires on some pulses only, or the lower leg
+# without the upper, is a fault of the transmitter.
 proc characterise {supply} {
-    global figures_at fired_at pattern
+    global figures_at state_at pattern
     set name [format "block_%d" [expr {round($supply * 1000)}]]
     if {[catch {block_run $supply $name} figures]} {
         puts stderr $figures
         exit 1
     }
-    set fired [lindex $figures end]
+    lassign [lrange $figures end-1 end] lower upper
     set edges [llength [linklib::edge_times $pattern 0 1]]
-    if {$fired != 0 && $fired != $edges} {
-        puts stderr "block run at $supply V: the auxiliary gate fired on $fired of $edges pulses"
-        exit 1
-    }
-    set figures_at($supply) [lrange $figures 0 end-1]
-    set fired_at($supply) [expr {$fired == $edges}]
-    return $fired_at($supply)
-}
-
-set below ""
-set above ""
-foreach step $steps {
-    if {[characterise $step]} {
-        if {$above ne ""} {
-            puts stderr "the auxiliary leg fires at $step V but not at $above V"
+    foreach {leg fired} [list lower $lower upper $upper] {
+        if {$fired != 0 && $fired != $edges} {
+            puts stderr "block run at $supply V: the $leg auxiliary gate fired on $fired of $edges pulses"
             exit 1
         }
-        set below $step
-    } elseif {$above eq ""} {
-        set above $step
     }
+    if {$lower == $edges && $upper == 0} {
+        puts stderr "block run at $supply V: the lower auxiliary leg fired without the upper one"
+        exit 1
+    }
+    set figures_at($supply) [lrange $figures 0 end-2]
+    set state_at($supply) [expr {$lower == $edges ? 2 : $upper == $edges ? 1 : 0}]
+    return $state_at($supply)
 }
 
-# V_AUX: HALVING THE STEP AROUND THE LAST FIRING
-if {$below eq ""} {
-    set v_aux [expr {[lindex $steps 0] - 0.04}]
-    puts stderr "the auxiliary leg never fires; V_aux is taken below the range"
-} elseif {$above eq ""} {
-    set v_aux [expr {[lindex $steps end] + 0.04}]
-    puts stderr "the auxiliary leg fires at every step; V_aux is taken above the range"
-} else {
+foreach step $steps {
+    characterise $step
+}
+set previous ""
+foreach step $steps {
+    if {$previous ne "" && $state_at($step) > $state_at($previous)} {
+        puts stderr "more legs fire at $step V than at $previous V"
+        exit 1
+    }
+    set previous $step
+}
+
+# THRESHOLDS: HALVING THE STEP AROUND EACH LEG'S LAST FIRING
+# A leg fires in states of at least its own: the upper in 1 and 2, the lower in 2.
+proc threshold {least name} {
+    global steps state_at searches
+    set below ""
+    set above ""
+    foreach step $steps {
+        if {$state_at($step) >= $least} {
+            set below $step
+        } elseif {$above eq ""} {
+            set above $step
+        }
+    }
+    if {$below eq ""} {
+        puts stderr "the $name auxiliary leg never fires; its threshold is taken below the range"
+        return [expr {[lindex $steps 0] - 0.04}]
+    }
+    if {$above eq ""} {
+        puts stderr "the $name auxiliary leg fires at every step; its threshold is taken above the range"
+        return [expr {[lindex $steps end] + 0.04}]
+    }
     for {set k 0} {$k < $searches} {incr k} {
         set middle [expr {($below + $above) / 2.0}]
-        if {[characterise $middle]} {
+        if {[characterise $middle] >= $least} {
             set below $middle
         } else {
             set above $middle
         }
     }
-    set v_aux [expr {($below + $above) / 2.0}]
+    return [expr {($below + $above) / 2.0}]
 }
+set v_hi [threshold 1 upper]
+set v_lo [threshold 2 lower]
 
 # PARAMETER FILE AND LATENCY TABLE
 set lines [list "# coiltx model parameters, corner $env(SIGNOFF_CORNER), written by benches/model.tcl from its block runs" \
-    "corner $env(SIGNOFF_CORNER)" [format "v_aux %.4f" $v_aux]]
+    "corner $env(SIGNOFF_CORNER)" [format "v_hi %.4f" $v_hi] [format "v_lo %.4f" $v_lo]]
 # the detector's hysteresis as designed; the block runs do not measure it
 lappend lines [format "hysteresis %.4f" $hysteresis]
 set spreads {}
@@ -187,7 +213,7 @@ lappend lines "# state vdd energy_pj idle_uw width_ps ipeak_ma latency_ps window
 set channel [open [file join $folder latency.txt] w]
 foreach step_supply [lsort -real [array names figures_at]] {
     lassign $figures_at($step_supply) energy idle width peak latency window
-    set state [expr {$fired_at($step_supply) ? "leg" : "main"}]
+    set state [lindex {main upper both} $state_at($step_supply)]
     lappend lines [format "%s %.4f %.5f %.3f %.2f %.3f %.2f %.2f" $state $step_supply \
         [expr {$energy * 1e12}] [expr {$idle * 1e6}] [expr {$width * 1e12}] [expr {$peak * 1e3}] \
         [expr {$latency * 1e12}] [expr {$window * 1e12}]]
@@ -237,4 +263,5 @@ puts [format "energy_error_pct = %.3f" [expr {abs($model_energy - $transistor_en
 puts [format "model_pj = %.4f" [expr {$model_energy * 1e12}]]
 puts [format "transistor_pj = %.4f" [expr {$transistor_energy * 1e12}]]
 puts [format "ratio = %.4f" $ratio]
-puts [format "v_aux = %.4f" $v_aux]
+puts [format "v_hi = %.4f" $v_hi]
+puts [format "v_lo = %.4f" $v_lo]
