@@ -4,7 +4,8 @@
 #   tclsh scripts/plot.tcl energy OUT.png RUN_LOG TITLE
 #       energy per bit against supply at one corner, auxiliary leg on and off (energy bench log)
 #   tclsh scripts/plot.tcl energy-corners OUT.png RUN_FOLDER TITLE
-#       the same at the five corners; RUN_FOLDER holds CORNER/run.log of the energy bench
+#       the same at the five corners, each point marked with the legs that fired there; RUN_FOLDER
+#       holds CORNER/run.log of the energy bench
 #   tclsh scripts/plot.tcl energy-conventional OUT.png BOTH_LOG ENERGY_LOG TITLE
 #       both legs firing at every supply (energy_both bench) beside the energy bench's two curves
 #   tclsh scripts/plot.tcl pulse OUT.png WAVES TITLE [FROM_NS TO_NS]
@@ -158,6 +159,27 @@ proc plot::polyline {xs ys colour {dash ""} {marks 0} {stroke 1.8}} {
     }
 }
 
+# drive state of each point of a curve: a filled circle where both auxiliary legs fire (2), a
+# filled square where the upper leg alone does (1), nothing where the main leg drives alone (0)
+proc plot::states {xs ys states colour} {
+    foreach x $xs y $ys state $states {
+        plot::mark [plot::X $x] [plot::Y $y] $state $colour
+    }
+}
+
+# one such mark at a pixel
+proc plot::mark {px py state colour} {
+    variable draw
+    switch -- $state {
+        2 {lappend draw [format "push graphic-context fill %s stroke none circle %.1f,%.1f %.1f,%.1f pop graphic-context" \
+               $colour $px $py [expr {$px + 3.2}] $py]}
+        1 {lappend draw [format "push graphic-context fill %s stroke none rectangle %.1f,%.1f %.1f,%.1f pop graphic-context" \
+               $colour [expr {$px - 2.8}] [expr {$py - 2.8}] [expr {$px + 2.8}] [expr {$py + 2.8}]]}
+        0 {}
+        default {error "drive state $state is none of 0, 1, 2"}
+    }
+}
+
 # a filled band between two curves over the same x
 proc plot::band {xs lows highs colour {opacity 0.18}} {
     variable draw
@@ -280,6 +302,21 @@ proc energy_series {path name} {
     return $values
 }
 
+# drive state at each step of the energy bench (state_N: 0 main alone, 1 upper leg, 2 both legs)
+proc energy_states {path} {
+    global energy_steps
+    set text [read_text $path]
+    set states {}
+    for {set step 0} {$step < $energy_steps} {incr step} {
+        set state [log_value $text state_$step $path]
+        if {$state ni {0 1 2}} {
+            error "state_$step in $path is $state, none of 0, 1, 2"
+        }
+        lappend states $state
+    }
+    return $states
+}
+
 proc supplies {} {
     global energy_steps
     set result {}
@@ -338,18 +375,24 @@ proc plot_energy_corners {output folder title} {
         set log [file join $folder $corner run.log]
         set aux($corner) [energy_series $log energy_aux_pj]
         set noaux($corner) [energy_series $log energy_noaux_pj]
+        set states($corner) [energy_states $log]
         lappend all {*}$aux($corner) {*}$noaux($corner)
     }
     energy_frame $title $all 150
     set entries {}
     foreach corner $corners {
-        plot::polyline [supplies] $aux($corner) $corner_colour($corner) "" 1
+        plot::polyline [supplies] $aux($corner) $corner_colour($corner) "" 0
+        plot::states [supplies] $aux($corner) $states($corner) $corner_colour($corner)
         plot::polyline [supplies] $noaux($corner) $corner_colour($corner) "5 3" 0 1.4
         lappend entries [list $corner_colour($corner) "" $corner]
         lappend ratios($corner) [ratio $aux($corner)] [ratio $noaux($corner)]
     }
     plot::legend 420 34 $entries 10
-    plot::legend 420 126 [list {gray30 "" "auxiliary on"} {gray30 "5 3" "main leg alone"}] 14
+    plot::legend 420 126 [list {gray30 "" "auxiliary legs on"} {gray30 "5 3" "aux_en low"}] 14
+    plot::mark 428 280 2 gray30
+    plot::text 438 284 "both auxiliary legs" 10
+    plot::mark 428 296 1 gray30
+    plot::text 438 300 "upper leg alone" 10
     # max over min of each curve, auxiliary leg on / main leg alone
     plot::text 420 188 "max/min, on / alone:" 10
     set row 0
