@@ -381,19 +381,33 @@ still open say so.
   NMOS's threshold, and the next pc fires ga to 0.95 V (droop deck, extracted core, waveforms read
   by hand).
 
-### Auxiliary gate outlasts the main pulse (open)
-- Symptom: at slow, 1.0 V (pulse bench deck with ga and gf saved, run by hand on the extracted core),
-  gm is high from 4138.6 to 4376.3 ps and ga from 4160.3 to 4419.6 ps, while gf hands the coil back to
-  the flyback PMOS at 4360.4 ps. The auxiliary NMOS stays on 59 ps after the flyback PMOS turns on.
-  The first-order model wants the auxiliary pulse inside the main one.
-- Cost: 0.20 pC of the 1.86 pC that the supply gives to that pulse flows in the overlap (not all of it
-  crowbar, since the coil's own tail flows then too), so at most 11 % of the edge's energy at 1.0 V.
-  It is inside every energy figure, because the benches integrate the supply current.
-- Cause: not traced yet. ga rises 22 ps after gm and falls 43 ps after it, so its path is slower at
-  both edges. The schematic at typical, 1.0 V (energy_both deck's waveform) shows the same order, ga
-  falling 15 ps after gm and 30 ps after gf.
-- Fix: none yet. ga's stop must come no later than gm's, from gm's own falling edge or a faster ga
-  path, in the schematic and the layout.
+### Auxiliary gate outlasts the main pulse (design review X1)
+- Symptom: at slow, 1.0 V (pulse bench, extracted core), gm is high from 4138.6 to 4376.3 ps and ga
+  from 4160.3 to 4419.6 ps, while gf hands the coil back to the flyback PMOS at 4360.4 ps: ga falls
+  43.3 ps after gm, and the flyback turns on 59.2 ps before the auxiliary NMOS turns off. Both NMOS
+  legs conducted into a conducting flyback.
+- Cause: ga's pull-down was a single 3.2u NMOS against the same 20u switch gate that gm's 7u pulls
+  down, so ga fell late; gf's 20u pull-down made gf fall 12 to 16 ps ahead of gm by design (entry
+  "Drain overshoot at the ss / bcs crossing").
+- Fix: ga's pull-down 10.5u (three fingers), so ga falls 10 to 13 ps ahead of gm, and gf's pull-down
+  12.6u, so gf falls 1.2 to 7 ps after the last NMOS gate. Rows aux_gate_outside_ps and
+  flyback_early_ps on the pulse bench (edges at half the supply, worst pulse of the burst, every
+  corner, both supply ends). On the two-leg core: outside -13.2 to -9.6 ps at 1.0 V, flyback -6.5
+  to -1.2 ps (worst at slow_cold, 1.32 V).
+- Each ps of flyback lag costs about 10 mV of drain overshoot at 1.32 V at ss with bcs passives: gf's
+  pull-down at 13.2u gave 0.3 ps of lag and 176 mV at that crossing (slow_cold transistors), at 12u
+  2.7 ps and 202 mV, over the 200 mV row; 12.6u gives 1.4 to 1.6 ps and 179 to 189 mV. A 200 ohm rppd
+  in series with gf's pull-down gate (delay on the turn-on edge alone) traded lag for overshoot at
+  the same rate on the schematic and was not kept.
+- What the overlap cost and what the fix saved (energy bench, typical, extracted two-leg core, before
+  the third leg): energy per bit at 1.00 V with the leg on 1.732 to 1.529 pJ, at 1.12 V 1.952 to
+  1.727 pJ (both 11.7 % less), the same as the 11 % the overlap's charge had bounded; the energy ratio
+  at typical 1.298 to 1.214. Above V_aux nothing changed (1.809 pJ at 1.32 V); transmitter power at
+  1.2 V 1.578 to 1.564 mW (power bench, typical). The received peak at 1.0 V fell from 59.3 to 53.3
+  mV at slow and the coil current from 7.22 to 6.92 mA, because the auxiliary pulse is shorter.
+- Cost at 1.0 V: with the flyback turning on after both legs, the drain at slow, 1.0 V rose 156 to
+  393 mV above vdd (two-leg core); no row judges it (entry "Drain 0.36 to 0.57 V above vdd at 1.0 V
+  with all legs on").
 
 ### Second auxiliary leg: sizing
 Three legs in tx_drv, each an rppd and an NMOS: the main leg (gm) alone above V_hi, an upper leg
