@@ -814,16 +814,24 @@ detector's designed 16 mV of hysteresis, which no run measures.
     right after the limits file's and short runs (vaux samples, droop, offset corners) fill the end.
 - Together about 2000 of the 12950 CPU s above (15 %), most of it in the energy bench; the model
   fault's pairs take some 30 % less wall time, and the longest runs no longer end the spec check.
-- Open: the model bench's block runs do not depend on the supply that its rows' `at` sets, so the
-  runs at 1.0 and 1.32 V repeat them, and the model fault reruns all ten. Judging model_v_aux and
-  model_energy_ratio at one supply end, or a typical-only row for the fault to fail, would save
-  most of that; both are the lead's rows.
+- The model bench's block runs do not depend on the supply that its rows' `at` sets, so the runs at
+  1.0 and 1.32 V repeat them, and the model fault reran all ten. The fault now fails
+  model_v_hi_typical, the model's upper threshold at typical against the detector's typical window,
+  judged on the typical 1.0 V run that model_energy makes anyway: one model run instead of ten.
 - Tried and not kept. vaux at a 10 ps step limit (its tran's 5 ps step is also its limit): 10 % less
   CPU, V_aux unchanged, but cover 0.6 to 0.8 ps and pulse widths up to 0.6 ps different (slow,
   fast_hot). The link's PRBS run at 20 ps: 30 % fewer time points but only 8 % less CPU (more Newton
   iterations a point), the phase 7 ps and the window 5 ps different, the energy 0.5 %. The energy deck at
   10 ps with the supply charge integrated in the circuit (a B source into 1 pF) instead of by meas:
   energies still 0.7 % off at 1.0 V, so the 5 ps limit bounds the simulation, not the measurement.
+
+### signoff's table calls extracted figures schematic
+- Symptom: the sign-off run's table.md and values.csv, and every `signoff sim` line, say "met on the
+  schematic" for every row of signoff/coiltx.toml, the rows on the extracted tx_core too.
+- Cause: the configuration is of kind models, whose table labels every row so; the run folder's
+  cells.spice says what was simulated ("extracted by the project" for tx_core).
+- Fix: none in signoff. The view of each figure is the project's statement: the datasheet's view
+  column and these notes name it, read from cells.spice.
 
 ## Layout
 
