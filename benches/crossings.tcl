@@ -1,5 +1,5 @@
 # Crossings bench: the corner's transistors against the opposite resistor and capacitor corner. Runs
-# the vaux deck, the pulse deck at 1.0 and 1.32 V and the energy sweep with the auxiliary leg on.
+# the vaux deck (both thresholds), the pulse deck at 1.0 and 1.32 V and the energy sweep with the auxiliary leg on.
 
 set root [pwd]
 source [file join $root scripts runspice.tcl]
@@ -19,7 +19,7 @@ puts -nonewline $channel $header
 close $channel
 puts "transistors $env(SIGNOFF_PROCESS) at $env(SIGNOFF_TEMP) C, resistors and capacitors $opposite"
 
-# V_AUX, run beside the pulse and energy decks and read after them
+# V_LO AND V_HI, run beside the pulse and energy decks and read after them
 set searched {pr_r1 pr_f1 pr_r2 pr_f2 pc_r1 pc_f1 pc_r2 pc_f2 tg_r1 tg_f1}
 set vaux_run [runspice::start [runspice::bench_deck vaux $env(SIGNOFF_VDD) $crossed_header] vaux]
 
@@ -41,10 +41,12 @@ set ratio [runspice::figure $log ratio]
 set extra [runspice::figure $log extra_pulses]
 set missing [runspice::figure $log missing_pulses]
 set log [runspice::finish $vaux_run vaux $searched]
-set v_aux [runspice::figure $log v_aux]
+set v_lo [runspice::figure $log v_lo]
+set v_hi [runspice::figure $log v_hi]
 set cover [runspice::figure $log cover_ps]
 
-puts [format "v_aux = %.4f" $v_aux]
+puts [format "v_lo = %.4f" $v_lo]
+puts [format "v_hi = %.4f" $v_hi]
 puts [format "cover_ps = %.1f" $cover]
 puts [format "rx_peak_mv = %.2f" $rx_peak]
 puts [format "coil_ipeak_ma = %.3f" $coil_ipeak]

@@ -1,26 +1,35 @@
-* droop bench: how fast the auxiliary leg follows supply steps through V_aux, data running
-* At 1.32 V the ratioed pulse pr fires with every edge and sets the pr_seen latch of tx_xorbuf, which
-* blocks the auxiliary gate; below V_aux each main pulse pc must clear it again. One transient, data
-* alternating at 1 Gb/s (a pulse a ns), supply steps of 2 ns in sequence:
-*   0-4 ns      1.20 V, din idle: the detector's supply current
-*   14-16 ns    small step down, 1.19 -> 1.09 V        28-30 ns   small step up, 1.09 -> 1.19 V
-*   42-44 ns    step down, 1.19 -> 1.00 V              56-58 ns   full step up, 1.00 -> 1.32 V
-*   70-72 ns    full step down, 1.32 -> 1.00 V, then 90 ns at 1.00 V (aux_missed, aux_return_ns)
-* The small steps span 1.09 to 1.19 V: V_aux, the falling threshold as the vaux bench finds it, sits
-* at 1.11 to 1.16 V wherever it meets the vaux rows, and the rising threshold about 15 mV higher, so
-* each small step passes its threshold by 17 mV or more. Each step's figure is the time from the supply crossing V_aux to the last pulse with the
-* wrong leg state (ga fired when it should not, or not when it should). The bench does not know
-* V_aux, so it takes the earliest crossing the rows allow: a falling supply crosses V_aux no sooner
-* than it passes 1.21 V (the top of the corners' window), a rising one no sooner than it passes
-* 1.10 V (the bottom of the typical window). The figures are therefore upper bounds.
-* A figure equal to the time left in its plateau means that the leg never settled there.
+* droop bench: how fast the two auxiliary legs follow supply steps through their thresholds, data
+* running. Above V_lo the ratioed pulse pr fires with every edge and sets tx_xorbuf's pr_seen latch,
+* which blocks ga (lower leg); above V_hi prh does the same for gu (upper leg). Below each threshold
+* every main pulse pc must clear its latch again. One transient, data alternating at 1 Gb/s (a pulse
+* a ns), supply steps of 2 ns in sequence, each followed by a 12 ns plateau:
+*   0-4 ns      1.20 V, din idle: the detectors' supply current
+*   4-6, 16-18  to 1.32 V, then to 1.29 V (not scored)
+*   30-32       1.29 -> 1.19 V, gu on (small step through V_hi)
+*   44-46       1.19 -> 1.29 V, gu off (small step through V_hi)
+*   58-60       1.29 -> 1.17 V, gu on
+*   72-74       1.17 -> 1.07 V, ga on (small step through V_lo)
+*   86-88       1.07 -> 1.17 V, ga off (small step through V_lo)
+*   100-102     1.17 -> 1.00 V, ga on
+*   114-116     full step up, 1.00 -> 1.32 V, ga and gu off
+*   128-130     full step down, 1.32 -> 1.00 V, ga and gu on, then 90 ns at 1.00 V (aux_missed)
+* The small steps are 100 mV centred on each threshold: V_lo sits at 1.09 to 1.13 V over the corners
+* (the rising threshold about 16 mV higher), V_hi at 1.20 to 1.255 V, so each step passes both of
+* its thresholds by 13 mV or more. Each step's figure is the time from the supply crossing the threshold
+* of the gate it scores (ga against V_lo, gu against V_hi) to the last pulse with that gate in the
+* wrong state. The bench does not know the thresholds, so it takes the earliest crossing the rows
+* allow: a falling supply crosses a threshold no sooner than it passes the top of that threshold's
+* windows (1.15 V for V_lo, 1.27 V for V_hi), a rising one no sooner than it passes their bottom
+* (1.08 and 1.20 V). The figures are therefore upper bounds. A figure equal to the time left in its
+* plateau means that the gate never settled there.
 .include spice/tx_top.spice
 .include spice/coil_pair.spice
 .include benches/common.spice
 
 * SUPPLY
-vsup vdd 0 pwl(0 1.20 4n 1.20 5n 1.19 14n 1.19 16n 1.09 28n 1.09 30n 1.19 42n 1.19 44n 1.00
-+ 56n 1.00 58n 1.32 70n 1.32 72n 1.00 162n 1.00)
+vsup vdd 0 pwl(0 1.20 4n 1.20 6n 1.32 16n 1.32 18n 1.29 30n 1.29 32n 1.19 44n 1.19 46n 1.29
++ 58n 1.29 60n 1.17 72n 1.17 74n 1.07 86n 1.07 88n 1.17 100n 1.17 102n 1.00 114n 1.00 116n 1.32
++ 128n 1.32 130n 1.00 220n 1.00)
 
 * straps and data follow the transmitter's own rail; the first data edge at 4.985 ns
 bstrap1 t1 0 v = {trim_t1} * v(vdd)
@@ -36,58 +45,68 @@ xcoil vdd coil rx_a 0 coil_pair
 xrdamp rx_a 0 0 rppd w=2u l=0.6u b=0 m=1
 
 .control
-save v(vdd) v(xtx.xcore.ga) v(xtx.xcore.pr) v(xtx.xcore.pc) i(vsup)
-tran 1p 162n 0 5p
+save v(vdd) v(xtx.xcore.ga) v(xtx.xcore.gu) v(xtx.xcore.pr) v(xtx.xcore.prh) v(xtx.xcore.pc) i(vsup)
+tran 1p 220n 0 5p
 
 * DETECTOR CURRENT: the transmitter's supply current at 1.20 V before the first data edge. The
-* logic and the driver are static then, so this is tx_pgr's detector plus the leakage of the rest:
-* 0.01 uA at typical, 0.7 uA at fast_hot, against 18.6 and 20.8 uA for tx_pgr (schematic, each on
-* its own supply). Only labelled nets can be probed on the extracted core, so tx_pgr has no tap.
+* logic and the driver are static then, so this is tx_pgr's two detectors plus the leakage of the
+* rest (0.01 uA at typical, 0.7 uA at fast_hot, schematic). Only labelled nets can be probed on the
+* extracted core, so tx_pgr has no tap.
 let q_idle = 0
 meas tran q_idle integ i(vsup) from=1n to=4n
 let detector_ua = -q_idle / 3n * 1e6
 
-* pr must have fired above V_aux, or nothing set pr_seen for the steps down to clear
+* pr must have fired above V_lo and prh above V_hi, or nothing set the latches for the steps down
 let pr_high = 0
-meas tran pr_high max v(xtx.xcore.pr) from=4n to=70n
-if pr_high < 0.6
-  echo "droop: pr never fired above V_aux, so pr_seen was never set"
+let prh_high = 0
+meas tran pr_high max v(xtx.xcore.pr) from=4n to=72n
+meas tran prh_high max v(xtx.xcore.prh) from=4n to=30n
+if pr_high < 0.6 or prh_high < 0.6
+  echo "droop: pr or prh never fired above its threshold, so its latch was never set"
   quit 1
 end
 
-* STEPS: ramp start (ns), start and end supply, plateau end (ns), 1 where the leg must fire; each
-* row takes the worst step of its direction
-compose s_start values 14 28 42 56 70
-compose s_from values 1.19 1.09 1.19 1.00 1.32
-compose s_to values 1.09 1.19 1.00 1.32 1.00
-compose s_end values 28 42 56 70 162
-compose s_fire values 1 0 1 0 1
-let s_ns = vector(5)
+* STEPS: ramp start (ns), start and end supply, plateau end (ns), 1 where the gate must fire, the
+* gate (0 ga, 1 gu)
+compose s_start values 30 44 58 72 86 100 114 114 128 128
+compose s_from values 1.29 1.19 1.29 1.17 1.07 1.17 1.00 1.00 1.32 1.32
+compose s_to values 1.19 1.29 1.17 1.07 1.17 1.00 1.32 1.32 1.00 1.00
+compose s_end values 44 58 72 86 100 114 128 128 218 218
+compose s_fire values 1 0 1 1 0 1 0 0 1 1
+compose s_gate values 1 1 1 0 0 0 0 1 0 1
+* the earliest crossings the rows allow: top and bottom of each threshold's corner window
+compose w_top values 1.15 1.27
+compose w_bot values 1.08 1.20
+let s_ns = vector(10)
+let unsettled = vector(2) * 0
 let i = 0
-let unsettled = 0
-while i < 5
+while i < 10
+  let g = s_gate[i]
   let vf = s_from[i]
   let vt = s_to[i]
-  * earliest crossing of V_aux the rows allow
   let t0 = s_start[i]
-  if s_fire[i] = 1 and vf > 1.21
-    let t0 = s_start[i] + 2 * (vf - 1.21) / (vf - vt)
+  if s_fire[i] = 1 and vf > w_top[g]
+    let t0 = s_start[i] + 2 * (vf - w_top[g]) / (vf - vt)
   end
-  if s_fire[i] = 0 and vf < 1.10
-    let t0 = s_start[i] + 2 * (1.10 - vf) / (vt - vf)
+  if s_fire[i] = 0 and vf < w_bot[g]
+    let t0 = s_start[i] + 2 * (w_bot[g] - vf) / (vt - vf)
   end
   let last = -1
   let k = ceil(t0)
   while k < s_end[i]
     let from = (k - 0.1) * 1n
     let to = (k + 0.8) * 1n
-    let ga_peak = -1
-    meas tran ga_peak max v(xtx.xcore.ga) from=$&from to=$&to
+    let g_peak = -1
+    if g = 0
+      meas tran g_peak max v(xtx.xcore.ga) from=$&from to=$&to
+    else
+      meas tran g_peak max v(xtx.xcore.gu) from=$&from to=$&to
+    end
     let wrong = 0
-    if s_fire[i] = 1 and ga_peak < 0.5
+    if s_fire[i] = 1 and g_peak < 0.5
       let wrong = 1
     end
-    if s_fire[i] = 0 and ga_peak >= 0.5
+    if s_fire[i] = 0 and g_peak >= 0.5
       let wrong = 1
     end
     if wrong = 1
@@ -107,62 +126,79 @@ while i < 5
   else
     let s_ns[i] = last - t0
   end
-  * a step that starts from an unsettled plateau is not scored: it counts as never settled
-  if unsettled = 1
+  * a step that starts from a plateau where its gate never settled is not scored: it counts as
+  * never settled
+  if unsettled[g] = 1
     let s_ns[i] = s_end[i] - t0
   end
-  let unsettled = 0
+  let unsettled[g] = 0
   if last > s_end[i] - 1.2
-    let unsettled = 1
+    let unsettled[g] = 1
   end
   let i = i + 1
 end
-let small_down = s_ns[0]
-let small_up = s_ns[1]
-let mid_down = s_ns[2]
-let full_up = s_ns[3]
-let full_down = s_ns[4]
-* each row takes the worse step of its direction
-let aux_step_down_ns = small_down
-if mid_down > aux_step_down_ns
-  let aux_step_down_ns = mid_down
-end
-if full_down > aux_step_down_ns
-  let aux_step_down_ns = full_down
-end
-let aux_step_up_ns = small_up
-if full_up > small_up
-  let aux_step_up_ns = full_up
+let hi_small_down = s_ns[0]
+let hi_small_up = s_ns[1]
+let hi_mid_down = s_ns[2]
+let lo_small_down = s_ns[3]
+let lo_small_up = s_ns[4]
+let lo_mid_down = s_ns[5]
+let full_up_ga = s_ns[6]
+let full_up_gu = s_ns[7]
+let full_down_ga = s_ns[8]
+let full_down_gu = s_ns[9]
+* each row takes the worst step of its direction over both gates
+let aux_step_down_ns = 0
+let aux_step_up_ns = 0
+let i = 0
+while i < 10
+  if s_fire[i] = 1 and s_ns[i] > aux_step_down_ns
+    let aux_step_down_ns = s_ns[i]
+  end
+  if s_fire[i] = 0 and s_ns[i] > aux_step_up_ns
+    let aux_step_up_ns = s_ns[i]
+  end
+  let i = i + 1
 end
 
-* RETURN OF THE AUXILIARY GATE AFTER THE FULL STEP DOWN ENDS AT 72 NS
+* RETURN OF THE LOWER AUXILIARY GATE AFTER THE FULL STEP DOWN ENDS AT 130 NS
 let ga_back = -1
-meas tran ga_back when v(xtx.xcore.ga)=0.5 rise=1 from=72n
+meas tran ga_back when v(xtx.xcore.ga)=0.5 rise=1 from=130n
 if ga_back < 0
   let aux_return_ns = 90
 else
-  let aux_return_ns = (ga_back - 72n) * 1e9
+  let aux_return_ns = (ga_back - 130n) * 1e9
 end
 
-* THE LAST FOUR EDGES, 86 TO 89 NS AFTER THAT STEP: AUXILIARY GATE IN EACH BIT
+* THE LAST FOUR EDGES, 84 TO 87 NS AFTER THAT STEP: A PULSE IS MISSED WHERE EITHER AUXILIARY GATE
+* STAYS LOW IN ITS BIT
 let missed = 0
-foreach edge 158 159 160 161
+foreach edge 214 215 216 217
   let from = $edge * 1n - 0.1n
   let to = $edge * 1n + 0.8n
   let ga_peak = -1
+  let gu_peak = -1
   meas tran ga_peak max v(xtx.xcore.ga) from=$&from to=$&to
-  if ga_peak < 0.5
+  meas tran gu_peak max v(xtx.xcore.gu) from=$&from to=$&to
+  if ga_peak < 0.5 or gu_peak < 0.5
     let missed = missed + 1
   end
 end
 let pr_high_v = pr_high
+let prh_high_v = prh_high
 echo "pr_high_v = $&pr_high_v"
+echo "prh_high_v = $&prh_high_v"
 echo "detector_ua = $&detector_ua"
-echo "aux_small_down_ns = $&small_down"
-echo "aux_small_up_ns = $&small_up"
-echo "aux_mid_down_ns = $&mid_down"
-echo "aux_full_down_ns = $&full_down"
-echo "aux_full_up_ns = $&full_up"
+echo "aux_hi_small_down_ns = $&hi_small_down"
+echo "aux_hi_small_up_ns = $&hi_small_up"
+echo "aux_hi_mid_down_ns = $&hi_mid_down"
+echo "aux_lo_small_down_ns = $&lo_small_down"
+echo "aux_lo_small_up_ns = $&lo_small_up"
+echo "aux_lo_mid_down_ns = $&lo_mid_down"
+echo "aux_full_up_ga_ns = $&full_up_ga"
+echo "aux_full_up_gu_ns = $&full_up_gu"
+echo "aux_full_down_ga_ns = $&full_down_ga"
+echo "aux_full_down_gu_ns = $&full_down_gu"
 echo "aux_step_down_ns = $&aux_step_down_ns"
 echo "aux_step_up_ns = $&aux_step_up_ns"
 echo "aux_return_ns = $&aux_return_ns"

@@ -1,5 +1,6 @@
-# Near-V_aux bench: V_aux from the vaux deck at this corner, then the pulse deck and the link bench at
-# the 40 mV supply steps just below and just above it, where the main leg first drives the coil alone.
+# Near-V_aux bench: V_hi (the upper auxiliary leg's threshold) from the vaux deck at this corner, then
+# the pulse deck and the link bench at the 40 mV supply steps just below and just above it, where the
+# main leg first drives the coil alone: the weakest drive over the supply range.
 
 set root [pwd]
 source [file join $root scripts runspice.tcl]
@@ -26,15 +27,15 @@ proc link_errors {channel name} {
     return [runspice::figure $output errors]
 }
 
-# V_AUX AT THIS CORNER
+# V_HI AT THIS CORNER
 set searched {pr_r1 pr_f1 pr_r2 pr_f2 pc_r1 pc_f1 pc_r2 pc_f2 tg_r1 tg_f1}
 set log [runspice::run [runspice::bench_deck vaux $env(SIGNOFF_VDD)] vaux $searched]
-set v_aux [runspice::figure $log v_aux]
+set v_hi [runspice::figure $log v_hi]
 
 # SUPPLY STEPS ON EACH SIDE
-# v_aux is the lowest supply at which pr covers pc, so the step at v_aux itself already has the
-# auxiliary leg off and counts as above
-set above [expr {1.00 + 0.04 * ceil(($v_aux - 1.00) / 0.04 - 1e-6)}]
+# v_hi is the lowest supply at which prh covers pc, so the step at v_hi itself already has the
+# upper auxiliary leg off and counts as above
+set above [expr {1.00 + 0.04 * ceil(($v_hi - 1.00) / 0.04 - 1e-6)}]
 if {$above < 1.04} {
     set above 1.04
 }
@@ -62,7 +63,7 @@ set run_above [link_start $above link_above]
 set errors_below [link_errors $run_below link_below]
 set errors_above [link_errors $run_above link_above]
 
-puts [format "v_aux = %.4f" $v_aux]
+puts [format "v_hi = %.4f" $v_hi]
 puts [format "step_below = %.2f" $below]
 puts [format "step_above = %.2f" $above]
 puts [format "rx_peak_below_mv = %.2f" $peak_below]

@@ -748,14 +748,10 @@ proc row_top {x0 y0 xgf} {
     net t aux_block 2 MNBLOCKA.d MPBLOCKB.d MPBLOCKA.d
     net t gf 1 MNGF.d MPGF.d >$R(t,x1)
     net t pulse_b 3 MNGU.g MPGU.g0 MNGF.g MPGF.g
-    # prh latch: pc comes up from the bottom row at x 18; prh is tied to pr on track 1 until tx_pgr's
-    # upper detector drives it (cut the tie then)
+    # prh latch: pc comes up from the bottom row at x 18; prh comes down from the upper detector's
+    # row at x 21 (TOP)
     net t pc 0 MNPRHCLEAR.g <18.0
-    net t prh 1 MNPRHB.g MPPRHB.g MNPRHSET.g
-    lassign $P(t,pr) xa xb y
-    lassign $P(t,prh) xc xd y
-    rect metal3 $xb [expr {$y - 0.13}] $xc [expr {$y + 0.13}]
-    lappend R(t,tracks) [list prh 1 $xb $xc]
+    net t prh 1 MNPRHB.g MPPRHB.g MNPRHSET.g <21.0
     net t prh_b 5 MNPRHB.d MPPRHB.d MNPRHCLEARB.g
     net t prh_seen 3 MNPRHCLEAR.d MNKEEPPRH.g MPHOLDPRH.g MNPRHSEEN.d MPPRHSEEN.d
     net t prh_seen_b 0 MNPRHSET.d MNKEEPPRH.d MPHOLDPRH.d MNPRHSEEN.g MPPRHSEEN.g MNUPBLOCKA.g MPUPBLOCKA.g
@@ -764,6 +760,57 @@ proc row_top {x0 y0 xgf} {
     net t gu 0 MNGU.d MPGU.d MNGUBLOCK.d >[expr {$R(b,x1) - 0.65}]
     net t s 2 <$x0 r_mp_hyst.g
     endrow t
+}
+
+# ---------------------------------------------------------------------------------------------
+# UPPER DETECTOR'S ROW: tx_pgr's second hysteresis, gain stages, NAND and output (prh), between the
+# top row and the lower detector's arrays
+# ---------------------------------------------------------------------------------------------
+# A copy of the top row's first stages, from xs. trig rises from the top row's trig track and prh
+# falls to the prh latch, both through the gaps between the top row's rail stacks (x 12.75 and 21);
+# xh and sh come down on Metal5 from the upper detector's arrays (TOP).
+
+proc row_hi {x0 x1 y0 xs} {
+    global R D P
+    row h $x0 $x1 $y0 1.0 1.6
+    # hysteresis PMOS (gate s) in series with its switch (gate en_b) into x
+    set x $xs
+    fet h p q_mp_hyst $x 0.3 2.8 1
+    set x [expr {[lindex $D(q_mp_hyst,cols) 1] + 0.51}]
+    fet h p q_mp_hyst_sw $x 0.6 0.13 1 {h d}
+    set y [colend q_mp_hyst t]
+    rect metal1 [expr {$x - 0.51 - 0.15}] $y [expr {$x + 0.13}] [expr {$y - 0.16}]
+    set y [colend q_mp_hyst_sw t]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.32}] [expr {$x + 0.13}] [expr {$y + 0.0}]
+    sources q_mp_hyst
+    set x [expr {$x + 1.26}]
+    # gain stages x -> en_b -> en
+    fet h n q_mn_s1 $x 0.15 0.5 1
+    fet h p q_mp_s1 $x 0.15 0.5 1
+    sources q_mn_s1 q_mp_s1
+    set x [expr {[lindex $D(q_mp_s1,cols) 1] + 0.75}]
+    fet h n q_mn_s2 $x 0.15 0.13 1
+    fet h p q_mp_s2 $x 0.3 0.13 1
+    sources q_mn_s2 q_mp_s2
+    set x [expr {$x + 1.26}]
+    # NAND(trig, en) and output stage
+    series2 h n q_mn_nb q_mn_na $x 0.8
+    fet h p q_mp_nb $x 0.3 0.13 1
+    fet h p q_mp_na [expr {$x + 1.02}] 0.3 0.13 1
+    sources q_mp_nb q_mp_na
+    set D(h,xtrig) [expr {$x + 1.02}]
+    set x [expr {$x + 2.28}]
+    set x [expr {[inv h q_mn_o q_mp_o $x 0.4 1 1.6 1] + 0.75}]
+
+    rowrails h
+    net h xh 0 q_mp_hyst_sw.d q_mn_s1.g q_mp_s1.g
+    net h en_bh 1 q_mp_hyst_sw.g q_mn_s1.d q_mp_s1.d q_mn_s2.g q_mp_s2.g
+    net h enh 2 q_mn_s2.d q_mp_s2.d q_mn_nb.g q_mp_nb.g
+    net h trig 3 q_mn_na.g q_mp_na.g <12.75
+    net h r_prh_b 0 q_mn_na.d q_mp_nb.d q_mp_na.d q_mn_o.g q_mp_o.g
+    net h prh 1 q_mn_o.d q_mp_o.d >21.0
+    net h sh 2 q_mp_hyst.g
+    endrow h
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -985,24 +1032,58 @@ proc icol {pre j kinds on dx} {
     wire metal2 0.3 [expr {$x + $dx}] [lindex $yb 0] [expr {$x + $dx}] [lindex $yb end]
 }
 
-proc pgr_analog {x0 y0 xr} {
+# DIVIDER: 69 units of 8.7 um in three rows of 23 bars, a dummy at each end of a row; vdd enters
+# row 0's first unit at its bottom, the rows run in a serpentine (row 1 right to left), vss leaves
+# row 2's last unit at its top. th (6 units from vdd) is the bottom join of bars 6 and 7 of row 0,
+# tl (7 units) the top join of bars 7 and 8. Records D(pa,dv_vdd dv_vss dv_th dv_tl dum).
+proc divider {pre x yhb} {
+    global D
+    set l 8.7
+    set pitch [expr {$l + 0.48 + 1.94}]
+    for {set r 0} {$r < 3} {incr r} {
+        bars ${pre}$r $x [expr {$yhb + $r * $pitch}] [lrepeat 25 $l]
+    }
+    chain ${pre}0 1 23 b
+    chain ${pre}1 23 1 b
+    chain ${pre}2 1 23 b
+    foreach {a b k} {0 1 23 1 2 1} {
+        lassign [head ${pre}$a $k t] xa ya
+        lassign [head ${pre}$b $k b] xb yb
+        wire metal2 0.37 $xa $ya $xa $yb
+    }
+    # dummies: both heads of each joined beside the bar on a line through the three rows
+    foreach k {0 24} dx {-0.45 0.45} {
+        set xl [expr {$D(${pre}0$k,x) + $dx}]
+        for {set r 0} {$r < 3} {incr r} {
+            foreach end {t b} {wire metal2 0.37 $D(${pre}$r$k,x) $D(${pre}$r$k,h$end) $xl $D(${pre}$r$k,h$end)}
+        }
+        wire metal2 0.3 $xl $D(${pre}0$k,hb) $xl $D(${pre}2$k,ht)
+    }
+    set D(pa,dum) [list [head ${pre}2 0 t] [head ${pre}2 24 t]]
+    set D(pa,dv_vdd) [head ${pre}0 1 b]
+    set D(pa,dv_vss) [head ${pre}2 23 t]
+    set D(pa,dv_th) [list [expr {($D(${pre}06,x) + $D(${pre}07,x)) / 2.0}] $D(${pre}06,hb)]
+    set D(pa,dv_tl) [list [expr {($D(${pre}07,x) + $D(${pre}08,x)) / 2.0}] $D(${pre}07,ht)]
+}
+
+proc pgr_analog {pre x0 y0 xr div} {
     global D
     # FLIP: one strip of four W 6.63 L 0.97 units, vdd | pc_0 | x | pc_0 | vdd (two fingers a series
     # level, symmetric about x), in an n-well over the vdd rail; gate s contacted above
     set xf [expr {$x0 + 1.4}]
-    strips r_fl p $xf [expr {$y0 + 0.9}] 1 4 6.63 0.97
-    set xfe [expr {$xf + 4 * $D(r_fl,p)}]
-    rect nwell [expr {$xf - 0.8}] $y0 [expr {$xfe + 0.8}] [expr {$D(r_fl,gy) + 0.45}]
+    strips ${pre}_fl p $xf [expr {$y0 + 0.9}] 1 4 6.63 0.97
+    set xfe [expr {$xf + 4 * $D(${pre}_fl,p)}]
+    rect nwell [expr {$xf - 0.8}] $y0 [expr {$xfe + 0.8}] [expr {$D(${pre}_fl,gy) + 0.45}]
     foreach j {0 4} {
-        set x [scol r_fl $j]
-        rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [lindex $D(r_fl,ys) 0]
+        set x [scol ${pre}_fl $j]
+        rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [lindex $D(${pre}_fl,ys) 0]
     }
     foreach j {1 3} {
-        set x [scol r_fl $j]
-        nvia $x [lindex $D(r_fl,ys) 0]
+        set x [scol ${pre}_fl $j]
+        nvia $x [lindex $D(${pre}_fl,ys) 0]
     }
-    wire metal2 0.3 [expr {$xf + $D(r_fl,p)}] [lindex $D(r_fl,ys) 0] [expr {$xf + 3 * $D(r_fl,p)}] [lindex $D(r_fl,ys) 0]
-    set D(pa,xx) [scol r_fl 2]
+    wire metal2 0.3 [expr {$xf + $D(${pre}_fl,p)}] [lindex $D(${pre}_fl,ys) 0] [expr {$xf + 3 * $D(${pre}_fl,p)}] [lindex $D(${pre}_fl,ys) 0]
+    set D(${pre}a,xx) [scol ${pre}_fl 2]
 
     # FOLLOWER: nine strips of six W 1.03 L 1.17 units right of the flip, s on the left column,
     # vdd on the right; every column joined across the strips (one nine-finger device a level)
@@ -1010,28 +1091,28 @@ proc pgr_analog {x0 y0 xr} {
     # whose link runs down to it, and the tap's Metal4 riser stays right of the d link, which runs
     # over the follower from the hold reference to the mirror.
     set xo [expr {max($xfe + 1.36, $x0 + 23.65 - 6 * (1.17 + 0.38))}]
-    strips r_fo n $xo [expr {$y0 + 0.7}] 9 6 1.03 1.17
-    for {set j 0} {$j <= 6} {incr j} {scol r_fo $j}
-    set xov [expr {$xo + 6 * $D(r_fo,p)}]
+    strips ${pre}_fo n $xo [expr {$y0 + 0.7}] 9 6 1.03 1.17
+    for {set j 0} {$j <= 6} {incr j} {scol ${pre}_fo $j}
+    set xov [expr {$xo + 6 * $D(${pre}_fo,p)}]
     # s: the flip's gate bar runs on to the follower's s column
-    rect metal1 [expr {$xfe + 0.05}] [expr {$D(r_fl,gy) - 0.08}] [expr {$xo + 0.13}] [expr {$D(r_fl,gy) + 0.08}]
-    set D(pa,s) [list $xo [lindex $D(r_fo,ys) 0]]
+    rect metal1 [expr {$xfe + 0.05}] [expr {$D(${pre}_fl,gy) - 0.08}] [expr {$xo + 0.13}] [expr {$D(${pre}_fl,gy) + 0.08}]
+    set D(${pre}a,s) [list $xo [lindex $D(${pre}_fo,ys) 0]]
     # vdd column down to the rail on Metal2
-    nvia $xov [lindex $D(r_fo,ys) 0]
+    nvia $xov [lindex $D(${pre}_fo,ys) 0]
     # t: gate bar between columns 4 and 5
-    set D(pa,t) [list [expr {$xo + 4.5 * $D(r_fo,p)}] $D(r_fo,gy)]
+    set D(${pre}a,t) [list [expr {$xo + 4.5 * $D(${pre}_fo,p)}] $D(${pre}_fo,gy)]
 
     # MIRROR above the flip: sixteen strips of four W 0.62 L 3.02 units, ref and hold interleaved
     # R H H R R H H R twice (one centroid), ref on d at the left column, hold on x; columns 1-3
     # joined by kind on Metal2 (hold on the column, ref 0.9 to its right); right column vss; gate d
     # contacted above
     set xm [expr {$x0 + 1.0}]
-    set ym [expr {max($D(r_fo,gy), $D(r_fl,gy) + 0.45) + 0.9}]
+    set ym [expr {max($D(${pre}_fo,gy), $D(${pre}_fl,gy) + 0.45) + 0.9}]
     set kinds {r h h r r h h r r h h r r h h r}
-    strips r_mi n $xm $ym 16 4 0.62 3.02
-    for {set j 1} {$j <= 3} {incr j} {icol r_mi $j $kinds h 0.9}
+    strips ${pre}_mi n $xm $ym 16 4 0.62 3.02
+    for {set j 1} {$j <= 3} {incr j} {icol ${pre}_mi $j $kinds h 0.9}
     set xd [expr {$xm - 0.6}]
-    foreach yc $D(r_mi,ys) kind $kinds {
+    foreach yc $D(${pre}_mi,ys) kind $kinds {
         if {$kind eq "r"} {
             rect metal1 [expr {$xd - 0.15}] [expr {$yc - 0.16}] $xm [expr {$yc + 0.16}]
             nvia $xd $yc
@@ -1039,88 +1120,72 @@ proc pgr_analog {x0 y0 xr} {
             nvia $xm $yc
         }
     }
-    set ylo [lindex $D(r_mi,ys) 0]
-    set yhi [lindex $D(r_mi,ys) end]
-    set xvs [scol r_mi 4]
+    set ylo [lindex $D(${pre}_mi,ys) 0]
+    set yhi [lindex $D(${pre}_mi,ys) end]
+    set xvs [scol ${pre}_mi 4]
     # d line: ref columns and the gate bar, down to the hold reference's link below the mirror
     set yx [expr {$ylo - 0.55}]
     set yd [expr {$yx - 0.6}]
-    wire metal2 0.3 $xd $yd $xd [expr {$D(r_mi,gy) + 0.1}]
-    rect metal1 [expr {$xd - 0.15}] [expr {$D(r_mi,gy) - 0.08}] $xm [expr {$D(r_mi,gy) + 0.08}]
-    nvia $xd [expr {$D(r_mi,gy) + 0.1}]
+    wire metal2 0.3 $xd $yd $xd [expr {$D(${pre}_mi,gy) + 0.1}]
+    rect metal1 [expr {$xd - 0.15}] [expr {$D(${pre}_mi,gy) - 0.08}] $xm [expr {$D(${pre}_mi,gy) + 0.08}]
+    nvia $xd [expr {$D(${pre}_mi,gy) + 0.1}]
     pvia 2 $xd $yd
     pvia 3 $xd $yd
-    set D(pa,d) [list $xd $yd]
+    set D(${pre}a,d) [list $xd $yd]
     # x: hold line down to Metal3, over to the flip's middle column
-    wire metal2 0.3 $xm [lindex $D(r_mi,ys) 14] $xm $yx
+    wire metal2 0.3 $xm [lindex $D(${pre}_mi,ys) 14] $xm $yx
     pvia 2 $xm $yx
-    wire metal3 0.3 $xm $yx $D(pa,xx) $yx
-    set yfx [expr {[lindex $D(r_fl,ys) end] + 3.31 - 0.4}]
-    wire metal3 0.3 $D(pa,xx) $yx $D(pa,xx) $yfx
-    nvia $D(pa,xx) $yfx
-    pvia 2 $D(pa,xx) $yfx
-    set D(pa,x) [list $D(pa,xx) $yfx]
+    wire metal3 0.3 $xm $yx $D(${pre}a,xx) $yx
+    set yfx [expr {[lindex $D(${pre}_fl,ys) end] + 3.31 - 0.4}]
+    wire metal3 0.3 $D(${pre}a,xx) $yx $D(${pre}a,xx) $yfx
+    nvia $D(${pre}a,xx) $yfx
+    pvia 2 $D(${pre}a,xx) $yfx
+    set D(${pre}a,x) [list $D(${pre}a,xx) $yfx]
     # vss: right column, a substrate tie beside it (latch-up, both NMOS arrays)
     set xt [expr {$xvs + 0.55}]
     ptap $xt [expr {$ym - 0.2}] [expr {$xt + 0.6}] [expr {$yhi + 0.2}]
     rect metal1 $xvs [expr {$yhi - 0.16}] [expr {$xt + 0.5}] [expr {$yhi + 0.16}]
-    set D(pa,vss) [list $xvs $yhi]
+    set D(${pre}a,vss) [list $xvs $yhi]
 
-    # HOLD REFERENCE right of the mirror, over the follower: ten bars of 19.6 um, d at bar 0's
+    # HOLD REFERENCE right of the mirror, over the follower: ten bars of 18.6 um, d at bar 0's
     # bottom, vdd at bar 9's bottom
-    set yhr [expr {$D(r_fo,gy) + 1.0}]
+    set yhr [expr {$D(${pre}_fo,gy) + 1.0}]
     set xh [expr {$xt + 0.6 + 0.85}]
-    bars r_rh $xh $yhr [lrepeat 10 19.6]
-    set e [chain r_rh 0 9 b]
-    set D(pa,rh_d) [head r_rh 0 b]
+    bars ${pre}_rh $xh $yhr [lrepeat 10 18.6]
+    set e [chain ${pre}_rh 0 9 b]
+    set D(${pre}a,rh_d) [head ${pre}_rh 0 b]
     # vdd: bar 9 over to the follower's vdd column, which runs down to the rail
-    lassign [head r_rh 9 $e] x y
+    lassign [head ${pre}_rh 9 $e] x y
     set yj [expr {$y - 0.5}]
     wire metal2 0.37 $x $y $x $yj
     wire metal2 0.37 $x $yj $xov $yj
     wire metal2 0.37 $xov $yj $xov [expr {$y0 - 0.7}]
 
-    # RESISTOR FIELD right of the arrays: divider (dummy, 21 units, dummy) and follower load, bars
-    # 0.5 um wide at 0.75 um pitch with their bottom heads level; each group its own EXTBlock
+    # RESISTOR FIELD right of the arrays: the divider (lower detector only) and the follower load,
+    # bars 0.5 um wide at 0.75 um pitch with their bottom heads level; each group its own EXTBlock
     set yhb [expr {$y0 + 3.0}]
-    set xg [expr {$D(r_rh9,x) + 1.95}]
-    bars r_dv $xg $yhb [lrepeat 23 28.6]
-    set xg [expr {$xg + 22 * 0.75 + 1.95}]
+    set xg [expr {$D(${pre}_rh9,x) + 1.95}]
+    if {$div} {
+        divider r_dv $xg $yhb
+        set xg [expr {$xg + 24 * 0.75 + 1.95}]
+    }
     set ns [expr {int(($xr - 0.6 - $xg) / 0.75) + 1}]
     if {$ns % 2 == 0} {incr ns -1}
     set ls [format %.2f [expr {1164.4 / $ns}]]
-    bars r_sf $xg $yhb [lrepeat $ns $ls]
-    puts "FOLLOWER LOAD: $ns x $ls = [expr {$ns * $ls}] um"
+    bars ${pre}_sf $xg $yhb [lrepeat $ns $ls]
+    puts "FOLLOWER LOAD $pre: $ns x $ls = [expr {$ns * $ls}] um"
 
-    # divider: rt0 at unit 9, rt1 at 11, rb0 at 10, rb1-rb9 at 12-20, rb10-rb18 at 8-0 (bar k is
-    # unit k - 1), so both parts share one centroid; vdd enters rt0 at its bottom
-    hjump r_dv 10 r_dv 12 t 0.6
-    hjoin r_dv 12 11 b
-    hjump r_dv 11 r_dv 13 t 1.2
-    set e [chain r_dv 13 21 t]
-    hjump r_dv 21 r_dv 9 $e -0.6
-    set e [chain r_dv 9 1 $e]
-    set D(pa,dv_vss) [head r_dv 1 $e]
-    set D(pa,dv_vdd) [head r_dv 10 b]
-    set D(pa,dv_t) [list [expr {($D(r_dv11,x) + $D(r_dv12,x)) / 2.0}] $D(r_dv11,hb)]
-    # dummies: both heads joined beside the bar, to vss at the top
-    foreach k {0 22} dx {-0.45 0.45} {
-        set x [expr {$D(r_dv$k,x) + $dx}]
-        foreach end {t b} {wire metal2 0.37 $D(r_dv$k,x) $D(r_dv$k,h$end) $x $D(r_dv$k,h$end)}
-        wire metal2 0.3 $x $D(r_dv$k,hb) $x $D(r_dv$k,ht)
-    }
-    set D(pa,dum) [list [head r_dv 0 t] [head r_dv 22 t]]
     # follower load: s at bar 0's bottom, vss at the last bar's top
-    set e [chain r_sf 0 [expr {$ns - 1}] b]
-    set D(pa,sf_s) [head r_sf 0 b]
-    set D(pa,sf_vss) [head r_sf [expr {$ns - 1}] $e]
-    set D(pa,ytop) [expr {$D(r_sf0,ht) + 0.6}]
+    set e [chain ${pre}_sf 0 [expr {$ns - 1}] b]
+    set D(${pre}a,sf_s) [head ${pre}_sf 0 b]
+    set D(${pre}a,sf_vss) [head ${pre}_sf [expr {$ns - 1}] $e]
+    set D(${pre}a,ytop) [expr {$D(${pre}_sf0,ht) + 0.6}]
 }
 
 # ---------------------------------------------------------------------------------------------
 # TOP
 # ---------------------------------------------------------------------------------------------
-# BAND: the two logic rows and the driver
+# BAND: the two logic rows and the driver; above them the upper detector's row and tx_pgr's arrays
 # driver legs (drv): NMOS, rppd, gate, finger width, fingers, rppd w and l
 set LEGS {
     {mnmain rmain gm 5.0 4 6.5 7.8}
@@ -1152,10 +1217,26 @@ foreach {n x} [list trig $D(t,xtrig) pr_b [lindex $D(MNPRCLEARB,cols) 0] \
     riser $x [lindex $P(b,$n) 2] [lindex $P(t,$n) 2]
 }
 
-# tx_pgr ANALOG above the top row
-pgr_analog 0 $R(t,ytop) $xe
-# x and s down into the top row's tracks
-lassign $D(pa,x) x y
+# THE UPPER DETECTOR'S ROW above the top row: trig up from the top row's trig track, prh down to
+# the prh latch's track
+row_hi 0 $xe [expr {$R(t,ytop) + 0.3}] 6.0
+extend t trig 12.75
+riser 12.75 [lindex $P(t,trig) 2] [lindex $P(h,trig) 2]
+riser 21.0 [lindex $P(t,prh) 2] [lindex $P(h,prh) 2]
+
+# tx_pgr ANALOG: the lower detector (pr, tap tl) with the divider above the detector's row, the upper
+# one (prh, tap th) above it on a vdd rail of its own, its arrays 6.5 um to the right so that xh
+# and sh fall straight to the detector's row
+set y0l $R(h,ytop)
+pgr_analog r 0 $y0l $xe 1
+set ybh [expr {$D(ra,ytop) + 0.8}]
+set y0h [expr {$ybh + 1.4}]
+rail ntap 0 $ybh $xe $y0h
+rect nwell 0 $ybh $xe $y0h
+pgr_analog q 6.5 $y0h $xe 0
+
+# lower detector: x and s down into the top row's tracks, through the detector's row
+lassign $D(ra,x) x y
 extend t x $x
 riser $x $y [lindex $P(t,x) 2]
 set x 2.5
@@ -1164,13 +1245,32 @@ nvia $x $y
 pvia 2 $x $y
 extend t s $x
 riser $x $y [lindex $P(t,s) 2]
-# arrays to the field on Metal4 under it: s from the follower's s column, t from its gate bar
-foreach {n ya} [list s [expr {$R(t,ytop) + 1.15}] t [expr {$R(t,ytop) + 1.8}]] {
-    lassign $D(pa,$n) xa yb
-    switch $n {
-        t {lassign $D(pa,dv_t) xf yf}
-        s {lassign $D(pa,sf_s) xf yf}
-    }
+# upper detector: xh and sh down into the detector's row on Metal5
+lassign $D(qa,x) x y
+pvia 3 $x $y
+pvia 4 $x $y
+extend h xh $x
+wire metal5 0.3 $x $y $x [lindex $P(h,xh) 2]
+pvia 4 $x [lindex $P(h,xh) 2]
+pvia 3 $x [lindex $P(h,xh) 2]
+set x [expr {6.5 + 2.5}]
+set y [expr {$D(q_fl,gy) + 0.1}]
+nvia $x $y
+pvia 2 $x $y
+pvia 3 $x $y
+pvia 4 $x $y
+extend h sh $x
+wire metal5 0.3 $x $y $x [lindex $P(h,sh) 2]
+pvia 4 $x [lindex $P(h,sh) 2]
+pvia 3 $x [lindex $P(h,sh) 2]
+
+# arrays to the field on Metal4 under them: s from the follower's s column; t from its gate bar
+# to its tap (tl: from the top join of row 0 down on Metal4; th: from the bottom join of row 0 up
+# on Metal5 to the upper detector)
+foreach {pre y0} [list r $y0l q $y0h] {
+    set ya [expr {$y0 + 1.15}]
+    lassign $D(${pre}a,s) xa yb
+    lassign $D(${pre}a,sf_s) xf yf
     wire metal2 0.3 $xf $yf $xf $ya
     pvia 2 $xf $ya
     pvia 3 $xf $ya
@@ -1179,33 +1279,61 @@ foreach {n ya} [list s [expr {$R(t,ytop) + 1.15}] t [expr {$R(t,ytop) + 1.8}]] {
     pvia 3 $xa $yb
     pvia 2 $xa $yb
     pvia 1 $xa $yb
+    set ya [expr {$y0 + 1.8}]
+    lassign $D(${pre}a,t) xa yb
+    if {$pre eq "r"} {
+        lassign $D(pa,dv_tl) xf yf
+        pvia 2 $xf $yf
+        pvia 3 $xf $yf
+        wire metal4 0.3 $xf $yf $xf $ya
+        pvia 3 $xf $ya
+    } else {
+        lassign $D(pa,dv_th) xf yf
+        pvia 2 $xf $yf
+        pvia 3 $xf $yf
+        pvia 4 $xf $yf
+        wire metal5 0.3 $xf $yf $xf $ya
+        wire metal5 0.3 $xf $ya $xa $ya
+        pvia 4 $xa $ya
+    }
+    if {$pre eq "r"} {wire metal4 0.3 $xf $ya $xa $ya}
+    wire metal4 0.3 $xa $ya $xa $yb
+    pvia 3 $xa $yb
+    pvia 2 $xa $yb
+    pvia 1 $xa $yb
+    # d: hold reference to the mirror's d line on Metal4 under the mirror
+    lassign $D(${pre}a,rh_d) xf yf
+    lassign $D(${pre}a,d) xa ya
+    wire metal2 0.3 $xf $yf $xf $ya
+    pvia 2 $xf $ya
+    pvia 3 $xf $ya
+    wire metal4 0.3 $xf $ya $xa $ya
 }
-# d: hold reference to the mirror's d line on Metal4 under the mirror
-lassign $D(pa,rh_d) xf yf
-lassign $D(pa,d) xa ya
-wire metal2 0.3 $xf $yf $xf $ya
-pvia 2 $xf $ya
-pvia 3 $xf $ya
-wire metal4 0.3 $xf $ya $xa $ya
-# vdd into the divider at its bottom head
+# vdd into the divider at its bottom head, from the detector's row's vdd rail
 lassign $D(pa,dv_vdd) x y
-wire metal2 0.37 $x $y $x [expr {$R(t,ytop) - 0.7}]
+wire metal2 0.37 $x $y $x [expr {$R(h,ytop) - 0.7}]
 # vss: mirror sources, divider end, dummies and the follower load's end on a Metal3 line over
-# the field, then down the core's left edge on Metal5
-set yvss $D(pa,ytop)
-lassign $D(pa,vss) x y
-nvia $x $y
-wire metal2 0.3 $x $y $x $yvss
-pvia 2 $x $yvss
-foreach pt [concat [list $D(pa,dv_vss) $D(pa,sf_vss)] $D(pa,dum)] {
-    lassign $pt x y
+# each field, then down the core's left edge on Metal5
+set xv 0.45
+set ylast 0.7
+foreach pre {r q} {
+    set yvss $D(${pre}a,ytop)
+    lassign $D(${pre}a,vss) x y
+    nvia $x $y
     wire metal2 0.3 $x $y $x $yvss
     pvia 2 $x $yvss
+    set pts [list $D(${pre}a,sf_vss)]
+    if {$pre eq "r"} {set pts [concat $pts [list $D(pa,dv_vss)] $D(pa,dum)]}
+    foreach pt $pts {
+        lassign $pt x y
+        wire metal2 0.3 $x $y $x $yvss
+        pvia 2 $x $yvss
+    }
+    wire metal3 0.3 $xv $yvss [lindex $D(${pre}a,sf_vss) 0] $yvss
+    stack 3 5 [expr {$xv - 0.35}] [expr {$yvss - 0.35}] [expr {$xv + 0.35}] [expr {$yvss + 0.35}]
+    wire metal5 0.9 $xv $ylast $xv $yvss
+    set ylast $yvss
 }
-set xv 0.45
-wire metal3 0.3 $xv $yvss [lindex $D(pa,sf_vss) 0] $yvss
-stack 3 5 [expr {$xv - 0.35}] [expr {$yvss - 0.35}] [expr {$xv + 0.35}] [expr {$yvss + 0.35}]
-wire metal5 0.9 $xv 0.7 $xv $yvss
 
 # SUPPLIES: TopMetal1 plates over the bottom (vss) and top (vdd) rails of the band, stacks from the
 # rails into them; the middle rails reach them on Metal5 straps through the empty middle of the
@@ -1216,10 +1344,23 @@ rect metal6 0 [expr {$ytop - 1.8}] $xe $ytop
 foreach {x1 x2} [list 1.5 9.0 11.0 20.0 22.0 $R(b,x1) [expr {$xd + 0.5}] [expr {$xe - 0.5}]] {
     stack 2 6 $x1 0.3 $x2 [expr {$x1 == $xd + 0.5 ? 2.05 : 1.3}]
 }
-foreach {x1 x2} [list 7.4 12.0 13.0 20.0 22.0 $R(t,x1) [expr {$xd + 0.5}] [expr {$xe - 0.5}]] {
+foreach {x1 x2} [list 7.4 12.0 13.5 20.0 22.0 $R(t,x1) [expr {$xd + 0.5}] [expr {$xe - 0.5}]] {
     stack 2 6 $x1 [expr {$ytop - 1.3}] $x2 [expr {$ytop - 0.35}]
 }
 stack 2 5 0.1 [expr {$R(t,y0) + 0.3}] 0.8 [expr {$R(t,y0) + 1.1}]
+stack 2 5 0.1 [expr {$R(h,y0) + 0.3}] 0.8 [expr {$R(h,y0) + 1.1}]
+# the detector's row and the upper detector's rail: TopMetal1 plates, and a strip at the right edge
+# down to the band's vdd plate
+set yh $R(h,ytop)
+rect metal6 12.0 [expr {$yh - 1.8}] $xe $yh
+foreach {x1 x2} [list 14.0 20.0 22.0 [expr {$xe - 0.5}]] {
+    stack 2 6 $x1 [expr {$yh - 1.3}] $x2 [expr {$yh - 0.35}]
+}
+rect metal6 11.5 [expr {$y0h - 1.8}] $xe $y0h
+foreach {x1 x2} [list 12.0 29.0 31.5 [expr {$xe - 0.5}]] {
+    stack 2 6 $x1 [expr {$ybh + 0.1}] $x2 [expr {$y0h - 0.35}]
+}
+rect metal6 [expr {$xe - 2.0}] [expr {$ytop - 1.8}] $xe $y0h
 stack 2 5 0.1 0.3 0.8 1.1
 foreach x {24.0 34.0} {
     stack 2 5 [expr {$x - 0.4}] [expr {$R(b,yv) + 0.3}] [expr {$x + 0.4}] [expr {$R(b,yv) + 1.1}]
@@ -1241,7 +1382,7 @@ pin coil metal6 {*}$D(drv,coil)
 pin vdd metal6 [expr {$xe - 2.0}] [expr {$ytop - 1.8}] $xe $ytop
 pin vss metal6 [expr {$xe - 2.0}] 0 $xe 2.4
 # INNER NETS for probes, by their flattened schematic names
-foreach {r n} {b pc t pr b gm b ga t gu t gf} {
+foreach {r n} {b pc t pr t prh b gm b ga t gu t gf} {
     lassign $P($r,$n) xa xb y
     tag $n metal3 [expr {$xa + 0.3}] $y
 }

@@ -19,14 +19,14 @@ five corners, drawn and extracted transmitter core).
  din -50R-> tx_edge --trig--+--> tx_pgc --pc--+--> tx_xorbuf --gm--> tx_drv --coil--+
                             |                 |    ga = aux_en.pc.!pr  --ga-->        |  L1 4 nH
                             +--> tx_pgr --pr--+                        --gf-->   vdd--+
-                                 (pr dies below V_aux)                          k = 0.2
+                                 (pr dies below V_lo, prh below V_hi)           k = 0.2
  RX die (vdd_rx)                                                                     L2 4 nH
    vcm --L2-- inp --+-- R_damp to vcm --> rx_latch (preamplifier, StrongARM) --q--> rx_tff --> dout
    vth = vcm + 20 mV -- R_match --> inn         rising clk decides      rising clk toggles
 ```
 
 tx_core (tx_pgc, tx_pgr, tx_xorbuf, tx_drv) is drawn: `layout/tx_core.tcl` builds it in Magic from
-the kit's device generators, 4827 um2 (68.7 x 70.3 um, signoff's tx_core.area_um2), and every bench
+the kit's device generators, 8009 um2 (68.65 x 116.48 um drawn; signoff's tx_core.area_um2 8008.7), and every bench
 simulates it as Magic extracts it, with its wiring capacitance and with each device's parallel
 fingers written as one instance of m fingers (`make layout`, scripts/merge_fingers.tcl; signoff
 matches that netlist to the schematic before it simulates it). tx_edge and the receiver are simulated
@@ -194,9 +194,11 @@ specification states as extracted (energy ratio, received peak, coil current, dr
 the power row, are judged on the extracted transmitter core. One finding of the design review stays
 open without a row: the auxiliary gate outlasts the main one by about 40 ps at 1.0 V (doc/design_review.rst, V1).
 
-Second auxiliary leg, in progress: tx_drv has three legs (main 310 ohm with a 20u switch, a lower
-leg on ga and an upper leg on gu, each 100 ohm with a 20u and a 12u switch), and tx_xorbuf makes gu
-from the upper detector's pulse prh as it makes ga from pr. tx_pgr's upper detector is not built
-yet, so tx_core ties prh to pr and both auxiliary legs fire together below V_aux; the figures above
-are from the two-leg core and were not rerun. The design notes (Second auxiliary leg: sizing) hold
-the three-state energy tables and what is open.
+Second auxiliary leg: tx_drv has three legs (main 310 ohm with a 20u switch, a lower leg on ga and
+an upper leg on gu, each 100 ohm with a 20u and a 12u switch), and tx_xorbuf makes gu from tx_pgr's
+prh as it makes ga from pr. tx_pgr has two detectors on one divider of 69 units (pr dies below V_lo,
+taps 7 units from the top; prh below V_hi, 6 units), drawn in the core: V_lo 1.0875 to 1.1325 V and
+V_hi 1.2025 to 1.255 V over the five corners (vaux bench, extracted; typical the highest), so the
+upper leg is on at the 1.2 V power point. The area grew to 8009 um2 (signoff's tx_core.area_um2). The results
+table above is from the two-leg core and was not rerun; the design notes ("Two thresholds from one
+divider", "Second auxiliary leg: sizing") hold the new figures and what is open.

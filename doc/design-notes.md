@@ -213,6 +213,43 @@ still open say so.
   1.1775 V against 1.18 V). What is left is a smaller V_aux spread over the corners, which buys
   overdrive, or a detector whose tap, reference and flip gate are low-impedance nodes.
 
+### Two thresholds from one divider
+- What was built: tx_pgr has a second output, prh, from a second static detector, and pr's detector
+  moved down to V_lo. Both hang on one rppd divider of 69 equal units of 8.7 um (600 um in all, as
+  the former 21 units of 28.6 um, so the taps keep their impedance): pr's follower on tap tl, 7 units
+  from the top, prh's on tap th, 6 units from the top. The upper detector is a copy of the lower one
+  (follower six in series of 9 fingers, flip, mirror interleaved R H H R, hysteresis pair, gain stages,
+  NAND and output), each with its own hold reference, now 186 um (was 196 um), so that each detector's
+  tap, reference and flip gate carry what the single detector's did. spice/tx_core.spice takes prh
+  from xpgr; the tie is gone from the schematic and the layout.
+- Why 7/6 and not 10/9 (entry below): the thresholds' ratio is smaller than the units' ratio by a
+  trip difference that falls with the supply; 7/6 gives V_hi / V_lo = 1.105 to 1.111 over the corners.
+- Thresholds (vaux bench, extracted core, typical / slow / slow_cold / fast / fast_hot): V_lo 1.1325 /
+  1.12 / 1.0875 / 1.105 / 1.11 V, V_hi 1.255 / 1.2375 / 1.2025 / 1.2275 / 1.23 V; pr_cover's worst of
+  both pulses 54.4 / 70.3 / 65.4 / 43.3 / 46.5 ps. Typical is again the highest corner and slow_cold
+  the lowest (52.5 mV below for V_hi, 45 mV for V_lo), so typical sits 7.5 and 5 mV under the tops
+  of the corner windows to keep slow_cold's V_hi on 1.20 V. The hysteresis (scratch deck, schematic,
+  slow ramps) is 16 mV for V_lo and 17 mV for V_hi at typical, 8 to 9 mV at fast_hot.
+
+### Threshold ratio short of the unit ratio
+- Symptom: taps 9 and 10 units from the top of 100 gave V_hi / V_lo = 1.071 (falling thresholds 1.197
+  and 1.117 V; scratch deck, tx_pgr alone on the schematic, typical), against 10/9 = 1.111.
+- Cause: the trip difference C = Vsg(flip) - Vgs(follower) is not a constant: with the supply the
+  follower's current and its Vgs grow, so (1 - k) V falls by about 0.05 V for each volt of trip
+  supply (0.112 V at 1.12 V, 0.108 V at 1.20 V). The thresholds' ratio is then
+  ((1 - k_lo) + 0.05) / ((1 - k_hi) + 0.05), not (1 - k_lo) / (1 - k_hi).
+- Fix: taps at 6 and 7 units of 69 (7/6), V_hi / V_lo 1.105 to 1.111 on the extracted core over the
+  corners. The ratio still follows from unit counts and two identical detectors, only not one to one.
+
+### V_hi under the slow corners' box at slow_cold
+- Symptom: with both hold references at 190 um, slow_cold gave V_hi 1.1925 V and V_lo 1.08 V (vaux,
+  extracted), under the 1.20 V where the energy sizing holds the ratio aim.
+- Cause: typical sits above every other corner (entry "Typical sits above both process corners"),
+  and the offset grows with the threshold: 47.5 mV between typical and slow_cold for V_hi.
+- Fix: both hold references 186 um, both thresholds up 10 to 15 mV: slow_cold 1.2025 / 1.0875 V,
+  typical 1.255 / 1.1325 V, above the brief's 1.22-1.23 / 1.10 V targets at typical. A smaller corner
+  spread (follower against flip length, entry "A shorter flip alone...") would let typical come down.
+
 ## Gate logic and driver
 
 ### Narrow pulses lost in the buffer chains
@@ -398,8 +435,9 @@ still open say so.
 ### Second auxiliary leg: sizing
 Three legs in tx_drv, each an rppd and an NMOS: the main leg (gm) alone above V_hi, an upper leg
 (gu) below V_hi and a lower leg (ga) below V_lo. tx_xorbuf makes gu from prh as it makes ga from pr:
-a second pr latch, an up_block NAND with aux_en, and NOR(pulse_b, up_block). tx_pgr's upper detector
-is not built yet, so tx_core ties prh to pr and both auxiliary legs fire together below V_aux.
+a second pr latch, an up_block NAND with aux_en, and NOR(pulse_b, up_block). The tables below were
+taken while tx_core still tied prh to pr; tx_pgr's upper detector now drives prh (entry "Two
+thresholds from one divider").
 - Sizes: main 310 ohm (rppd 6.5u x 7.8u) with a 20u switch; lower 100 ohm (6.5u x 2.6u) with a 20u
   switch and ga's NOR as before; upper 100 ohm (6.5u x 2.6u) with a 12u switch and its NOR at 0.6 of
   ga's; the pulse gate 19.5u NMOS / 18u PMOS. The drawn core keeps its area, 4827 um2: the legs
@@ -669,6 +707,13 @@ detector's designed 16 mV of hysteresis, which no run measures.
 
 ## Benches
 
+### Droop bench scored a gate that had not yet been scored
+- Symptom: the first step of gu read 13.6 ns, the whole plateau, though gu fired from the eleventh
+  pulse on (droop, extracted, typical).
+- Cause: the bench's per-gate "unsettled" flags came from vector(2), which in ngspice is 0, 1, not
+  zeros, so gu started as if its previous step had never settled.
+- Fix: vector(2) * 0.
+
 ### Phase search missed the pulse at 1.0 V
 - Symptom: the link bench found no pulse after some data edges at the slow corners at 1.0 V.
 - Cause: the transmit latency there is 1.15 to 1.2 ns, more than a bit, while the search looked one bit
@@ -817,9 +862,40 @@ The transmitter core is drawn by layout/tx_core.tcl (Magic, the kit's device gen
 signoff/tx_core.toml. Figures below are from `signoff run` and `signoff sim` on that configuration, or
 from the same decks with capacitors of the extracted netlist scaled, as named.
 
-The core is 4827 um2 (tx_core.area_um2; 68.7 x 70.3 um): the two logic rows and the driver in a band
-31 um high, tx_pgr's flip, follower and mirror in a 23 um wide column above its left end, the hold
-reference beside the mirror, and one row of resistor bars (divider, follower load) over the rest.
+The core is 8009 um2 (tx_core.area_um2; 68.65 x 116.48 um, 4827 um2 with one detector): the two logic rows and the
+driver in a band 31 um high; above it the upper detector's logic row (9.7 um); then the lower
+detector's flip, follower and mirror in a 23 um wide column at the left end, its hold reference beside
+the mirror, the divider (three rows of 23 bars) and its follower load in the field; then, on a vdd
+rail of its own, the upper detector's arrays 6.5 um further right and its follower load in 49 bars.
+
+### Second detector: where its logic and arrays went
+- Symptom: the top row had 6.4 um free before the gf stage, and its tracks there carried aux_block,
+  pulse_b, gu and pc across; the second detector's hysteresis, gain stages, NAND and output need
+  about 12 um and six tracks, and trig (already starved, entry "trig starved by its wiring") must
+  reach its NAND.
+- Cause: the band was drawn full for one detector.
+- Fix: a logic row of its own for the upper detector (NMOS 1.0, PMOS 1.6 um) between the top row and
+  the lower arrays, its devices from x 6 um; trig rises to it from the top row's trig track and prh
+  falls to the prh latch on Metal4 through gaps of the top row's rail stacks (x 12.75 and 21 um). The
+  upper arrays sit above the lower block on their own vdd rail, 6.5 um to the right, so that xh and
+  sh fall straight to that row on Metal5; th rises from the divider on Metal5. TopMetal1 plates over
+  the new vdd rails join the band's vdd plate by a 2 um strip at the right edge. Extracted wiring:
+  trig 9.3 fF (5.7 before), x 9.2 and xh 11.4 fF (8.4), tl 18.6 and th 19.2 fF (t 18.4), d 30.1 and
+  dh 29.4 fF.
+
+### Spacing at the new trig riser, and a TopMetal1 sliver
+- Symptom: KLayout DRC M3.b and M4.b at (12.365, 23) and TM1.a at the left end of the upper rail's
+  TopMetal1 plate.
+- Cause: the trig riser at x 12.5 put its via pads 0.2 um from those of the pr_b riser below it; the
+  plate started where the stack's own TopMetal1 did, leaving a 0.1 um step.
+- Fix: the riser at x 12.75, the top row's rail stack gap widened from 12.0-13.0 to 12.0-13.5 um, the
+  plate begun 0.5 um left of the stack. DRC and LVS clean.
+
+### Hold reference drawn at its old length
+- Symptom: LVS: Xrh_ref and Xrh_refh rppd L=190 in the schematic, L=196 in the layout.
+- Cause: layout/tx_core.tcl writes the hold reference as ten bars of a fixed length; the schematic's
+  length had been changed alone.
+- Fix: the bars follow (18.6 um for 186 um); LVS caught it before any bench ran.
 
 ### Resistors that are no devices
 - Symptom: LVS said the rppd "has no EXTBlock (111/0), so it is no device", and the coil port lacked both
