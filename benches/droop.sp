@@ -12,7 +12,7 @@
 *   86-88       1.07 -> 1.17 V, ga off (small step through V_lo)
 *   100-102     1.17 -> 1.00 V, ga on
 *   114-116     full step up, 1.00 -> 1.32 V, ga and gu off
-*   128-130     full step down, 1.32 -> 1.00 V, ga and gu on, then 90 ns at 1.00 V (aux_missed)
+*   128-130     full step down, 1.32 -> 1.00 V, ga and gu on, then 30 ns at 1.00 V (aux_missed)
 * The small steps are 100 mV centred on each threshold: V_lo sits at 1.09 to 1.13 V over the corners
 * (the rising threshold about 16 mV higher), V_hi at 1.20 to 1.255 V, so each step passes both of
 * its thresholds by 13 mV or more. Each step's figure is the time from the supply crossing the threshold
@@ -29,7 +29,7 @@
 * SUPPLY
 vsup vdd 0 pwl(0 1.20 4n 1.20 6n 1.32 16n 1.32 18n 1.29 30n 1.29 32n 1.19 44n 1.19 46n 1.29
 + 58n 1.29 60n 1.17 72n 1.17 74n 1.07 86n 1.07 88n 1.17 100n 1.17 102n 1.00 114n 1.00 116n 1.32
-+ 128n 1.32 130n 1.00 220n 1.00)
++ 128n 1.32 130n 1.00 160n 1.00)
 
 * straps and data follow the transmitter's own rail; the first data edge at 4.985 ns
 bstrap1 t1 0 v = {trim_t1} * v(vdd)
@@ -46,7 +46,7 @@ xrdamp rx_a 0 0 rppd w=2u l=0.6u b=0 m=1
 
 .control
 save v(vdd) v(xtx.xcore.ga) v(xtx.xcore.gu) v(xtx.xcore.pr) v(xtx.xcore.prh) v(xtx.xcore.pc) i(vsup)
-tran 1p 220n 0 5p
+tran 1p 160n 0 5p
 
 * DETECTOR CURRENT: the transmitter's supply current at 1.20 V before the first data edge. The
 * logic and the driver are static then, so this is tx_pgr's two detectors plus the leakage of the
@@ -71,7 +71,7 @@ end
 compose s_start values 30 44 58 72 86 100 114 114 128 128
 compose s_from values 1.29 1.19 1.29 1.17 1.07 1.17 1.00 1.00 1.32 1.32
 compose s_to values 1.19 1.29 1.17 1.07 1.17 1.00 1.32 1.32 1.00 1.00
-compose s_end values 44 58 72 86 100 114 128 128 218 218
+compose s_end values 44 58 72 86 100 114 128 128 158 158
 compose s_fire values 1 0 1 1 0 1 0 0 1 1
 compose s_gate values 1 1 1 0 0 0 0 1 0 1
 * the earliest crossings the rows allow: top and bottom of each threshold's corner window
@@ -165,15 +165,15 @@ end
 let ga_back = -1
 meas tran ga_back when v(xtx.xcore.ga)=0.5 rise=1 from=130n
 if ga_back < 0
-  let aux_return_ns = 90
+  let aux_return_ns = 30
 else
   let aux_return_ns = (ga_back - 130n) * 1e9
 end
 
-* THE LAST FOUR EDGES, 84 TO 87 NS AFTER THAT STEP: A PULSE IS MISSED WHERE EITHER AUXILIARY GATE
+* THE LAST FOUR EDGES, 24 TO 27 NS AFTER THAT STEP: A PULSE IS MISSED WHERE EITHER AUXILIARY GATE
 * STAYS LOW IN ITS BIT
 let missed = 0
-foreach edge 214 215 216 217
+foreach edge 154 155 156 157
   let from = $edge * 1n - 0.1n
   let to = $edge * 1n + 0.8n
   let ga_peak = -1
