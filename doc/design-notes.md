@@ -230,6 +230,52 @@ still open say so.
   the lowest (52.5 mV below for V_hi, 45 mV for V_lo), so typical sits 7.5 and 5 mV under the tops
   of the corner windows to keep slow_cold's V_hi on 1.20 V. The hysteresis (scratch deck, schematic,
   slow ramps) is 16 mV for V_lo and 17 mV for V_hi at typical, 8 to 9 mV at fast_hot.
+- Droop bench (extracted, trim 01), ns from the earliest crossing the rows allow to the last pulse
+  with the gate wrong, typical / slow / slow_cold / fast / fast_hot ("u": never settled in the
+  12 ns plateau; "-": not scored, its gate unsettled before):
+  - gu, 1.29 -> 1.19 V: 10.0 / 13.1 / 13.1 / 12.9 / 12.9; back up: 9.1 / - / - / - / -;
+    1.29 -> 1.17 V: 5.1 / 10.2 / 13.2 / 8.0 / 9.0;
+  - ga, 1.17 -> 1.07 V: 7.1 / 10.2 / 11.2 / 7.0 / 9.0; back up: u at every corner; 1.17 -> 1.00 V: -;
+  - full step up 1.00 -> 1.32 V, ga: 6.8 / 6.9 / 5.9 / 4.8 / 4.8, gu: 10.1 / 11.1 / 12.75 / 7.0 / 8.0;
+  - full step down 1.32 -> 1.00 V, ga: 8.55 / 10.7 / 9.7 / 6.4 / 8.4, gu: 5.3 / 7.5 / 6.7 / 5.2 / 6.1;
+  - aux_missed 0 at every corner. The one-detector core read 8.9 / 11.0 / 11.1 / 6.8 / 8.8 for the
+    full step down, 5.7 / 5.7 / 4.7 / 3.6 / 3.6 for the full step up and 7.2 ns for the small step
+    up at typical: the steps down are as fast, the steps up slower (entry "Lower leg's small step up
+    never settles").
+- Mismatch, 20 fixed-seed samples at typical (vaux, extracted): V_lo mean 1.1308 V, sigma 6.6 mV,
+  mean - 3 sigma 1.1108 V, mean + 3 sigma 1.1507 V; V_hi mean 1.2505 V, sigma 6.4 mV, mean - 3 sigma
+  1.2312 V, mean + 3 sigma 1.2698 V. Less half V_hi's hysteresis (8.5 mV) that is 1.223 V, so the upper
+  leg is on at the 1.2 V power point in every sample.
+- Trims 00 and 11 (droop, extracted, slow and fast_hot): aux_step_down_ns 13.76 and aux_step_up_ns 13.8
+  ns at each, as at trim 01, aux_missed 0.
+- Crossings (the vaux deck with the crossed header, extracted): ss with bcs at 100 / 0 C: V_lo 1.1525 /
+  1.125 V, V_hi 1.2775 / 1.2475 V; ff with wcs at 0 / 100 C: V_lo 1.0675 / 1.0775 V, V_hi 1.18 /
+  1.1925 V. V_hi sits on both ends of its crossings row (1.18 to 1.28 V): sheet resistance moves the
+  upper threshold 50 to 100 mV against its corner.
+- Other rows on the extracted core: pulse at slow, 1.0 V: received peak 55.7 mV, coil current 8.05
+  mA, ga and gu inside gm by 12.2 ps, gf 6.0 ps after the last NMOS gate, 16 auxiliary pulses (both
+  legs); trig now carries 9.3 fF and still gives every pulse. Power, typical: 1.820 mW with the upper
+  leg on at 1.2 V (2.0 mW row; the sizing estimated 1.81). Detector current at 1.20 V, din idle
+  (droop): 33.3 uA at typical (18.4 uA with one detector), 28.7 at slow, 39.2 at fast, 39.8 at
+  fast_hot.
+
+### Lower leg's small step up never settles (open)
+- Symptom: droop bench, extracted, trim 01: after the 2 ns step 1.07 -> 1.17 V ga still fires at the
+  end of the 12 ns plateau at every corner (one detector: 7.2 ns at typical for 1.09 -> 1.19 V), so
+  the 1.17 -> 1.00 V step after it goes unscored; gu's full step up takes 7.0 to 12.75 ns.
+- Cause: the tap tl lags. Both followers' gates (about 0.5 pF each) hang on the divider's top, tl and
+  th one 4.5 kohm unit apart, so for a common move the taps see about 1 pF on 28 kohm, twice the one
+  detector's time constant. In a scratch deck from a settled 1.07 V (extracted, typical) tl was still
+  48 mV short at the end of the ramp and crept on for 40 ns; en flipped 8.5 ns after the ramp, and x
+  slewed at 30 mV/ns on a flip-hold difference of a few percent. In the bench the 1.07 V plateau
+  follows a step down 12 ns earlier, so tl starts high and the flip weak. gu's full step up ends only
+  50 to 100 mV above V_hi, against 170 mV above V_lo for ga.
+- Fix tried: the divider at half its length (4.35 um units, 37 uA at typical): ga's small step up
+  settled in 12.2 ns and its full step up took 4.8 instead of 6.8 ns, but ga's small step down took
+  10.1 instead of 7.1 ns and gu's small step up 13.1 instead of 9.1 ns; each row's worst stayed 13.7
+  and 13.1 ns (droop, typical). Reverted. Open: the tap needs a lower impedance without giving up the
+  lag that helps the steps down, e.g. each follower's gate buffered from its tap, or a compensated
+  divider (entry "Supply steps near V_aux settle in 7 to 14 ns").
 
 ### Threshold ratio short of the unit ratio
 - Symptom: taps 9 and 10 units from the top of 100 gave V_hi / V_lo = 1.071 (falling thresholds 1.197
