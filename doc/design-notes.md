@@ -293,7 +293,7 @@ still open say so.
 - Cause: typical sits above every other corner (entry "Typical sits above both process corners"),
   and the offset grows with the threshold: 47.5 mV between typical and slow_cold for V_hi.
 - Fix: both hold references 186 um, both thresholds up 10 to 15 mV: slow_cold 1.2025 / 1.0875 V,
-  typical 1.255 / 1.1325 V, above the brief's 1.22-1.23 / 1.10 V targets at typical. A smaller corner
+  typical 1.255 / 1.1325 V, above the 1.22-1.23 / 1.10 V first aimed at for typical. A smaller corner
   spread (follower against flip length, entry "A shorter flip alone...") would let typical come down.
 
 ## Gate logic and driver
