@@ -7,7 +7,9 @@ The plan was reviewed twice before design work: once for ordinary operation, lim
 netlists, benches and sign-off records were read, and the crossings of MOS and passive corners were
 simulated once with the project's decks. One more finding (U1) came from the project's own droop
 bench after the core was drawn, and one (V1) from reading the gate waveforms of the drawn core while
-the model and the datasheet were built. Each row keeps
+the model and the datasheet were built. A fourth review (W1 to W5, with its own runs X1 and X2) was
+held on the plan beyond the specification (a second auxiliary leg, a bipolar drive, a calibrated
+pulse width and a forwarded clock) and on the landed design. Each row keeps
 the failing case, how serious it is, the fix taken, the bench or test that covers it, and what that
 shows now. Results are from the last `signoff run` of signoff/coiltx.toml, with the transmitter core
 drawn and extracted (tx_edge and the receiver from their schematics with wire-load estimates), unless
@@ -201,8 +203,75 @@ a row says otherwise.
        PMOS turns back on, so the auxiliary NMOS and the flyback PMOS conduct together. The
        first-order model wants the auxiliary pulse inside the main one.
      - moderate
-     - none yet: ga's stop must come no later than gm's (design notes). The cost is inside every
-       energy figure, since the benches integrate the supply current.
-     - pulse bench deck at slow, 1.0 V, with ga and gf saved, run by hand once
-     - 0.20 pC of the pulse's 1.86 pC flows during the overlap, at most 11 % of the edge's energy at
-       1.0 V; open
+     - ga's pull-down 10.5u and gf's 12.6u (finding X1 of the fourth review, which measured the same
+       overlap).
+     - pulse bench rows aux_gate_outside_ps and flyback_early_ps (X1)
+     - closed with X1. The overlap cost 11.7 % of the energy per bit at 1.00 and 1.12 V at typical
+       (1.732 to 1.529 pJ at 1.00 V, energy bench, two-leg core)
+   * - W1
+     - A half-bit receive delay made of open-loop gates on vdd_rx moves the droop problem onto the
+       receiving die: about 185 ps at fast against 500 ps at slow_cold, 8 to 12 ps for each 10 mV of
+       vdd_rx (estimates).
+     - serious
+     - the clock channel waits until the modes are built; its delay is to be locked to the forwarded
+       clock's period by a delay-locked line whose stability and start-up are shown.
+     - the clock channel's link row with vdd_rx ramped as well (not built)
+     - not built: no clock channel exists yet, so nothing covers it
+   * - W2
+     - The clock timing budget exceeds the fast_hot window: 52.3 ps at 1.32 V against 12.5 ps of
+       trim quantisation, 15 ps of tracking and 10 ps of core mismatch.
+     - serious
+     - the budget set per corner against half the narrowest window less half the latency spread:
+       steps of 6 ps or less, about 3 ps each for tracking and mismatch, the margin printed.
+     - the clock channel's link row with its margin printed per corner (not built)
+     - not built: no clock channel exists yet
+   * - W3
+     - The calibration target was the narrowest pulse the gate logic passes: gm is about 123 ps at
+       the default code at typical, 1.2 V, and the slow corners would need a code below trim 00,
+       where 1.0 V pulses are lost.
+     - serious
+     - target the default's gm width at typical, 1.2 V; four bits spanning about 0.77 to 1.43 times;
+       the narrowest code clean at 1.0 V at every corner.
+     - the calibration bench at five corners and the crossings (not built)
+     - not built: the calibrated pulse width is later work
+   * - W4
+     - A bipolar replica would fire the clock detector on the tails of negative pulses: a +59 mV
+       pulse has a -35 mV tail about 200 ps later.
+     - serious
+     - the replica stays single-ended, with the gate paths of both H-bridge ends matched; the clock
+       channel run in both modes when built.
+     - the clock channel's link row in bipolar mode (not built)
+     - not built: neither the bipolar drive nor the clock channel exists yet
+   * - W5
+     - A second leg acting only below today's V_aux cannot lower the ratio where it is worst: at fast
+       and fast_hot the ratio was E(1.32 V)/E(V_aux+), the main leg alone at both ends (1.307 and
+       1.333).
+     - serious
+     - two thresholds from one divider of 69 equal rppd units with taps 6 and 7 from the top, an
+       upper leg (gu, 12u switch) below V_hi and a lower leg (ga, 20u) below V_lo, the main leg at
+       310 ohm for the top segment alone; V_hi above the 1.2 V power point in every mismatch sample.
+     - energy bench at every corner and the crossings bench (rows energy_ratio_two_legs and
+       energy_ratio_two_legs_crossings, aim 1.25); vaux bench (v_lo and v_hi rows, mismatch rows);
+       power bench with the upper leg on (tx_power_upper_on)
+     - @W5@
+   * - X1
+     - On the extracted core at 1.0 V ga fell 43 ps after gm at slow (37 ps at typical) and rose 17
+       to 22 ps after it, and gf turned the flyback on 12 to 16 ps before gm fell: both NMOS legs
+       conducted into a conducting flyback.
+     - moderate
+     - ga's pull-down 10.5u, so ga falls ahead of gm; gf's pull-down 12.6u, so the flyback turns on
+       just after the last NMOS gate; the upper leg's gu made the same way (design notes).
+     - pulse bench at every corner and both supply ends (rows aux_gate_outside_ps and
+       flyback_early_ps, edges at half the supply)
+     - @X1@
+   * - X2
+     - The auxiliary leg followed a 2 ns supply step only 28 to 61 ns late (aux_return_ns), so it
+       missed a droop's first dip; aux_after_droop looked only at four pulses 90 ns later.
+     - serious
+     - tx_pgr's flip at a quarter of its area and a shorter follower, at the same currents (more
+       current moved the trip point, a compensated divider needs some 5 pF); three attempts and the
+       cause in the design notes. The 5 ns rows stay open.
+     - droop bench: 2 ns steps through each threshold in both directions and the full 1.32/1.00 V
+       steps (rows aux_step_down_ns and aux_step_up_ns, max 5 ns, every corner and trims 00 and 11),
+       and aux_after_droop on the pulses 24 to 27 ns after the full step down
+     - @X2@
