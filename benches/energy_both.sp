@@ -1,6 +1,6 @@
-* energy_both bench: energy per bit over the supply range with both driver legs firing at every pulse
+* energy_both bench: energy per bit over the supply range with every driver leg firing at every pulse
 * The conventional driver sized for 1.0 V: the transmitter does at every supply what it does below
-* V_aux. Schematic only (signoff sim ... --schematic): it is built from tx_core's leaves, which only
+* V_lo. Schematic only (signoff sim ... --schematic): it is built from tx_core's leaves, which only
 * the schematic netlist holds. No row reads it; the datasheet's energy plot draws it beside the energy
 * bench's two curves.
 .include spice/coil_pair.spice
@@ -8,18 +8,18 @@
 .include benches/common.spice
 .include benches/start.spice
 
-* TRANSMITTER WITH THE RATIOED PULSE HELD DEAD
-* tx_top and tx_core as the schematic instantiates them, except that tx_xorbuf's pr input sits on vss,
-* as when tx_pgr's pulse has died below V_aux: ga = aux_en . pc . (pc XOR pr) is then pc at every
-* supply, through the auxiliary gate's own matched buffer. tx_pgr still runs, loaded by nothing, so
+* TRANSMITTER WITH THE RATIOED PULSES HELD DEAD
+* tx_top and tx_core as the schematic instantiates them, except that tx_xorbuf's pr and prh inputs sit
+* on vss, as when both of tx_pgr's pulses have died below V_lo: ga and gu then fire with pc at every
+* supply, through their own matched buffers. tx_pgr still runs, loaded by nothing, so
 * the logic is the energy bench's. (Hanging the auxiliary gate on gm instead left gm a runt of 0.74 V
 * at 1.0 V: tx_xorbuf's gm buffer is sized for one leg.)
 .subckt tx_both din t1 t0 aux_en coil vdd vss
 xedge din trig vdd vss tx_edge
 xpgc trig t1 t0 pc vdd vss tx_pgc
-xpgr trig pr_unused vdd vss tx_pgr
-xgate pc vss aux_en gm ga gf vdd vss tx_xorbuf
-xdrv gm ga gf coil vdd vss tx_drv
+xpgr trig pr_unused prh_unused vdd vss tx_pgr
+xgate pc vss vss aux_en gm ga gu gf vdd vss tx_xorbuf
+xdrv gm ga gu gf coil vdd vss tx_drv
 .ends tx_both
 
 * the whole link with that transmitter, as spice/link.spice wires it
