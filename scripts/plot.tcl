@@ -363,8 +363,8 @@ proc plot_energy {output log title} {
     plot::polyline [supplies] $aux firebrick "" 1
     plot::polyline [supplies] $noaux steelblue "6 4" 1
     plot::legend 70 40 [list \
-        [list firebrick "" [format "auxiliary leg on, max/min %.2f" [ratio $aux]]] \
-        [list steelblue "6 4" [format "main leg alone, max/min %.2f" [ratio $noaux]]]]
+        [list firebrick "" [format "auxiliary legs enabled, max/min %.2f" [ratio $aux]]] \
+        [list steelblue "6 4" [format "aux_en low, main leg alone, max/min %.2f" [ratio $noaux]]]]
     plot::write $output
 }
 
@@ -416,8 +416,8 @@ proc plot_energy_conventional {output both_log energy_log title} {
     plot::polyline [supplies] $aux firebrick "" 1
     plot::polyline [supplies] $noaux steelblue "6 4" 1
     plot::legend 70 40 [list \
-        [list mediumseagreen "" [format "both legs at every pulse (conventional), max/min %.2f" [ratio $both]]] \
-        [list firebrick "" [format "auxiliary leg below V_aux, max/min %.2f" [ratio $aux]]] \
+        [list mediumseagreen "" [format "every leg at every pulse (conventional), max/min %.2f" [ratio $both]]] \
+        [list firebrick "" [format "auxiliary legs below V_hi and V_lo, max/min %.2f" [ratio $aux]]] \
         [list steelblue "6 4" [format "main leg alone, max/min %.2f" [ratio $noaux]]]]
     plot::write $output
 }

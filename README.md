@@ -6,10 +6,12 @@ every data edge. The memory die above senses the induced voltage with a clocked 
 a toggle flip-flop turns the pulses back into NRZ data.
 
 A conventional coil driver is sized for the lowest supply, so its energy per bit grows about as V^2
-with supply. Here a main NMOS leg and an auxiliary NMOS leg drive the coil in parallel. The auxiliary
-leg fires only when a ratioed pulse generator has died, which happens below a supply V_aux of about
-1.15 V, so it adds drive at low supply and none at high supply. Over 1.00 to 1.32 V the transmitter's
-energy per bit stays within a ratio of 1.30 to 1.39, against 1.45 to 1.65 without the leg (energy bench, the
+with supply. Here three NMOS legs drive the coil in parallel. The main leg fires on every pulse and
+is sized for the top of the supply range. An upper auxiliary leg fires only while a ratioed pulse
+generator has died, which happens below a supply V_hi of about 1.25 V, and a lower auxiliary leg
+below V_lo, about 1.13 V; both thresholds come from one resistor divider. Each leg adds drive as the
+supply falls, and none above its threshold. Over 1.00 to 1.32 V the transmitter's energy per bit
+stays within a ratio of @RATIO@, against @NOAUX@ with the auxiliary legs disabled (energy bench, the
 five corners, drawn and extracted transmitter core).
 
 ## Block diagram
@@ -17,9 +19,10 @@ five corners, drawn and extracted transmitter core).
 ```
  TX die (vdd 1.00-1.32 V)                              t1 t0      aux_en
  din -50R-> tx_edge --trig--+--> tx_pgc --pc--+--> tx_xorbuf --gm--> tx_drv --coil--+
-                            |                 |    ga = aux_en.pc.!pr  --ga-->        |  L1 4 nH
-                            +--> tx_pgr --pr--+                        --gf-->   vdd--+
-                                 (pr dies below V_lo, prh below V_hi)           k = 0.2
+                            |                 |    gu = aux_en.pc.!prh --gu-->        |  L1 4 nH
+                            +--> tx_pgr --pr--+    ga = aux_en.pc.!pr  --ga-->   vdd--+
+                                 |    --prh---+                        --gf-->  k = 0.2
+                                 (prh dies below V_hi, pr below V_lo)
  RX die (vdd_rx)                                                                     L2 4 nH
    vcm --L2-- inp --+-- R_damp to vcm --> rx_latch (preamplifier, StrongARM) --q--> rx_tff --> dout
    vth = vcm + 20 mV -- R_match --> inn         rising clk decides      rising clk toggles
@@ -34,7 +37,7 @@ from their schematics with wire-load estimates; the coils stay a lumped model.
 
 ![Layout of tx_core: logic rows and driver below, tx_pgr's matched arrays and resistor bars above](doc/tx_core-layout.png)
 
-![Energy per bit against supply at the five corners, with and without the auxiliary leg](doc/energy-corners.png)
+![Energy per bit against supply at the five corners, with the auxiliary legs enabled and disabled](doc/energy-corners.png)
 
 The plot (energy bench, five corners, extracted tx_core; drawn by `make plots` with
 `scripts/plot.tcl`) shows the auxiliary leg at work below V_aux and off above it at every corner,
