@@ -113,21 +113,21 @@ is 94.4 ps at the default (vaux bench, typical, extracted core); the other setti
 121 ps at 00, 10 and 11 on the schematic before the core was drawn, and were not rerun since.
 
 The receive clock. The transmit latency, from a data edge to the middle of the sampling window at inp,
-moves with the transmitter's supply, by 280 to 635 ps over 1.00 to 1.32 V, against sampling windows of
-52 to 103 ps (link bench in the last sign-off run, extracted core; the window is where every pulse of the phase run stays above
+moves with the transmitter's supply, by 289 to 687 ps over 1.00 to 1.32 V, against sampling windows of
+46 to 121 ps (link bench in the last sign-off run, extracted core; the window is where every pulse of the phase run stays above
 the threshold + 5 mV):
 
 | corner | phase at 1.00 V | window at 1.00 V | phase at 1.32 V | window at 1.32 V | fixed phase tolerates |
 |---|---|---|---|---|---|
-| typical | 1003.8 ps | 96.8 ps | 568.2 ps | 65.2 ps | +-24 to +-36 mV |
-| slow | 1242.8 ps | 86.3 ps | 697.6 ps | 58.9 ps | +-17 to +-25 mV |
-| slow_cold | 1292.6 ps | 103.2 ps | 658.0 ps | 66.9 ps | +-17 to +-26 mV |
-| fast | 795.0 ps | 80.6 ps | 472.2 ps | 57.5 ps | +-29 to +-40 mV |
-| fast_hot | 777.0 ps | 69.2 ps | 497.7 ps | 52.3 ps | +-30 to +-40 mV |
+| typical | 1059.1 ps | 92.5 ps | 598.5 ps | 54.2 ps | +-19 to +-32 mV |
+| slow | 1320.3 ps | 99.9 ps | 734.3 ps | 45.8 ps | +-13 to +-27 mV |
+| slow_cold | 1380.4 ps | 120.9 ps | 693.3 ps | 53.8 ps | +-13 to +-28 mV |
+| fast | 832.6 ps | 67.1 ps | 498.8 ps | 51.5 ps | +-25 to +-32 mV |
+| fast_hot | 814.2 ps | 54.7 ps | 524.8 ps | 46.0 ps | +-25 to +-30 mV |
 
 The last column is half the window over the mean slope of latency against supply between the two ends
 (the slope is steeper near 1.0 V, so the low end tolerates less than it shows). A clock held at one
-phase therefore tolerates only some 15 to 40 mV of supply change: the receive clock must track the
+phase therefore tolerates only some 13 to 32 mV of supply change: the receive clock must track the
 transmitter's supply, as a clock forwarded through a replica of the transmit path does, or be set
 again for each supply. The link bench sets it per corner and supply from a short phase run. The
 real-number model takes latency and window against supply from its own block runs (doc/latency.png),

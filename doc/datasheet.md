@@ -6,12 +6,13 @@ pulse of coil current at every data edge. The receiver senses the induced voltag
 StrongARM latch behind a resistor-loaded preamplifier, and a toggle flip-flop turns the pulses back
 into NRZ data.
 
-The transmitter's driver has two NMOS legs. The main leg fires on every pulse. The auxiliary leg
-fires only while a ratioed pulse generator (tx_pgr) has died, which happens below a supply V_aux of
-about 1.15 V, so it adds drive at low supply and none at high supply. We use this to hold the
-transmit energy per bit within a ratio of 1.30 to 1.38 over 1.00 to 1.32 V (energy bench, five
-corners, extracted), where the main leg alone spreads by 1.45 to 1.65 and both legs firing at every
-supply by 1.76 (energy_both bench, typical, schematic).
+The transmitter's driver has three NMOS legs. The main leg fires on every pulse and is sized for the
+top of the supply range. The upper auxiliary leg fires only while tx_pgr's upper ratioed pulse (prh)
+has died, below a supply V_hi of about 1.25 V, and the lower auxiliary leg while its lower pulse (pr)
+has died, below V_lo, about 1.13 V (typical). Both thresholds are taps of one divider of equal
+resistor units. We use this to hold the transmit energy per bit within a ratio of 1.13 to 1.30 over
+1.00 to 1.32 V (energy bench, five corners, extracted), where the main leg alone spreads by 1.55 to
+1.75.
 
 ## Figures and views
 
@@ -34,7 +35,7 @@ libraries, the fast ones bcs. Rows marked with a supply run at both supply ends 
 |---|---|---|---|
 | din | tx_top | in | NRZ data, idles at 0 before the first edge |
 | t1 t0 | tx_top | in | static pulse-width trim, strapped to vdd or vss; 01 is the default, 00 the narrowest, 11 the widest |
-| aux_en | tx_top | in | high enables the auxiliary leg; low gives the conventional driver |
+| aux_en | tx_top | in | high enables both auxiliary legs; low gives the conventional driver, the main leg alone |
 | coil | tx_top | inout | transmit coil, its other end at vdd |
 | vdd, vss | tx_top | supply | transmitter supply, 1.00 to 1.32 V |
 | inp, vcm | rx_top | inout | receive coil ends; vcm is the common mode, 0.8 vdd_rx |
@@ -141,7 +142,7 @@ and the transmit coil current over the first alternating pulses, with the 20 mV 
 ## Receive clock
 
 The receive clock must sample each pulse within its window, centred a transmit latency after the
-data edge. The latency moves with the transmitter's supply, by 280 to 635 ps over 1.00 to 1.32 V.
+data edge. The latency moves with the transmitter's supply, by 289 to 687 ps over 1.00 to 1.32 V.
 
 ![Latency and sampling window against supply at the five corners](latency.png)
 
@@ -151,11 +152,11 @@ at V_aux is the auxiliary leg stopping.
 
 | corner | latency at 1.00 V | window at 1.00 V | latency at 1.32 V | window at 1.32 V |
 |---|---|---|---|---|
-| typical | 1003.8 ps | 96.8 ps | 568.2 ps | 65.2 ps |
-| slow | 1242.8 ps | 86.3 ps | 697.6 ps | 58.9 ps |
-| slow_cold | 1292.6 ps | 103.2 ps | 658.0 ps | 66.9 ps |
-| fast | 795.0 ps | 80.6 ps | 472.2 ps | 57.5 ps |
-| fast_hot | 777.0 ps | 69.2 ps | 497.7 ps | 52.3 ps |
+| typical | 1059.1 ps | 92.5 ps | 598.5 ps | 54.2 ps |
+| slow | 1320.3 ps | 99.9 ps | 734.3 ps | 45.8 ps |
+| slow_cold | 1380.4 ps | 120.9 ps | 693.3 ps | 53.8 ps |
+| fast | 832.6 ps | 67.1 ps | 498.8 ps | 51.5 ps |
+| fast_hot | 814.2 ps | 54.7 ps | 524.8 ps | 46.0 ps |
 
 (link bench phase run, every corner at both supply ends, extracted view)
 
@@ -169,8 +170,12 @@ At the whole spread it lost pulses at fast_hot, where the window above V_aux is 
 
 ## Known limitations
 
-- The auxiliary gate ga falls 43 ps after gm at slow, 1.0 V, so the auxiliary NMOS overlaps the
-  flyback PMOS; at most 11 % of the edge's energy at 1.0 V flows in that overlap (design review V1).
-  Its cost is inside every energy figure above.
-- The model's leg hysteresis is the detector's designed 16 mV; no run measures it per corner.
+- The auxiliary legs follow a 2 ns supply step through their thresholds in 5 to 14 ns, not the
+  5 ns the project asks (droop bench; design review X2): a fast droop's first dip can pass with
+  the legs in their old state.
+- The energy ratio's aim of 1.25 with both auxiliary legs is missed at fast (1.250) and fast_hot
+  (1.303), and at the ff / wcs crossings (design review W5).
+- With all three legs on at 1.0 V the drain rises 0.36 to 0.57 V above vdd (1.34 to 1.57 V
+  absolute, pulse bench); no row judges the drain at 1.0 V.
+- The model's leg hysteresis is the detectors' designed 16 mV; no run measures it per corner.
 - Noise is not simulated: ngspice's devices are silent in transient.
