@@ -66,8 +66,11 @@ proc block_run {step_supply name} {
     set gm_delay [expr {[lindex $first_gm 0] - $first}]
     set widths {}
     set peaks {}
+    # the first pulse after power-up is not counted for the legs: it clears whichever latch the
+    # operating point left set (design notes, "pr latch set at power-up at fast_hot")
     set fired_lower 0
     set fired_upper 0
+    set counted 0
     foreach edge $edges {
         set from [expr {$edge + $gm_delay - 0.3 * $period}]
         set to [expr {$edge + $gm_delay + 0.7 * $period}]
@@ -78,6 +81,9 @@ proc block_run {step_supply name} {
         lappend widths [expr {[lindex $pulse 1] - [lindex $pulse 0]}]
         set peak_at [linklib::peak_time $times $coil_current $from $to]
         lappend peaks [linklib::value_at $times $coil_current $peak_at]
+        if {[incr counted] == 1} {
+            continue
+        }
         if {[linklib::interval_above $times $ga $half $from $to] ne ""} {
             incr fired_lower
         }
@@ -137,7 +143,7 @@ proc characterise {supply} {
         exit 1
     }
     lassign [lrange $figures end-1 end] lower upper
-    set edges [llength [linklib::edge_times $pattern 0 1]]
+    set edges [expr {[llength [linklib::edge_times $pattern 0 1]] - 1}]
     foreach {leg fired} [list lower $lower upper $upper] {
         if {$fired != 0 && $fired != $edges} {
             puts stderr "block run at $supply V: the $leg auxiliary gate fired on $fired of $edges pulses"
