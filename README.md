@@ -11,7 +11,7 @@ is sized for the top of the supply range. An upper auxiliary leg fires only whil
 generator has died, which happens below a supply V_hi of about 1.25 V, and a lower auxiliary leg
 below V_lo, about 1.13 V; both thresholds come from one resistor divider. Each leg adds drive as the
 supply falls, and none above its threshold. Over 1.00 to 1.32 V the transmitter's energy per bit
-stays within a ratio of @RATIO@, against @NOAUX@ with the auxiliary legs disabled (energy bench, the
+stays within a ratio of 1.13 to 1.30, against 1.55 to 1.75 with the auxiliary legs disabled (energy bench, the
 five corners, drawn and extracted transmitter core).
 
 ## Block diagram
@@ -40,8 +40,9 @@ from their schematics with wire-load estimates; the coils stay a lumped model.
 ![Energy per bit against supply at the five corners, with the auxiliary legs enabled and disabled](doc/energy-corners.png)
 
 The plot (energy bench, five corners, extracted tx_core; drawn by `make plots` with
-`scripts/plot.tcl`) shows the auxiliary leg at work below V_aux and off above it at every corner,
-with the main leg alone dashed.
+`scripts/plot.tcl`) marks each step with the legs that fired there: both auxiliary legs (circles)
+below V_lo, the upper leg alone (squares) between V_lo and V_hi, and the main leg alone above V_hi.
+The dashed curves are the same bench with aux_en low.
 
 ## Results
 
@@ -55,44 +56,49 @@ locked ones: typical (tt, 27 C), slow (ss, 100 C, wcs passives), slow_cold (ss, 
 |---|---|---|---|
 | 127-bit PRBS errors at 1 Gb/s, own supply | 0 | 0 | link, typical |
 | 127-bit PRBS errors, supply 1.0 and 1.32 V | 0 | 0 at each | link, all five |
-| energy per bit, max over min, 1.00-1.32 V | 1.6 (stretch 1.4) | 1.298 / 1.351 / 1.383 / 1.307 / 1.333 | energy, typical / slow / slow_cold / fast / fast_hot |
-| the same without the auxiliary leg | | 1.528 / 1.531 / 1.451 / 1.587 / 1.653 | energy, same order |
-| the same at trims 00 and 11 | 1.6 | 1.266 to 1.446 | energy, all five |
-| received peak while gm is high, 1.0 V | 40 mV | 59.3 (slow) to 75.0 mV | pulse, all five |
-| peak coil current, 1.0 V | 5 mA | 7.22 (slow) to 9.28 mA | pulse, all five |
-| drain peak above vdd, 1.32 V | 200 mV | 125.5 to 140.9 mV (typical) | pulse, all five |
-| transmitter power, 1.2 V, alternating data | 2.0 mW | 1.578 mW | power, typical |
+| energy per bit, max over min, 1.00-1.32 V | 1.6 (stretch 1.4) | 1.129 / 1.171 / 1.222 / 1.250 / 1.303 | energy, typical / slow / slow_cold / fast / fast_hot |
+| the same, aim of the two auxiliary legs (project row) | 1.25 | missed at fast and fast_hot (pending) | energy, same order |
+| the same with aux_en low | | 1.637 / 1.621 / 1.550 / 1.699 / 1.751 | energy, same order |
+| the same at trims 00 and 11 | 1.6 | 1.118 to 1.435 | energy, all five |
+| received peak while gm is high, 1.0 V | 40 mV | 54.4 (fast_hot) to 79.3 mV | pulse, all five |
+| peak coil current, 1.0 V | 5 mA | 6.06 (fast_hot) to 9.35 mA | pulse, all five |
+| drain peak above vdd, 1.32 V | 200 mV | 79.5 to 99.8 mV (fast_hot) | pulse, all five |
+| auxiliary gates outside gm, edges at half the supply (project row) | 0 ps | -12.2 ps or less at 1.0 V; no auxiliary pulse at 1.32 V | pulse, all five, both ends |
+| flyback gate falling before the last NMOS gate (project row) | 0 ps | -1.26 ps or less | pulse, all five, both ends |
+| transmitter power, 1.2 V, alternating data, upper leg on | 2.0 mW | 1.820 mW | power, typical |
 | latch offset, mean + 3 sigma and mean - 3 sigma of 50 samples | 10 mV | 7.84 mV and -8.24 mV | offset, typical (schematic receiver) |
 | latch offset without mismatch | (2 mV, project row) | -0.4 to 0.8 mV | offset, all five |
-| model energy per bit against the transistors, 63-bit PRBS, 1.0 and 1.32 V | 10 % | 0.057 to 0.799 % | model, all five (model against extracted) |
-| the model's energy ratio, 1.00-1.32 V (project row) | 1.6 | 1.278 to 1.365 | model, all five |
-| the model's V_aux (project row) | 1.04 to 1.28 V | 1.105 to 1.145 V | model, all five |
+| model energy per bit against the transistors, 63-bit PRBS, 1.0 and 1.32 V | 10 % | 0.079 to 1.482 % (fast_hot) | model, all five (model against extracted) |
+| the model's energy ratio, 1.00-1.32 V (project row) | 1.6 | 1.144 to 1.382 (fast_hot) | model, all five |
+| the model's V_lo and V_hi (project rows) | 1.07-1.15 V; 1.19-1.27 V | 1.105 to 1.135 V; 1.225 to 1.255 V | model, all five |
+| V_lo, typical and corners (project rows) | 1.11-1.15 V; 1.08-1.14 V | 1.1325 V; 1.0875 (slow_cold) to 1.1325 V | vaux, all five |
+| V_hi, typical and corners (project rows) | 1.23-1.27 V; 1.20-1.26 V | 1.255 V; 1.2025 (slow_cold) to 1.255 V | vaux, all five |
+| V_lo and V_hi, mean - 3 sigma to mean + 3 sigma of 20 mismatch samples | V_lo at most 1.16 V, V_hi at least 1.21 V | 1.111 to 1.151 V; 1.231 to 1.270 V | vaux, typical |
+| V_lo and V_hi at the crossings | 1.04-1.16 V; 1.18-1.28 V | 1.0675 to 1.1525 V; 1.180 to 1.2775 V | crossings, four crossings |
 | logic bench around the model: failures; unknown outputs after reset | 0; 0 | 0 of 77 checks; 0 | rtl (Icarus, model at typical) |
 | logic through the stock flow: violations; worst setup and hold slack, slow and fast Liberty, 5 % derate | 0; 0 ns | 0; 66.8 ps (slow) and 111.7 ps (fast) | flow |
 | PRBS errors at 2 Gb/s (stretch) | 0 | 0 | link2g, typical |
-| V_aux, crossings | 1.04 to 1.28 V | 1.0875 to 1.17 V | crossings, four crossings |
-| drain peak above vdd at 1.32 V, crossings | 200 mV | 112.6 to 150.2 mV | crossings |
-| received peak and coil current at 1.0 V, crossings | 40 mV, 5 mA | 58.5 mV and 7.71 mA or more | crossings |
-| energy ratio, crossings | 1.6 | 1.338 to 1.392 | crossings |
-| auxiliary gate missing on the last four pulses, 90 ns after a droop from 1.32 to 1.00 V | 0 | 0, also at trim 00 | droop, all five |
+| drain peak above vdd at 1.32 V, crossings | 200 mV | 84.7 to 101.1 mV | crossings |
+| received peak and coil current at 1.0 V, crossings | 40 mV, 5 mA | 55.5 mV and 8.26 mA or more | crossings |
+| energy ratio, crossings | 1.6 (aim 1.25) | 1.156 to 1.302 | crossings |
+| received peak, main leg alone at the step just above V_hi; PRBS errors there and just below | 40 mV; 0 | 47.6 (slow) to 51.3 mV; 0 | near_vaux, all five |
+| either auxiliary gate missing on the pulses 24 to 27 ns after a droop from 1.32 to 1.00 V | 0 | 0, also at trim 00 | droop, all five |
+| last pulse with a wrong leg state after a 2 ns supply step through a threshold (project rows) | 5 ns | 13.2 to 13.8 ns (pending) | droop, all five, trims 01, 00, 11 |
+| detector current, transmitter idle at 1.20 V (project row) | 40 uA | 33.3 uA | droop, typical |
 
 Further figures the benches print:
 
 | figure | result | bench, corner |
 |---|---|---|
-| V_aux | 1.1525 V typical, 1.11 (slow_cold) to 1.1375 V at the other corners | vaux, all five |
-| V_aux, mean - 3 sigma to mean + 3 sigma of 20 mismatch samples | 1.1295 to 1.1775 V | vaux, typical |
-| received peak, main leg alone, step just above V_aux | 54.8 to 58.8 mV, 0 PRBS errors at both steps | near_vaux, all five |
-| transmitter power in the PRBS run, and the receiving die's (preamplifier included) | 0.74 to 0.98 mW, and 0.74 (slow_cold) to 2.01 mW (fast_hot) | link, all five, both supply ends |
-| main pulse width at gm | 185 ps at 1.0 V, 102 ps at 1.32 V | pulse, typical |
-| last pulse with the wrong auxiliary leg state after a 2 ns supply step through V_aux, 1.32 to 1.00 V and 1.00 to 1.32 V (limit 5 ns, open) | 6.8 to 11.1 ns and 3.6 to 5.7 ns | droop, all five |
-| the same for steps ending about 20 mV past V_aux (1.19 to 1.09 V and back) | 12.4 ns at typical, unsettled in 12 ns at the other corners | droop, all five |
-| detector current, transmitter idle at 1.20 V | 18.4 uA | droop, typical |
-| area of the drawn core | 4827 um2 | signoff run signoff/tx_core.toml |
+| steps through the thresholds, each on its own: full 1.32 to 1.00 V step 5.2 (gu) to 10.7 ns (ga); 100 mV steps down 7.0 to 13.2 ns; ga after the 100 mV step up through V_lo never settles in its 12 ns plateau | | droop, all five (design notes) |
+| transmitter power in the PRBS run, and the receiving die's (preamplifier included) | see the link bench logs | link, all five, both supply ends |
+| main pulse width at gm | 192 ps at 1.0 V | pulse, typical |
+| area of the drawn core | 8009 um2 | signoff run signoff/tx_core.toml |
 | residual at inp 1 ns after the last pulse | under 0.05 mV | pulse, all five |
 
 Charge a bit into the driver gates, from `make gates` (gates bench, typical, 1.2 V, schematic only):
-56.8 fC into gm and 141.4 fC into gf; 0.2 fC into ga, because the auxiliary leg is off above V_aux.
+57.2 fC into gm, 136.3 fC into gf and 27.9 fC into gu; 0.2 fC into ga, because the lower leg is off
+above V_lo while the upper leg fires below V_hi.
 
 ## Using the blocks
 
@@ -100,7 +106,7 @@ Charge a bit into the driver gates, from `make gates` (gates bench, typical, 1.2
 |---|---|---|---|
 | din | tx_top | in | data, NRZ, idles at 0 before the first edge |
 | t1 t0 | tx_top | in | static pulse-width trim, strapped to vdd or vss; default 0 1 |
-| aux_en | tx_top | in | high enables the auxiliary leg; low gives the conventional driver |
+| aux_en | tx_top | in | high enables both auxiliary legs: the upper leg adds 0.16 to 0.28 pJ a bit below V_hi, the lower leg 0.19 to 0.45 pJ below V_lo (design notes, sizing tables); low gives the conventional driver, the main leg alone |
 | coil | tx_top | inout | transmit coil, other end at vdd |
 | inp vcm | rx_top | inout | receive coil ends; vcm is the bench's common mode, 0.8 vdd_rx |
 | vth | rx_top | in | threshold, vcm + 20 mV |
@@ -132,9 +138,9 @@ transmitter's supply, as a clock forwarded through a replica of the transmit pat
 again for each supply. The link bench sets it per corner and supply from a short phase run. The
 real-number model takes latency and window against supply from its own block runs (doc/latency.png),
 and its long runs (`make long`, doc/long-runs.md: 32767 bits of PRBS15 under a droop from 1.32 to
-1.00 V and back, with steps through V_aux) show the fixed-phase clock set at 1.32 V failing after 29.5
-to 46.9 mV of droop, and a forwarded clock within half the latency spread of the window's centre
-making no error at any corner.
+1.00 V and back) showed, on the one-leg design before this core, the fixed-phase clock set at 1.32 V
+failing after 29.5 to 46.9 mV of droop, and a forwarded clock within half the latency spread of the
+window's centre making no error at any corner. They have not been rerun on the three-leg core.
 
 Start-up: din idles at 0, the clock starts low with the latch precharged, rst is high for three clocks
 with the clock running and falls a quarter period after a rising edge, and the first data edge comes
@@ -188,20 +194,22 @@ DRC, LVS, its coil current into the coil model, and a planted layout fault.
 
 ## Status
 
-`signoff/pending` holds the four project rows that ask the auxiliary leg to follow a 2 ns supply step
-through V_aux within 5 ns (design review X2): the drawn core follows the large steps in 3.6 to 11.1 ns
-and steps that end about 20 mV past V_aux more slowly (design notes, "Supply steps near V_aux
-settle in 7 to 14 ns"). Every row of the specification and every planted fault is built, and the
-last `signoff run` of each configuration ends in SIGNOFF PASS (clean-clone `.ci/run` at commit 27c25e3: 17 min 44 s on 8 cores, 67 unit tests passed, every planted fault caught). Every row that the
-specification states as extracted (energy ratio, received peak, coil current, drain overshoot), and
-the power row, are judged on the extracted transmitter core. One finding of the design review stays
-open without a row: the auxiliary gate outlasts the main one by about 40 ps at 1.0 V (doc/design_review.rst, V1).
+The design now goes beyond the specification with a second auxiliary leg, the auxiliary gates kept
+inside the main pulse and faster supply detectors (design review W5, X1, X2). Every row of the
+specification holds on the drawn and extracted core with the three legs. `signoff/pending` holds six
+project rows that are still missed after the attempts recorded in the design notes: the four that ask
+both legs to follow a 2 ns supply step within 5 ns (13.2 to 13.8 ns today: the static detectors
+settle too slowly near their thresholds) and the two that aim at an energy ratio of 1.25 (met at
+typical, slow and slow_cold, missed at fast and fast_hot, 1.250 and 1.303, and at the ff / wcs
+crossings). The clean-clone `.ci/run` time is in the design notes ("CI over its time on a slower
+host"). Open findings without a row: the drain rises 0.36 to 0.57 V above vdd at 1.0 V with all
+legs on, and the lower leg's pr latch can start set at power-up at fast_hot, so the first pulse
+there lacks the lower leg (design notes).
 
-Second auxiliary leg: tx_drv has three legs (main 310 ohm with a 20u switch, a lower leg on ga and
-an upper leg on gu, each 100 ohm with a 20u and a 12u switch), and tx_xorbuf makes gu from tx_pgr's
-prh as it makes ga from pr. tx_pgr has two detectors on one divider of 69 units (pr dies below V_lo,
-taps 7 units from the top; prh below V_hi, 6 units), drawn in the core: V_lo 1.0875 to 1.1325 V and
-V_hi 1.2025 to 1.255 V over the five corners (vaux bench, extracted; typical the highest), so the
-upper leg is on at the 1.2 V power point. The area grew to 8009 um2 (signoff's tx_core.area_um2). The results
-table above is from the two-leg core and was not rerun; the design notes ("Two thresholds from one
-divider", "Second auxiliary leg: sizing") hold the new figures and what is open.
+Three legs: tx_drv has the main leg (310 ohm with a 20u switch), a lower leg on ga and an upper leg on
+gu (each 100 ohm, with a 20u and a 12u switch), and tx_xorbuf makes gu from tx_pgr's prh as it makes
+ga from pr. tx_pgr has two detectors on one divider of 69 units (pr dies below V_lo, tap 7 units from
+the top; prh below V_hi, 6 units): V_lo 1.0875 to 1.1325 V and V_hi 1.2025 to 1.255 V over the five
+corners (vaux bench, extracted; typical the highest), so the upper leg is on at the 1.2 V power
+point. The core is 8009 um2. Figures in this README are from the clean-clone `.ci/run` at b2bf24d
+(the core as it is now) unless they say otherwise.

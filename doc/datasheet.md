@@ -112,25 +112,29 @@ column ran at both supply ends; the view column names the netlists of the worst 
 
 ![Layout of tx_core](tx_core-layout.png)
 
-The drawn transmitter core is 4827 um2 (68.7 x 70.3 um, tx_core.area_um2 in the sign-off run of
-signoff/tx_core.toml), with DRC clean and LVS matched in the same run. Logic rows and the driver sit
-below, tx_pgr's matched arrays and resistor bars above. The picture is Magic's plot of the GDS (`make layout-png`, layout/png.tcl).
+The drawn transmitter core is 8009 um2 (68.65 x 116.48 um, tx_core.area_um2 in the sign-off run of
+signoff/tx_core.toml), with DRC clean and LVS matched in the same run. Logic rows and the three-leg
+driver sit below, then the upper detector's logic row, and above them tx_pgr's two detectors, each
+with its matched arrays and resistor bars, the shared divider folded in three rows. The picture is Magic's plot of the GDS (`make layout-png`, layout/png.tcl).
 
 ## Energy per bit
 
 ![Energy per bit against supply at the five corners](energy-corners.png)
 
-Energy bench, five corners, extracted view: the transmitter's supply energy over four alternating
-bits at each 40 mV step, with the auxiliary leg enabled (solid) and disabled (dashed). The leg lifts
-the low-supply end towards the high-supply end, and stops firing at V_aux; above it, where the enabled
-leg's gate stays low, one run gives both curves.
+Energy bench, five corners, extracted view (clean-clone `.ci/run` at b2bf24d): the transmitter's
+supply energy over four alternating bits at each 40 mV step, with the auxiliary legs enabled (solid)
+and aux_en low (dashed). Circles mark the steps where both auxiliary legs fire, squares those where
+the upper leg fires alone, and plain steps the main leg alone. Each leg lifts the low-supply end of
+its segment towards the top of the range; above V_hi, where no auxiliary gate rises, one run gives
+both curves.
 
 ![Energy per bit of a conventional driver with both legs at every supply](energy-conventional.png)
 
-energy_both and energy benches, typical, schematic view: both legs firing on every pulse at every
-supply (a driver sized for 1.0 V) against the design. Note that the schematic view draws less energy
-than the extracted one (1.05 against 1.73 pJ at 1.0 V, typical), because its wiring is only
-estimated; the curves compare within this plot only.
+energy_both and energy benches, typical, schematic view: every leg firing on every pulse at every
+supply (a driver sized for 1.0 V) against the design. Note that the schematic view draws much less
+energy than the extracted one (0.94 against 1.71 pJ at 1.0 V, typical) and its auxiliary legs add
+little, because the pulse generator's width delay is set with its wire in place; the curves compare
+within this plot only.
 
 ## Received pulse
 
@@ -147,8 +151,8 @@ data edge. The latency moves with the transmitter's supply, by 289 to 687 ps ove
 ![Latency and sampling window against supply at the five corners](latency.png)
 
 Model bench block runs, extracted view, five corners: the centre of the window where every pulse of
-the block run's pattern stays above the threshold + 5 mV, and the window's width as a band. The step
-at V_aux is the auxiliary leg stopping.
+the block run's pattern stays above the threshold + 5 mV, and the window's width as a band. The steps at
+V_lo and V_hi are the auxiliary legs stopping.
 
 | corner | latency at 1.00 V | window at 1.00 V | latency at 1.32 V | window at 1.32 V |
 |---|---|---|---|---|
@@ -158,15 +162,15 @@ at V_aux is the auxiliary leg stopping.
 | fast | 832.6 ps | 67.1 ps | 498.8 ps | 51.5 ps |
 | fast_hot | 814.2 ps | 54.7 ps | 524.8 ps | 46.0 ps |
 
-(link bench phase run, every corner at both supply ends, extracted view)
+(link bench phase run, every corner at both supply ends, extracted view, clean-clone `.ci/run` at b2bf24d)
 
-A clock at one fixed phase tolerates only 30 to 47 mV of droop from 1.32 V (the model's long runs,
-below). The clock must therefore track the transmitter's supply, as a clock forwarded through a
-replica of the transmit path does. In the model's long runs, 32767 bits of PRBS15 under a droop from
-1.32 to 1.00 V and back with steps through V_aux, a forwarded clock within half the pulse-to-pulse
-latency spread of the window's centre made no error at any corner (`make long`, doc/long-runs.md).
-At the whole spread it lost pulses at fast_hot, where the window above V_aux is narrowest (about
-49 ps against a spread of 28 ps), so the replica must match the data path within about 10 ps there.
+A clock at one fixed phase tolerates only some 13 to 32 mV of supply change (half the window over
+the latency's slope, table above). The clock must therefore track the transmitter's supply, as a
+clock forwarded through a replica of the transmit path does. The model's long runs (`make long`,
+doc/long-runs.md: 32767 bits of PRBS15 under a droop from 1.32 to 1.00 V and back) were made on the
+one-leg design before this core and have not been rerun: there a fixed phase failed after 30 to 47
+mV of droop, and a forwarded clock within half the pulse-to-pulse latency spread of the window's
+centre made no error at any corner.
 
 ## Known limitations
 
