@@ -49,24 +49,24 @@ a row says otherwise.
      - serious
      - coil dots at tx_a and rx_a, wired to vdd and inp; the peak is taken while gm is high.
      - pulse bench; fault swapped_receive_coil
-     - peaks of 59.3 to 75.0 mV at 1.0 V at every corner; the fault with the coil's dot swapped is
-       caught by the rx_peak row (sign-off run)
+     - peaks of 54.4 to 79.3 mV at 1.0 V at every corner (three-leg core); the fault with the coil's
+       dot swapped is caught by the rx_peak row (sign-off run)
    * - R4
      - A stiff main switch makes the current set by the coil, so the auxiliary leg adds nothing and
        the gate drive breaks the power budget.
      - serious
      - resistor-limited main and auxiliary legs.
      - energy bench per step; power bench
-     - resistor-limited legs (200 and 100 ohm of rppd); 1.578 mW at typical, inside 2.0 mW and the
-       1.7 mW margin the third review asked for
+     - resistor-limited legs (310 ohm main, 100 ohm for each auxiliary leg); 1.820 mW at typical
+       with the upper leg on at 1.2 V, inside 2.0 mW (1.578 mW with the one-leg core)
    * - R5
      - The drain rises 50 to 60 mV/ps once the main switch opens, and overlap of the flyback with an
        NMOS shorts vdd.
      - serious
      - gm and gf from one node, the overlap of a few ps limited by the main leg's resistor.
      - pulse bench drain overshoot at 1.32 V
-     - 125.5 to 140.9 mV above vdd at 1.32 V; gm and gf are driven from one node and overlap by a few
-       ps on purpose, with the crossover current held by the main leg's resistor
+     - 79.5 to 99.8 mV above vdd at 1.32 V (three-leg core). gm and gf are still driven from one node,
+       but gf now falls 1.3 ps or more after the last NMOS gate (X1)
    * - R6
      - XOR slivers between pc and pr fire the auxiliary leg outside the main pulse.
      - serious
@@ -80,8 +80,8 @@ a row says otherwise.
      - a static threshold detector with a resistor bias whose temperature drift is trimmed by the
        split of rhigh and rppd.
      - vaux bench at five corners
-     - V_aux 1.15 V at typical, 1.11 to 1.15 V elsewhere; ratio 1.298 to 1.383 with the leg, 1.451 to
-       1.653 without it
+     - two thresholds now: V_lo 1.0875 to 1.1325 V and V_hi 1.2025 to 1.255 V over the corners;
+       ratio 1.129 to 1.303 with the legs, 1.550 to 1.751 without them
    * - R8
      - An undefined start-up state inverts all 127 bits or adds a toggle.
      - serious
@@ -121,8 +121,8 @@ a row says otherwise.
      - serious
      - V_aux budgeted as corner plus 3 sigma of mismatch inside 1.04 to 1.28 V.
      - vaux bench, 20 fixed-seed samples at typical, and at every corner
-     - mean - 3 sigma to mean + 3 sigma 1.135 to 1.161 V over 20 samples; corners 1.11 to 1.15 V
-       (fast sits on the row's 1.11 V floor)
+     - two thresholds now: over 20 samples V_lo 1.111 to 1.151 V and V_hi 1.231 to 1.270 V (mean
+       - 3 sigma to mean + 3 sigma)
    * - T1
      - Where MOS and passive corners cross, V_aux leaves its window: ff with wcs resistors gave
        0.94 to 0.965 V (the leg never fires, ratio 1.65 at 100 C); ss with bcs resistors gave
@@ -133,9 +133,10 @@ a row says otherwise.
        an NMOS follower and a PMOS flip, so sheet resistance drops out.
      - crossings bench at the four crossings; rows v_aux_crossings, drain_overshoot_crossings,
        energy_ratio_crossings, rx_peak_crossings, coil_ipeak_crossings
-     - V_aux 1.0725 to 1.1825 V; drain 112.6 to 150.2 mV above vdd at 1.32 V; ratio 1.338 to 1.392;
-       58.5 mV and 7.71 mA or more at 1.0 V; 0 extra and 0 missing pulses. tx_pgr's threshold is now
-       a ratio of like devices
+     - V_lo 1.0675 to 1.1525 V and V_hi 1.180 to 1.2775 V (V_hi on its row's floor at ff / wcs, 0 C);
+       drain 84.7 to 101.1 mV above vdd at 1.32 V; ratio 1.156 to 1.302; 55.5 mV and 8.26 mA or more
+       at 1.0 V; 0 extra and 0 missing pulses (three-leg core, rows now v_lo_crossings and
+       v_hi_crossings)
    * - T2
      - A receive clock at one fixed phase tolerates only 15 to 40 mV of supply change: the transmit
        latency moves 260 to 590 ps over 1.00 to 1.32 V against sampling windows of 53 to 89 ps.
@@ -145,8 +146,8 @@ a row says otherwise.
        forwarded and a fixed-phase clock.
      - link bench phase_ps and window_ps at every corner at 1.0 and 1.32 V; model bench's latency
        table; the model's long runs under the droop waveform (make long, doc/long-runs.md)
-     - latency moves 280 to 635 ps over 1.00 to 1.32 V against windows of 52 to 103 ps. In the long
-       runs (32767 bits, droop to 1.00 V and steps through V_aux) the forwarded clock makes 0 errors
+     - latency moves 289 to 687 ps over 1.00 to 1.32 V against windows of 46 to 121 ps (three-leg
+       core). In the long runs, made on the one-leg core and not rerun since (32767 bits, droop to 1.00 V and steps through V_aux) the forwarded clock makes 0 errors
        at every corner with half the latency spread as mismatch; at the whole spread it loses pulses
        at fast_hot only. The fixed-phase clock set at 1.32 V tolerates 29.5 to 46.9 mV of droop
    * - T3
@@ -165,7 +166,9 @@ a row says otherwise.
      - serious
      - tx_pgr's matched devices at twice the area; mean + 3 sigma at or under 1.18 V.
      - vaux bench, 20 fixed-seed samples at typical; row v_aux_mismatch with the 1.18 V top
-     - mean + 3 sigma 1.161 V (top 1.18 V), after tx_pgr's matched devices were doubled in area
+     - two thresholds now: V_hi's mean - 3 sigma is 1.231 V, above the power point, so the upper leg
+       fires at 1.2 V in every sample and the power row is judged with it on (1.820 mW); V_lo's mean
+       + 3 sigma is 1.151 V
    * - T5
      - The power margin (1.884 mW against 2.0 mW) was smaller than extraction adds: the inner
        gate-driver nets carried no wire estimate.
@@ -173,9 +176,8 @@ a row says otherwise.
      - wire estimates on every inner net, then the drawn core; the pr latch holds above V_aux
        instead of toggling each pulse; smaller gate-driver fan-out.
      - power bench on the extracted core (row tx_power)
-     - 1.578 mW extracted; extraction puts 575.2 fF of wiring on the core (signoff run of
-       signoff/tx_core.toml); 261.6 fF sat on floating resistor bodies when last counted, before the
-       pr latch clear stack was widened
+     - 1.820 mW extracted with the upper leg on at 1.2 V (1.578 mW on the one-leg core); the
+       wiring figures of 575.2 fF (one-leg core) were not recounted on the three-leg core
    * - T6
      - The offset row judged one side: mean + 3 sigma only, and a negative figure passed; the low
        side was -7.6 mV, and the receiver had no wire estimates.
@@ -253,7 +255,11 @@ a row says otherwise.
      - energy bench at every corner and the crossings bench (rows energy_ratio_two_legs and
        energy_ratio_two_legs_crossings, aim 1.25); vaux bench (v_lo and v_hi rows, mismatch rows);
        power bench with the upper leg on (tx_power_upper_on)
-     - @W5@
+     - energy ratio 1.129 / 1.171 / 1.222 / 1.250 / 1.303 at typical / slow / slow_cold / fast /
+       fast_hot (1.303 to 1.298 for main alone at both ends before), 1.156 to 1.302 at the crossings:
+       the 1.25 aim is met at three corners and missed at fast and fast_hot (pending; the leg's
+       energy follows the pulse width, design notes). V_lo 1.0875 to 1.1325 V, V_hi 1.2025 to 1.255
+       V; V_hi's mean - 3 sigma 1.231 V; 1.820 mW at 1.2 V with the upper leg on
    * - X1
      - On the extracted core at 1.0 V ga fell 43 ps after gm at slow (37 ps at typical) and rose 17
        to 22 ps after it, and gf turned the flyback on 12 to 16 ps before gm fell: both NMOS legs
@@ -263,7 +269,10 @@ a row says otherwise.
        just after the last NMOS gate; the upper leg's gu made the same way (design notes).
      - pulse bench at every corner and both supply ends (rows aux_gate_outside_ps and
        flyback_early_ps, edges at half the supply)
-     - @X1@
+     - ga and gu inside gm by 12.2 ps or more at 1.0 V (no auxiliary pulse at 1.32 V); gf falls 1.26
+       to 8.4 ps after the last NMOS gate. The overlap had cost 11.7 % of the energy per bit at 1.00
+       and 1.12 V (typical). With the flyback now later, the drain at 1.0 V rises 0.36 to 0.57 V
+       above vdd with all legs on (no row; open, design notes)
    * - X2
      - The auxiliary leg followed a 2 ns supply step only 28 to 61 ns late (aux_return_ns), so it
        missed a droop's first dip; aux_after_droop looked only at four pulses 90 ns later.
@@ -274,4 +283,8 @@ a row says otherwise.
      - droop bench: 2 ns steps through each threshold in both directions and the full 1.32/1.00 V
        steps (rows aux_step_down_ns and aux_step_up_ns, max 5 ns, every corner and trims 00 and 11),
        and aux_after_droop on the pulses 24 to 27 ns after the full step down
-     - @X2@
+     - the old detector's figures on the new bench were 13.9 to 22.8 ns for the full step down. With
+       two detectors: full step down 5.2 to 10.7 ns, full step up 4.8 to 12.75 ns, 100 mV steps 7.0
+       to 13.2 ns, and ga after the 100 mV step up through V_lo never settles in its 12 ns plateau:
+       the rows read 13.2 to 13.8 ns at every corner and trim (pending). aux_after_droop 0 at every
+       corner
