@@ -641,6 +641,41 @@ proc row_bottom {x0 y0} {
     endrow b
 }
 
+# a detector's logic from x on: hysteresis PMOS and its switch, the gain stages x -> en_b -> en,
+# NAND(trig, en) and the output stage, in row r from x, device names prefixed by pre; returns the
+# next free x
+proc detector_logic {r pre x} {
+    global R D P
+    # hysteresis PMOS (gate s) in series with its switch (gate en_b) into x
+    fet $r p ${pre}mp_hyst $x 0.3 2.8 1
+    set x [expr {[lindex $D(${pre}mp_hyst,cols) 1] + 0.51}]
+    fet $r p ${pre}mp_hyst_sw $x 0.6 0.13 1 {h d}
+    set y [colend ${pre}mp_hyst t]
+    rect metal1 [expr {$x - 0.51 - 0.15}] $y [expr {$x + 0.13}] [expr {$y - 0.16}]
+    set y [colend ${pre}mp_hyst_sw t]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.32}] [expr {$x + 0.13}] [expr {$y + 0.0}]
+    sources ${pre}mp_hyst
+    set x [expr {$x + 1.26}]
+    # gain stages x -> en_b -> en
+    fet $r n ${pre}mn_s1 $x 0.15 0.5 1
+    fet $r p ${pre}mp_s1 $x 0.15 0.5 1
+    sources ${pre}mn_s1 ${pre}mp_s1
+    set x [expr {[lindex $D(${pre}mp_s1,cols) 1] + 0.75}]
+    fet $r n ${pre}mn_s2 $x 0.15 0.13 1
+    fet $r p ${pre}mp_s2 $x 0.3 0.13 1
+    sources ${pre}mn_s2 ${pre}mp_s2
+    set x [expr {$x + 1.26}]
+    # NAND(trig, en) and output stage
+    series2 $r n ${pre}mn_nb ${pre}mn_na $x 0.8
+    fet $r p ${pre}mp_nb $x 0.3 0.13 1
+    fet $r p ${pre}mp_na [expr {$x + 1.02}] 0.3 0.13 1
+    sources ${pre}mp_nb ${pre}mp_na
+    set D($r,xtrig) [expr {$x + 1.02}]
+    set x [expr {$x + 2.28}]
+    set x [expr {[inv $r ${pre}mn_o ${pre}mp_o $x 0.4 1 1.6 1] + 0.75}]
+    return $x
+}
+
 # ---------------------------------------------------------------------------------------------
 # TOP ROW: tx_pgr's logic, the pr latch and the aux_block NAND, the prh latch, the up_block NAND
 # and the GU NOR, then the GF stage
@@ -654,34 +689,7 @@ proc row_bottom {x0 y0} {
 proc row_top {x0 y0 xgf} {
     global R D P
     row t $x0 0 $y0 3.5 4.5
-    # hysteresis PMOS (gate s) in series with its switch (gate en_b) into x
-    set x [expr {$x0 + 1.0}]
-    fet t p r_mp_hyst $x 0.3 2.8 1
-    set x [expr {[lindex $D(r_mp_hyst,cols) 1] + 0.51}]
-    fet t p r_mp_hyst_sw $x 0.6 0.13 1 {h d}
-    set y [colend r_mp_hyst t]
-    rect metal1 [expr {$x - 0.51 - 0.15}] $y [expr {$x + 0.13}] [expr {$y - 0.16}]
-    set y [colend r_mp_hyst_sw t]
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.32}] [expr {$x + 0.13}] [expr {$y + 0.0}]
-    sources r_mp_hyst
-    set x [expr {$x + 1.26}]
-    # gain stages x -> en_b -> en
-    fet t n r_mn_s1 $x 0.15 0.5 1
-    fet t p r_mp_s1 $x 0.15 0.5 1
-    sources r_mn_s1 r_mp_s1
-    set x [expr {[lindex $D(r_mp_s1,cols) 1] + 0.75}]
-    fet t n r_mn_s2 $x 0.15 0.13 1
-    fet t p r_mp_s2 $x 0.3 0.13 1
-    sources r_mn_s2 r_mp_s2
-    set x [expr {$x + 1.26}]
-    # NAND(trig, en) and output stage
-    series2 t n r_mn_nb r_mn_na $x 0.8
-    fet t p r_mp_nb $x 0.3 0.13 1
-    fet t p r_mp_na [expr {$x + 1.02}] 0.3 0.13 1
-    sources r_mp_nb r_mp_na
-    set D(t,xtrig) [expr {$x + 1.02}]
-    set x [expr {$x + 2.28}]
-    set x [expr {[inv t r_mn_o r_mp_o $x 0.4 1 1.6 1] + 0.75}]
+    set x [detector_logic t r_ [expr {$x0 + 1.0}]]
 
     # pr latch: pr inverter, set device and keeper, pr_seen inverter, then the aux_block NAND
     set x [expr {[inv t MNPRB MPPRB $x 0.5 1 1.0 1] + 0.75}]
@@ -773,34 +781,7 @@ proc row_top {x0 y0 xgf} {
 proc row_hi {x0 x1 y0 xs} {
     global R D P
     row h $x0 $x1 $y0 1.0 1.6
-    # hysteresis PMOS (gate s) in series with its switch (gate en_b) into x
-    set x $xs
-    fet h p q_mp_hyst $x 0.3 2.8 1
-    set x [expr {[lindex $D(q_mp_hyst,cols) 1] + 0.51}]
-    fet h p q_mp_hyst_sw $x 0.6 0.13 1 {h d}
-    set y [colend q_mp_hyst t]
-    rect metal1 [expr {$x - 0.51 - 0.15}] $y [expr {$x + 0.13}] [expr {$y - 0.16}]
-    set y [colend q_mp_hyst_sw t]
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.32}] [expr {$x + 0.13}] [expr {$y + 0.0}]
-    sources q_mp_hyst
-    set x [expr {$x + 1.26}]
-    # gain stages x -> en_b -> en
-    fet h n q_mn_s1 $x 0.15 0.5 1
-    fet h p q_mp_s1 $x 0.15 0.5 1
-    sources q_mn_s1 q_mp_s1
-    set x [expr {[lindex $D(q_mp_s1,cols) 1] + 0.75}]
-    fet h n q_mn_s2 $x 0.15 0.13 1
-    fet h p q_mp_s2 $x 0.3 0.13 1
-    sources q_mn_s2 q_mp_s2
-    set x [expr {$x + 1.26}]
-    # NAND(trig, en) and output stage
-    series2 h n q_mn_nb q_mn_na $x 0.8
-    fet h p q_mp_nb $x 0.3 0.13 1
-    fet h p q_mp_na [expr {$x + 1.02}] 0.3 0.13 1
-    sources q_mp_nb q_mp_na
-    set D(h,xtrig) [expr {$x + 1.02}]
-    set x [expr {$x + 2.28}]
-    set x [expr {[inv h q_mn_o q_mp_o $x 0.4 1 1.6 1] + 0.75}]
+    set x [detector_logic h q_ $xs]
 
     rowrails h
     net h xh 0 q_mp_hyst_sw.d q_mn_s1.g q_mp_s1.g
