@@ -676,6 +676,28 @@ proc detector_logic {r pre x} {
     return $x
 }
 
+# a pr latch in the top row from x: the pulse's inverter, set device and keeper, the seen inverter
+# and the block NAND with aux_en; device names MN${pulse}SET, MN${block}BLOCKA and so on; returns
+# the NAND's x
+proc pr_latch {pulse block x} {
+    global R D P
+    set x [expr {[inv t MN${pulse}B MP${pulse}B $x 0.5 1 1.0 1] + 0.75}]
+    fet t n MN${pulse}SET $x 1.5 0.13 1
+    fet t n MNKEEP${pulse} [expr {$x + 1.02}] 0.3 0.13 1 {d s}
+    fet t p MPHOLD${pulse} [expr {$x + 1.02}] 0.8 0.13 1 {d s}
+    sources MN${pulse}SET MNKEEP${pulse} MPHOLD${pulse}
+    set x [expr {$x + 2.28}]
+    fet t n MN${pulse}SEEN $x 0.15 0.13 1
+    fet t p MP${pulse}SEEN $x 0.3 0.13 1
+    sources MN${pulse}SEEN MP${pulse}SEEN
+    set x [expr {$x + 1.26}]
+    series2 t n MN${block}BLOCKB MN${block}BLOCKA $x 1.0
+    fet t p MP${block}BLOCKB $x 1.0 0.13 1
+    fet t p MP${block}BLOCKA [expr {$x + 1.02}] 1.0 0.13 1
+    sources MP${block}BLOCKB MP${block}BLOCKA
+    return $x
+}
+
 # ---------------------------------------------------------------------------------------------
 # TOP ROW: tx_pgr's logic, the pr latch and the aux_block NAND, the prh latch, the up_block NAND
 # and the GU NOR, then the GF stage
@@ -692,20 +714,7 @@ proc row_top {x0 y0 xgf} {
     set x [detector_logic t r_ [expr {$x0 + 1.0}]]
 
     # pr latch: pr inverter, set device and keeper, pr_seen inverter, then the aux_block NAND
-    set x [expr {[inv t MNPRB MPPRB $x 0.5 1 1.0 1] + 0.75}]
-    fet t n MNPRSET $x 1.5 0.13 1
-    fet t n MNKEEPPR [expr {$x + 1.02}] 0.3 0.13 1 {d s}
-    fet t p MPHOLDPR [expr {$x + 1.02}] 0.8 0.13 1 {d s}
-    sources MNPRSET MNKEEPPR MPHOLDPR
-    set x [expr {$x + 2.28}]
-    fet t n MNPRSEEN $x 0.15 0.13 1
-    fet t p MPPRSEEN $x 0.3 0.13 1
-    sources MNPRSEEN MPPRSEEN
-    set x [expr {$x + 1.26}]
-    series2 t n MNBLOCKB MNBLOCKA $x 1.0
-    fet t p MPBLOCKB $x 1.0 0.13 1
-    fet t p MPBLOCKA [expr {$x + 1.02}] 1.0 0.13 1
-    sources MPBLOCKB MPBLOCKA
+    set x [pr_latch PR {} $x]
     set D(t,xblock) [expr {$x + 1.53}]
 
     # prh latch as the pr latch, with its clear stack (pc and prh_b in series) in this row, then the
@@ -713,20 +722,7 @@ proc row_top {x0 y0 xgf} {
     set x [expr {$x + 2.28}]
     series2 t n MNPRHCLEARB MNPRHCLEAR $x 2.0
     set x [expr {$x + 2.28}]
-    set x [expr {[inv t MNPRHB MPPRHB $x 0.5 1 1.0 1] + 0.75}]
-    fet t n MNPRHSET $x 1.5 0.13 1
-    fet t n MNKEEPPRH [expr {$x + 1.02}] 0.3 0.13 1 {d s}
-    fet t p MPHOLDPRH [expr {$x + 1.02}] 0.8 0.13 1 {d s}
-    sources MNPRHSET MNKEEPPRH MPHOLDPRH
-    set x [expr {$x + 2.28}]
-    fet t n MNPRHSEEN $x 0.15 0.13 1
-    fet t p MPPRHSEEN $x 0.3 0.13 1
-    sources MNPRHSEEN MPPRHSEEN
-    set x [expr {$x + 1.26}]
-    series2 t n MNUPBLOCKB MNUPBLOCKA $x 1.0
-    fet t p MPUPBLOCKB $x 1.0 0.13 1
-    fet t p MPUPBLOCKA [expr {$x + 1.02}] 1.0 0.13 1
-    sources MPUPBLOCKB MPUPBLOCKA
+    set x [pr_latch PRH UP $x]
     set x [expr {$x + 2.28}]
     # gu = NOR(pulse_b, up_block), as the ga NOR at 0.6 of its widths
     fet t n MNGU $x 3.15 0.13 2
