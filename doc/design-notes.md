@@ -928,6 +928,15 @@ detector's designed 16 mV of hysteresis, which no run measures.
   10 ps with the supply charge integrated in the circuit (a B source into 1 pF) instead of by meas:
   energies still 0.7 % off at 1.0 V, so the 5 ps limit bounds the simulation, not the measurement.
 
+### Droop bench a third longer with both thresholds
+- Symptom: with steps through both thresholds the droop transient grew to 220 ns, and its 15 runs
+  (five corners, trims 01, 00 and 11) became the longest bench of the sign-off run.
+- Cause: the 90 ns at 1.00 V after the full step down, kept so that aux_missed read the pulses 84 to
+  87 ns later, as it did when the leg came back 28 to 61 ns late.
+- Fix: 30 ns at 1.00 V, aux_missed on the pulses 24 to 27 ns after the step: every leg is back within
+  14 ns of any step now, and the earlier pulses are the stricter test. The transient is 160 ns. The
+  droop rows moved up among the long runs' rows, so signoff starts them early.
+
 ### signoff's table calls extracted figures schematic
 - Symptom: the sign-off run's table.md and values.csv, and every `signoff sim` line, say "met on the
   schematic" for every row of signoff/coiltx.toml, the rows on the extracted tx_core too.
