@@ -70,7 +70,7 @@ locked ones: typical (tt, 27 C), slow (ss, 100 C, wcs passives), slow_cold (ss, 
 | latch offset without mismatch | (2 mV, project row) | -0.4 to 0.8 mV | offset, all five |
 | model energy per bit against the transistors, 63-bit PRBS, 1.0 and 1.32 V | 10 % | 0.079 to 1.482 % (fast_hot) | model, all five (model against extracted) |
 | the model's energy ratio, 1.00-1.32 V (project row) | 1.6 | 1.144 to 1.382 (fast_hot) | model, all five |
-| the model's V_lo and V_hi (project rows) | 1.07-1.15 V; 1.19-1.27 V | 1.105 to 1.135 V; 1.225 to 1.255 V | model, all five |
+| the model's V_lo and V_hi (project rows) | 1.07-1.15 V; 1.19-1.27 V | 1.085 to 1.135 V; 1.205 to 1.255 V | model, all five |
 | V_lo, typical and corners (project rows) | 1.11-1.15 V; 1.08-1.14 V | 1.1325 V; 1.0875 (slow_cold) to 1.1325 V | vaux, all five |
 | V_hi, typical and corners (project rows) | 1.23-1.27 V; 1.20-1.26 V | 1.255 V; 1.2025 (slow_cold) to 1.255 V | vaux, all five |
 | V_lo and V_hi, mean - 3 sigma to mean + 3 sigma of 20 mismatch samples | V_lo at most 1.16 V, V_hi at least 1.21 V | 1.111 to 1.151 V; 1.231 to 1.270 V | vaux, typical |
@@ -201,8 +201,10 @@ project rows that are still missed after the attempts recorded in the design not
 both legs to follow a 2 ns supply step within 5 ns (13.2 to 13.8 ns today: the static detectors
 settle too slowly near their thresholds) and the two that aim at an energy ratio of 1.25 (met at
 typical, slow and slow_cold, missed at fast and fast_hot, 1.250 and 1.303, and at the ff / wcs
-crossings). The clean-clone `.ci/run` time is in the design notes ("CI over its time on a slower
-host"). Open findings without a row: the drain rises 0.36 to 0.57 V above vdd at 1.0 V with all
+crossings). The last clean-clone `.ci/run` (at 01eddc4, 73 unit tests passed, coiltx SIGNOFF OPEN
+with only those rows failing and every planted fault caught, tx_core SIGNOFF PASS) took 42 min 28 s
+and 324 CPU minutes on 8 cores: over the 30 minutes the project aims at (design notes, "CI past 30
+minutes with both thresholds"). Open findings without a row: the drain rises 0.36 to 0.57 V above vdd at 1.0 V with all
 legs on, and the lower leg's pr latch can start set at power-up at fast_hot, so the first pulse
 there lacks the lower leg (design notes).
 

@@ -61,42 +61,60 @@ libraries, the fast ones bcs. Rows marked with a supply run at both supply ends 
 
 The table is written by `make datasheet` from the last `signoff run` of signoff/coiltx.toml and
 signoff/tx_core.toml (build/signoff/NAME/spec/values.csv); the one below comes from the clean-clone
-CI run at commit 27c25e3 (the run at 4b7c094 gave the same figures). A row with a supply in its "worst at"
+CI run at commit 01eddc4. A row with a supply in its "worst at"
 column ran at both supply ends; the view column names the netlists of the worst run.
 
 <!-- results: written by make datasheet (scripts/datasheet.tcl) from the last signoff run -->
 | row | limit | result | worst at | view | bench |
 |---|---|---|---|---|---|
-| extra_pulses | at most 0 | 0 | typical | extracted tx_core | energy |
-| extra_pulses_trim | at most 0 | 0 | typical trim=0 | extracted tx_core | energy |
-| energy_ratio_trim | at most 1.6 | 1.266 to 1.446 | slow_cold trim=3 | extracted tx_core | energy |
-| v_aux_typical | at least 1.10 V, at most 1.16 V | 1.15 V | typical | extracted tx_core | vaux |
-| v_aux_corners | at least 1.11 V, at most 1.21 V | 1.11 to 1.15 V | fast | extracted tx_core | vaux |
-| v_aux_mismatch | at least 1.04 V, at most 1.18 V (3sigma of 20 samples) | mean - 3 sigma to mean + 3 sigma: 1.135 to 1.161 V | typical, 3sigma of 20 samples | extracted tx_core | vaux |
-| v_aux_crossings | at least 1.04 V, at most 1.28 V | 1.073 to 1.183 V | fast | extracted tx_core | crossings |
-| drain_overshoot_crossings | at most 200 mV | 112.6 to 150.2 mV | slow | extracted tx_core | crossings |
-| rx_peak_crossings | at least 40 mV | 58.54 to 75.53 mV | slow | extracted tx_core | crossings |
-| coil_ipeak_crossings | at least 5 mA | 7.712 to 8.589 mA | slow | extracted tx_core | crossings |
-| energy_ratio_crossings | at most 1.6 | 1.338 to 1.391 | fast | extracted tx_core | crossings |
-| latch_offset_low | at least -10 mV (3sigma of 50 samples) | mean - 3 sigma to mean + 3 sigma: -8.238 to 7.838 mV | typical, 3sigma of 50 samples | schematic (receiver) | offset |
-| latch_offset_corners | at least -2 mV, at most 2 mV | -0.4 to 0.8 mV | fast_hot | schematic (receiver) | offset |
-| aux_after_droop | at most 0 | 0 | typical | extracted tx_core | droop |
-| aux_after_droop_trim | at most 0 | 0 | typical trim=0 | extracted tx_core | droop |
-| pr_cover | at least 15 ps | 41.65 to 67.66 ps | fast | extracted tx_core | vaux |
-| rx_peak_above_vaux | at least 40 mV | 54.81 to 58.82 mV | fast_hot | extracted tx_core | near_vaux |
-| rx_peak_below_vaux | at least 40 mV | 76.33 to 86.39 mV | slow_cold | extracted tx_core | near_vaux |
+| rx_peak_above_vaux | at least 40 mV | 47.59 to 51.3 mV | slow | extracted tx_core | near_vaux |
+| rx_peak_below_vaux | at least 40 mV | 65.32 to 80.68 mV | slow | extracted tx_core | near_vaux |
 | link_errors_above_vaux | at most 0 | 0 | typical | extracted tx_core | near_vaux |
 | link_errors_below_vaux | at most 0 | 0 | typical | extracted tx_core | near_vaux |
-| model_energy_ratio | at most 1.6 | 1.278 to 1.365 | slow_cold vdd=1.0 | model against transistors | model |
-| model_v_aux | at least 1.04 V, at most 1.28 V | 1.105 to 1.145 V | fast vdd=1.0 | model against transistors | model |
-| energy_ratio | at most 1.6 | 1.298 to 1.383 | slow_cold | extracted tx_core | energy |
-| energy_ratio_stretch | at most 1.4 (stretch) | 1.298 to 1.383 | slow_cold | extracted tx_core | energy |
-| rx_peak | at least 40 mV | 59.34 to 75.05 mV | slow vdd=1.0 | extracted tx_core | pulse |
-| coil_ipeak | at least 5 mA | 7.217 to 9.283 mA | slow vdd=1.0 | extracted tx_core | pulse |
-| drain_overshoot | at most 200 mV | 125.5 to 140.9 mV | typical vdd=1.32 | extracted tx_core | pulse |
+| v_lo_crossings | at least 1.04 V, at most 1.16 V | 1.067 to 1.153 V | slow | extracted tx_core | crossings |
+| v_hi_crossings | at least 1.18 V, at most 1.28 V | 1.18 to 1.278 V | fast | extracted tx_core | crossings |
+| drain_overshoot_crossings | at most 200 mV | 84.66 to 101.1 mV | slow_cold | extracted tx_core | crossings |
+| rx_peak_crossings | at least 40 mV | 55.47 to 80.02 mV | slow | extracted tx_core | crossings |
+| coil_ipeak_crossings | at least 5 mA | 8.257 to 9.309 mA | fast_hot | extracted tx_core | crossings |
+| energy_ratio_crossings | at most 1.6 | 1.156 to 1.302 | fast_hot | extracted tx_core | crossings |
+| extra_pulses | at most 0 | 0 | typical | extracted tx_core | energy |
+| extra_pulses_trim | at most 0 | 0 | typical trim=0 | extracted tx_core | energy |
+| energy_ratio_trim | at most 1.6 | 1.118 to 1.435 | fast_hot trim=0 | extracted tx_core | energy |
+| aux_after_droop | at most 0 | 0 | typical | extracted tx_core | droop |
+| aux_after_droop_trim | at most 0 | 0 | typical trim=0 | extracted tx_core | droop |
+| aux_gate_outside_ps | at most 0 ps | -12.16 to 0 ps | typical vdd=1.32 | extracted tx_core | pulse |
+| flyback_early_ps | at most 0 ps | -8.377 to -1.261 ps | slow vdd=1.32 | extracted tx_core | pulse |
+| aux_step_down_ns | at most 5 ns | 13.76 ns | typical | extracted tx_core | droop |
+| aux_step_up_ns | at most 5 ns | 13.21 to 13.8 ns | slow | extracted tx_core | droop |
+| aux_step_down_ns_trim | at most 5 ns | 13.76 ns | typical trim=0 | extracted tx_core | droop |
+| aux_step_up_ns_trim | at most 5 ns | 13.21 to 13.8 ns | slow trim=0 | extracted tx_core | droop |
+| detector_current | at most 40 uA | 33.3 uA | typical | extracted tx_core | droop |
+| v_lo_typical | at least 1.11 V, at most 1.15 V | 1.133 V | typical | extracted tx_core | vaux |
+| v_lo_corners | at least 1.08 V, at most 1.14 V | 1.087 to 1.133 V | typical | extracted tx_core | vaux |
+| v_lo_mismatch_high | at most 1.16 V (3sigma of 20 samples) | mean - 3 sigma to mean + 3 sigma: 1.111 to 1.151 V | typical, 3sigma of 20 samples | extracted tx_core | vaux |
+| v_lo_mismatch_low | at least 1.04 V (3sigma of 20 samples) | mean - 3 sigma to mean + 3 sigma: 1.111 to 1.151 V | typical, 3sigma of 20 samples | extracted tx_core | vaux |
+| v_hi_typical | at least 1.23 V, at most 1.27 V | 1.255 V | typical | extracted tx_core | vaux |
+| v_hi_corners | at least 1.20 V, at most 1.26 V | 1.202 to 1.255 V | slow_cold | extracted tx_core | vaux |
+| v_hi_mismatch_low | at least 1.21 V (3sigma of 20 samples) | mean - 3 sigma to mean + 3 sigma: 1.231 to 1.27 V | typical, 3sigma of 20 samples | extracted tx_core | vaux |
+| v_hi_mismatch_high | at most 1.28 V (3sigma of 20 samples) | mean - 3 sigma to mean + 3 sigma: 1.231 to 1.27 V | typical, 3sigma of 20 samples | extracted tx_core | vaux |
+| latch_offset_low | at least -10 mV (3sigma of 50 samples) | mean - 3 sigma to mean + 3 sigma: -8.238 to 7.838 mV | typical, 3sigma of 50 samples | schematic (receiver) | offset |
+| latch_offset_corners | at least -2 mV, at most 2 mV | -0.4 to 0.8 mV | fast_hot | schematic (receiver) | offset |
+| tx_power_upper_on | at most 2.0 mW | 1.82 mW | typical | extracted tx_core | power |
+| energy_ratio_two_legs | at most 1.25 | 1.129 to 1.303 | fast_hot | extracted tx_core | energy |
+| energy_ratio_two_legs_crossings | at most 1.25 | 1.156 to 1.302 | fast_hot | extracted tx_core | crossings |
+| pr_cover | at least 15 ps | 43.3 to 70.32 ps | fast | extracted tx_core | vaux |
+| model_energy_ratio | at most 1.6 | 1.144 to 1.382 | fast_hot vdd=1.0 | model against transistors | model |
+| model_v_lo | at least 1.07 V, at most 1.15 V | 1.085 to 1.135 V | typical vdd=1.0 | model against transistors | model |
+| model_v_hi | at least 1.19 V, at most 1.27 V | 1.205 to 1.255 V | typical vdd=1.0 | model against transistors | model |
+| model_v_hi_typical | at least 1.22 V, at most 1.28 V | 1.255 V | typical vdd=1.0 | model against transistors | model |
+| energy_ratio | at most 1.6 | 1.129 to 1.303 | fast_hot | extracted tx_core | energy |
+| energy_ratio_stretch | at most 1.4 (stretch) | 1.129 to 1.303 | fast_hot | extracted tx_core | energy |
+| rx_peak | at least 40 mV | 54.39 to 79.29 mV | fast_hot vdd=1.0 | extracted tx_core | pulse |
+| coil_ipeak | at least 5 mA | 6.062 to 9.346 mA | fast_hot vdd=1.0 | extracted tx_core | pulse |
+| drain_overshoot | at most 200 mV | 79.48 to 99.8 mV | fast_hot vdd=1.32 | extracted tx_core | pulse |
 | latch_offset | at most 10 mV (3sigma of 50 samples) | mean - 3 sigma to mean + 3 sigma: -8.238 to 7.838 mV | typical, 3sigma of 50 samples | schematic (receiver) | offset |
-| tx_power | at most 2.0 mW | 1.578 mW | typical | extracted tx_core | power |
-| model_energy | at most 10 % | 0.057 to 0.799 % | fast_hot vdd=1.32 | model against transistors | model |
+| tx_power | at most 2.0 mW | 1.82 mW | typical | extracted tx_core | power |
+| model_energy | at most 10 % | 0.079 to 1.482 % | fast_hot vdd=1.0 | model against transistors | model |
 | link_errors | at most 0 | 0 | typical vdd=1.0 | extracted tx_core | link |
 | link_errors_nominal | at most 0 | 0 | typical | extracted tx_core | link |
 | link_2g_errors | at most 0 (stretch) | 0 | typical | extracted tx_core | link2g |
@@ -105,7 +123,7 @@ column ran at both supply ends; the view column names the netlists of the worst 
 | flow_violations | at most 0 | 0 | typical | logic, routed | flow |
 | flow_setup_slack | at least 0 ns | 0.0668 ns | typical | logic, routed | flow |
 | flow_hold_slack | at least 0 ns | 0.1117 ns | typical | logic, routed | flow |
-| coil_ipeak | at least 5 mA | 7.238 to 9.398 mA | slow vdd=1.0 | extracted tx_core alone | coil |
+| coil_ipeak | at least 5 mA | 8.585 to 9.695 mA | slow vdd=1.0 | extracted tx_core alone | coil |
 <!-- end of results -->
 
 ## Layout

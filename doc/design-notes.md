@@ -937,6 +937,21 @@ detector's designed 16 mV of hysteresis, which no run measures.
   14 ns of any step now, and the earlier pulses are the stricter test. The transient is 160 ns. The
   droop rows moved up among the long runs' rows, so signoff starts them early.
 
+### CI past 30 minutes with both thresholds (open)
+- Symptom: the last clean-clone `.ci/run` (commit 01eddc4, nothing else running) took 42 min 28 s and
+  324 CPU minutes on 8 cores; its spec check took 2382 s, the faults 71 s. The run at 27c25e3 took
+  17 min 44 s (113 CPU minutes). CI passes (coiltx SIGNOFF OPEN with only the pending rows, tx_core
+  SIGNOFF PASS), but the project's 30-minute aim is missed.
+- Cause: wall seconds summed over each bench's runs in that run (start of a run's command file to
+  its last file; eight or more run at once, so these are not CPU seconds): droop 3332 s over 15 runs
+  (220 s each, 160 ns of transient with two detectors), vaux 3222 s over 25 (two threshold searches
+  a run), energy 2998 s, near_vaux 2650 s, model 2162 s (11 block runs a run instead of 8), link
+  2159 s, crossings 1022 s, offset 785 s, pulse 277 s. The three-leg core also has 137 MOS instances
+  after merging, where the one-leg core had 91. The 20 vaux samples started only after 34 minutes.
+- Fix: not made. What is left to try: the vaux bench's coarse sweep over 1.00 to 1.36 V instead of
+  0.92 to 1.40 V, the vaux mismatch rows among the first rows, and a droop deck that ends the
+  pending step rows' plateaus as soon as the gates have settled.
+
 ### signoff's table calls extracted figures schematic
 - Symptom: the sign-off run's table.md and values.csv, and every `signoff sim` line, say "met on the
   schematic" for every row of signoff/coiltx.toml, the rows on the extracted tx_core too.
