@@ -39,8 +39,8 @@ from their schematics with wire-load estimates; the coils stay a lumped model.
 
 ![Energy per bit against supply at the five corners, with the auxiliary legs enabled and disabled](doc/energy-corners.png)
 
-The plot (energy bench, five corners, extracted tx_core; drawn by `make plots` with
-`scripts/plot.tcl`) marks each step with the legs that fired there: both auxiliary legs (circles)
+The plot (energy bench, five corners, extracted tx_core; drawn by `scripts/plot.tcl`, as `make plots`
+does, from the energy logs of the clean-clone run at b2bf24d) marks each step with the legs that fired there: both auxiliary legs (circles)
 below V_lo, the upper leg alone (squares) between V_lo and V_hi, and the main leg alone above V_hi.
 The dashed curves are the same bench with aux_en low.
 
