@@ -9,11 +9,11 @@ simulated once with the project's decks. One more finding (U1) came from the pro
 bench after the core was drawn, and one (V1) from reading the gate waveforms of the drawn core while
 the model and the datasheet were built. A fourth review (W1 to W5, with its own runs X1 and X2) was
 held on the plan beyond the specification (a second auxiliary leg, a bipolar drive, a calibrated
-pulse width and a forwarded clock) and on the landed design. Each row keeps
-the failing case, how serious it is, the fix taken, the bench or test that covers it, and what that
-shows now. Results are from the last `signoff run` of signoff/coiltx.toml, with the transmitter core
-drawn and extracted (tx_edge and the receiver from their schematics with wire-load estimates), unless
-a row says otherwise.
+pulse width and a forwarded clock) and on the landed design. One more finding (Y1) concerns the
+documents alone. Each row keeps the failing case, how serious it is, the fix taken, the bench or test
+that covers it, and what that shows now. Results are from the last `signoff run` of
+signoff/coiltx.toml, with the transmitter core drawn and extracted (tx_edge and the receiver from
+their schematics with wire-load estimates), unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -288,3 +288,10 @@ a row says otherwise.
        to 13.2 ns, and ga after the 100 mV step up through V_lo never settles in its 12 ns plateau:
        the rows read 13.2 to 13.8 ns at every corner and trim (pending). aux_after_droop 0 at every
        corner
+   * - Y1
+     - After a power-up from zero the detectors read supply-high, so early low-supply pulses lack
+       the auxiliary legs; the README gave stale trim widths.
+     - minor
+     - documents only
+     - no run
+     - datasheet states the power-up; widths withdrawn

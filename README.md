@@ -115,8 +115,8 @@ above V_lo while the upper leg fires below V_hi.
 | dout | rx_top | out | NRZ data, valid from the second rising clock after the sampling edge |
 
 Trim settings widen pc: 01 is the default, 00 the narrowest and 11 the widest. The width of pc at 1.2 V
-is 94.4 ps at the default (vaux bench, typical, extracted core); the other settings measured 67, 110 and
-121 ps at 00, 10 and 11 on the schematic before the core was drawn, and were not rerun since.
+is 94.4 ps at the default (vaux bench, typical, extracted core); the other settings set pc narrower
+(00) or wider (10, 11) in that order, and their widths on this core are not stated.
 
 The receive clock. The transmit latency, from a data edge to the middle of the sampling window at inp,
 moves with the transmitter's supply, by 289 to 687 ps over 1.00 to 1.32 V, against sampling windows of
@@ -144,7 +144,8 @@ window's centre making no error at any corner. They have not been rerun on the t
 
 Start-up: din idles at 0, the clock starts low with the latch precharged, rst is high for three clocks
 with the clock running and falls a quarter period after a rising edge, and the first data edge comes
-at least two clocks later. The link bench follows this and counts errors from the first bit.
+at least two clocks later. The link bench follows this and counts errors from the first bit. After a
+power-up from zero the transmitter's auxiliary legs need longer (datasheet, "Known limitations").
 
 ## Commands
 

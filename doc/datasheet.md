@@ -55,7 +55,7 @@ libraries, the fast ones bcs. Rows marked with a supply run at both supply ends 
 | data rate | 1 Gb/s |
 | data source | 50 ohm, 30 ps edges, swinging to the transmitter supply |
 | coils | 4 nH each with Q = 3 at 1 GHz, coupling 0.2, outside the drawn core |
-| start-up | din at 0, clock low with the latch precharged, rst high for at least two clocks with the clock running, first data edge at least two clocks after rst falls |
+| start-up | din at 0, clock low with the latch precharged, rst high for at least two clocks with the clock running, first data edge at least two clocks after rst falls; after a power-up from zero the auxiliary legs need longer (Known limitations) |
 
 ## Results
 
@@ -199,5 +199,10 @@ centre made no error at any corner.
   (1.303), and at the ff / wcs crossings (design review W5).
 - With all three legs on at 1.0 V the drain rises 0.36 to 0.57 V above vdd (1.34 to 1.57 V
   absolute, pulse bench); no row judges the drain at 1.0 V.
+- After a power-up from zero both supply detectors read supply-high until their bias settles (each
+  hold reference charges through its resistor into its mirror's gate capacitance), which takes far
+  longer than a supply step through a threshold, so the first pulses at low supply leave without the
+  auxiliary legs. Data should start only after that. No bench of the project measures this time:
+  each starts from an operating point.
 - The model's leg hysteresis is the detectors' designed 16 mV; no run measures it per corner.
 - Noise is not simulated: ngspice's devices are silent in transient.

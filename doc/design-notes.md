@@ -326,7 +326,7 @@ still open say so.
 - Symptom: gm died whenever the window between the start and stop edges was under about 65 ps.
 - Cause: the pulse gate and drivers need about two edge times to reach full swing.
 - Fix: the pulse gate and drivers run at a fan-out of 1.5 to 2. The narrowest trim is still compressed:
-  gm is 67, 96, 110 and 121 ps at 1.2 V, typical, for the four settings.
+  gm was then 67, 96, 110 and 121 ps at 1.2 V, typical, for the four settings, on that schematic.
 
 ### Drain 0.3 to 0.6 V above vdd in the middle of the pulse
 - Symptom: with a saturated 10-16 um main NMOS the drain crossed vdd while gm was still high.
