@@ -115,8 +115,8 @@ above V_lo while the upper leg fires below V_hi.
 | dout | rx_top | out | NRZ data, valid from the second rising clock after the sampling edge |
 
 Trim settings widen pc: 01 is the default, 00 the narrowest and 11 the widest. The width of pc at 1.2 V
-is 94.4 ps at the default (vaux bench, typical, extracted core); the other settings set pc narrower
-(00) or wider (10, 11) in that order, and their widths on this core are not stated.
+is 94.4 ps at the default (vaux bench, typical, extracted core); the widths at 00, 10 and 11 on this
+core are not stated.
 
 The receive clock. The transmit latency, from a data edge to the middle of the sampling window at inp,
 moves with the transmitter's supply, by 289 to 687 ps over 1.00 to 1.32 V, against sampling windows of
