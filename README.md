@@ -202,10 +202,11 @@ project rows that are still missed after the attempts recorded in the design not
 both legs to follow a 2 ns supply step within 5 ns (13.2 to 13.8 ns today: the static detectors
 settle too slowly near their thresholds) and the two that aim at an energy ratio of 1.25 (met at
 typical, slow and slow_cold, missed at fast and fast_hot, 1.250 and 1.303, and at the ff / wcs
-crossings). The last clean-clone `.ci/run` (at 01eddc4, 73 unit tests passed, coiltx SIGNOFF OPEN
-with only those rows failing and every planted fault caught, tx_core SIGNOFF PASS) took 42 min 28 s
-and 324 CPU minutes on 8 cores: over the 30 minutes the project aims at (design notes, "CI past 30
-minutes with both thresholds"). Open findings without a row: the drain rises 0.36 to 0.57 V above vdd at 1.0 V with all
+crossings). The last clean-clone `.ci/run` (at 6146bf8, 73 unit tests passed, coiltx SIGNOFF OPEN
+with only those rows failing and every planted fault caught, tx_core SIGNOFF PASS) took 22 min 9 s
+and 165.5 CPU minutes on 8 cores; the same circuits and benches at 01eddc4 took 42 min 28 s on a
+slower host, over the 30 minutes the project aims at (design notes, "CI past 30 minutes with both
+thresholds"). Open findings without a row: the drain rises 0.36 to 0.57 V above vdd at 1.0 V with all
 legs on, and the lower leg's pr latch can start set at power-up at fast_hot, so the first pulse
 there lacks the lower leg (design notes).
 

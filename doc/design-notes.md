@@ -938,10 +938,13 @@ detector's designed 16 mV of hysteresis, which no run measures.
   droop rows moved up among the long runs' rows, so signoff starts them early.
 
 ### CI past 30 minutes with both thresholds (open)
-- Symptom: the last clean-clone `.ci/run` (commit 01eddc4, nothing else running) took 42 min 28 s and
-  324 CPU minutes on 8 cores; its spec check took 2382 s, the faults 71 s. The run at 27c25e3 took
-  17 min 44 s (113 CPU minutes). CI passes (coiltx SIGNOFF OPEN with only the pending rows, tx_core
-  SIGNOFF PASS), but the project's 30-minute aim is missed.
+- Symptom: the clean-clone `.ci/run` at 01eddc4 (nothing else running) took 42 min 28 s and 324 CPU
+  minutes on 8 cores; its spec check took 2382 s, the faults 71 s. The run at 27c25e3 took 17 min 44 s
+  (113 CPU minutes). The last one, at 6146bf8 (only documents changed since 01eddc4), took 22 min 9 s
+  and 165.5 CPU minutes by bash time on 8 cores (spec check 1200 s, faults 42 s) on another host: the
+  same work in about half the time, so the aim holds only on a host as fast as that one. CI passes
+  (coiltx SIGNOFF OPEN with only the pending rows, tx_core SIGNOFF PASS), but on the slower host the
+  project's 30-minute aim is missed.
 - Cause: wall seconds summed over each bench's runs in that run (start of a run's command file to
   its last file; eight or more run at once, so these are not CPU seconds): droop 3332 s over 15 runs
   (220 s each, 160 ns of transient with two detectors), vaux 3222 s over 25 (two threshold searches
